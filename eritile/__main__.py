@@ -1,0 +1,5 @@
+import sys
+
+from eritile.build import main
+
+sys.exit(main())

@@ -1,0 +1,60 @@
+"""Writes every tile's GDS and netlist into build/."""
+
+from __future__ import annotations
+
+import argparse
+import functools
+import sys
+from pathlib import Path
+from typing import Callable, Sequence
+
+from eritile.layout import write_gds
+from eritile.netlist import spice_deck
+from eritile.tile import Tile
+from eritile.tiles.capacitor import array_name, cap_array, cap_null, cap_unit
+
+# arrays just below, at and just above a full row, the zero array and node 1
+ARRAY_CASES: tuple[tuple[int, int], ...] = ((7, 4), (8, 4), (9, 4), (24, 6), (126, 12))
+
+
+def tiles() -> dict[str, Callable[[], Tile]]:
+    makers: dict[str, Callable[[], Tile]] = {
+        "cap_unit_p": lambda: cap_unit("P"),
+        "cap_unit_n": lambda: cap_unit("N"),
+        "cap_null": cap_null,
+    }
+    for count, width in ARRAY_CASES:
+        makers[array_name(count, width)] = functools.partial(cap_array, count, width)
+    return makers
+
+
+def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
+    makers = tiles()
+    chosen = list(names) if names else list(makers)
+    unknown = [name for name in chosen if name not in makers]
+    if unknown:
+        raise KeyError(f"no tile is named {', '.join(unknown)}")
+    built = [makers[name]() for name in chosen]
+    for tile in built:
+        write_gds(tile, out / "gds" / f"{tile.name}.gds")
+        netlist = out / "netlist" / f"{tile.name}.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(spice_deck(tile))
+    return [tile.name for tile in built]
+
+
+def main(arguments: Sequence[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="eritile")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="write GDS and netlists")
+    build_command.add_argument("tiles", nargs="*", help="tiles to build (default: all)")
+    build_command.add_argument("--out", type=Path, default=Path("build"))
+    options = parser.parse_args(arguments)
+    if options.command == "build":
+        for name in build(options.out, options.tiles):
+            print(f"built {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

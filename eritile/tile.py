@@ -1,0 +1,474 @@
+"""Tiles, their ports, and assembly by abutment."""
+
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from enum import Enum
+from pathlib import Path
+from typing import Any, Iterable, Mapping
+
+from eritile.pdk import LAYERS, MANUFACTURING_GRID_NM, PLACEMENT_GRID_NM, ROUTING_LAYERS, Layer
+from eritile.units import Micrometre, from_nanometres, to_nanometres, um
+
+
+class TileError(ValueError):
+    """A tile description that can't be drawn."""
+
+
+class AbutmentError(ValueError):
+    """Two tiles that do not fit edge to edge."""
+
+
+class Edge(Enum):
+    LEFT = "left"
+    RIGHT = "right"
+    BOTTOM = "bottom"
+    TOP = "top"
+
+    @property
+    def vertical(self) -> bool:
+        return self in (Edge.LEFT, Edge.RIGHT)
+
+
+def _nanometres(value: Micrometre, what: str, grid: int = MANUFACTURING_GRID_NM) -> int:
+    try:
+        nanometres = to_nanometres(value)
+    except ValueError as error:
+        raise TileError(f"{what}: {error}") from None
+    if nanometres % grid:
+        raise TileError(f"{what}: {value} um is off the {grid} nm grid")
+    return nanometres
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: Layer
+    x0: Micrometre
+    y0: Micrometre
+    x1: Micrometre
+    y1: Micrometre
+
+    def nanometres(self) -> tuple[int, int, int, int]:
+        what = f"{self.layer.name} rectangle"
+        box = tuple(_nanometres(value, what) for value in (self.x0, self.y0, self.x1, self.y1))
+        if box[2] <= box[0] or box[3] <= box[1]:
+            raise TileError(f"{what} ({self.x0}, {self.y0}; {self.x1}, {self.y1}) is empty")
+        return box[0], box[1], box[2], box[3]
+
+    def moved(self, dx: Micrometre, dy: Micrometre) -> Rect:
+        return Rect(self.layer, um(self.x0 + dx), um(self.y0 + dy), um(self.x1 + dx), um(self.y1 + dy))
+
+
+@dataclass(frozen=True)
+class Port:
+    """An abutment port: a wire that meets the tile's edge.
+
+    The offset is the centre of the wire along the edge, from the tile's
+    lower-left corner. Ports of the same net join inside the tile.
+    """
+
+    name: str
+    net: str
+    role: str
+    layer: Layer
+    edge: Edge
+    offset: Micrometre
+    width: Micrometre
+
+
+@dataclass(frozen=True)
+class Device:
+    """One kit device: its netlist line and the PCell that draws it."""
+
+    name: str
+    model: str
+    nodes: tuple[str, ...]
+    parameters: tuple[tuple[str, str], ...]
+    pcell: str
+    pcell_parameters: tuple[tuple[str, str], ...]
+    x: Micrometre
+    y: Micrometre
+    mirror: bool = False
+
+    def moved(self, prefix: str, dx: Micrometre, dy: Micrometre, nets: Mapping[str, str]) -> Device:
+        return Device(
+            name=f"{prefix}_{self.name}",
+            model=self.model,
+            nodes=tuple(nets[node] for node in self.nodes),
+            parameters=self.parameters,
+            pcell=self.pcell,
+            pcell_parameters=self.pcell_parameters,
+            x=um(self.x + dx),
+            y=um(self.y + dy),
+            mirror=self.mirror,
+        )
+
+
+@dataclass(frozen=True)
+class Child:
+    """A tile placed inside an assembled tile, kept as a cell of its own in the GDS."""
+
+    tile: Tile
+    instance: str
+    x: Micrometre
+    y: Micrometre
+
+
+@dataclass(frozen=True)
+class Tile:
+    name: str
+    width: Micrometre
+    height: Micrometre
+    ports: tuple[Port, ...]
+    shapes: tuple[Rect, ...] = ()
+    devices: tuple[Device, ...] = ()
+    children: tuple[Child, ...] = ()
+    extra_nets: tuple[str, ...] = field(default=())
+
+    def __post_init__(self) -> None:
+        if not self.name or not self.name.replace("_", "").isalnum():
+            raise TileError(f"tile name {self.name!r} must be letters, digits and underscores")
+        width = _nanometres(self.width, f"{self.name} width", PLACEMENT_GRID_NM)
+        height = _nanometres(self.height, f"{self.name} height", PLACEMENT_GRID_NM)
+        if width <= 0 or height <= 0:
+            raise TileError(f"{self.name}: boundary {self.width} x {self.height} um is empty")
+        names: set[str] = set()
+        for port in self.ports:
+            self._check_port(port, width, height)
+            if port.name in names:
+                raise TileError(f"{self.name}: two ports are named {port.name}")
+            names.add(port.name)
+        for rect in self.shapes:
+            box = rect.nanometres()
+            if box[0] < 0 or box[1] < 0 or box[2] > width or box[3] > height:
+                raise TileError(f"{self.name}: a {rect.layer.name} rectangle leaves the boundary")
+        nets = set(self.nets)
+        for device in self.devices:
+            for node in device.nodes:
+                if node not in nets:
+                    raise TileError(f"{self.name}: device {device.name} uses net {node}, which no port carries")
+
+    def _check_port(self, port: Port, width: int, height: int) -> None:
+        what = f"{self.name}: port {port.name}"
+        if port.layer.name not in ROUTING_LAYERS:
+            raise TileError(f"{what} is on {port.layer.name}, which is no routing layer")
+        if not port.net or not port.role:
+            raise TileError(f"{what} has no net or role")
+        offset = _nanometres(port.offset, what)
+        wire = _nanometres(port.width, what)
+        if wire <= 0:
+            raise TileError(f"{what} has no width")
+        if (2 * offset - wire) % (2 * MANUFACTURING_GRID_NM):
+            raise TileError(f"{what}: its edges are off the {MANUFACTURING_GRID_NM} nm grid")
+        length = height if port.edge.vertical else width
+        if offset - wire / 2 < 0 or offset + wire / 2 > length:
+            raise TileError(f"{what} reaches past the end of the {port.edge.value} edge")
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        ordered: dict[str, None] = {}
+        for port in self.ports:
+            ordered.setdefault(port.net, None)
+        for net in self.extra_nets:
+            ordered.setdefault(net, None)
+        return tuple(ordered)
+
+    def all_devices(self) -> tuple[Device, ...]:
+        return self.devices
+
+
+# descriptions read from files
+
+def _get(record: Mapping[str, Any], key: str, kind: type, where: str) -> Any:
+    if key not in record:
+        raise TileError(f"{where}: {key} is missing")
+    value = record[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise TileError(f"{where}: {key} must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def _layer(name: str, where: str) -> Layer:
+    if name not in LAYERS:
+        raise TileError(f"{where}: unknown layer {name!r}")
+    return LAYERS[name]
+
+
+def tile_from_mapping(record: Mapping[str, Any]) -> Tile:
+    """A wiring tile from a plain description (ports and rectangles)."""
+    if not isinstance(record, Mapping):
+        raise TileError("a tile description must be a table")
+    name = _get(record, "name", str, "tile")
+    known = {"name", "width", "height", "ports", "shapes"}
+    unknown = sorted(set(record) - known)
+    if unknown:
+        raise TileError(f"{name}: unknown key {', '.join(unknown)}")
+    ports = []
+    for index, entry in enumerate(_get(record, "ports", list, name)):
+        where = f"{name}: port {index}"
+        if not isinstance(entry, Mapping):
+            raise TileError(f"{where} must be a table")
+        edge = _get(entry, "edge", str, where)
+        if edge not in {member.value for member in Edge}:
+            raise TileError(f"{where}: unknown edge {edge!r}")
+        ports.append(Port(
+            name=_get(entry, "name", str, where),
+            net=_get(entry, "net", str, where),
+            role=_get(entry, "role", str, where),
+            layer=_layer(_get(entry, "layer", str, where), where),
+            edge=Edge(edge),
+            offset=um(_get(entry, "offset", float, where)),
+            width=um(_get(entry, "width", float, where)),
+        ))
+    shapes = []
+    for index, entry in enumerate(record.get("shapes", [])):
+        where = f"{name}: shape {index}"
+        if not isinstance(entry, Mapping):
+            raise TileError(f"{where} must be a table")
+        box = _get(entry, "box", list, where)
+        if len(box) != 4 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in box):
+            raise TileError(f"{where}: box must hold four numbers")
+        shapes.append(Rect(_layer(_get(entry, "layer", str, where), where), *(um(value) for value in box)))
+    return Tile(
+        name=name,
+        width=um(_get(record, "width", float, name)),
+        height=um(_get(record, "height", float, name)),
+        ports=tuple(ports),
+        shapes=tuple(shapes),
+    )
+
+
+def load_tile(path: Path) -> Tile:
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TileError(f"{path}: not a tile description ({error})") from None
+    return tile_from_mapping(record)
+
+
+# abutment
+
+@dataclass(frozen=True)
+class Placement:
+    tile: Tile
+    instance: str
+    x: Micrometre
+    y: Micrometre
+
+    def box(self) -> tuple[int, int, int, int]:
+        x = to_nanometres(self.x)
+        y = to_nanometres(self.y)
+        return x, y, x + to_nanometres(self.tile.width), y + to_nanometres(self.tile.height)
+
+    def describe(self) -> str:
+        return f"{self.instance} ({self.tile.name})"
+
+
+def _port_span(placement: Placement, port: Port) -> tuple[int, int, int]:
+    """The port's fixed coordinate and its span along the edge, in nanometres."""
+    x0, y0, x1, y1 = placement.box()
+    offset = to_nanometres(port.offset)
+    half = to_nanometres(port.width)
+    if port.edge is Edge.LEFT:
+        return x0, 2 * (y0 + offset) - half, 2 * (y0 + offset) + half
+    if port.edge is Edge.RIGHT:
+        return x1, 2 * (y0 + offset) - half, 2 * (y0 + offset) + half
+    if port.edge is Edge.BOTTOM:
+        return y0, 2 * (x0 + offset) - half, 2 * (x0 + offset) + half
+    return y1, 2 * (x0 + offset) - half, 2 * (x0 + offset) + half
+
+
+_FACING = {Edge.RIGHT: Edge.LEFT, Edge.LEFT: Edge.RIGHT, Edge.TOP: Edge.BOTTOM, Edge.BOTTOM: Edge.TOP}
+
+
+class _Nets:
+    def __init__(self) -> None:
+        self.parent: dict[tuple[str, str], tuple[str, str]] = {}
+
+    def find(self, key: tuple[str, str]) -> tuple[str, str]:
+        self.parent.setdefault(key, key)
+        while self.parent[key] != key:
+            self.parent[key] = self.parent[self.parent[key]]
+            key = self.parent[key]
+        return key
+
+    def join(self, first: tuple[str, str], second: tuple[str, str]) -> None:
+        self.parent[self.find(first)] = self.find(second)
+
+
+class Assembly:
+    """Tiles placed edge to edge; build() checks every shared edge first."""
+
+    def __init__(self, name: str) -> None:
+        self.name = name
+        self.placements: list[Placement] = []
+
+    def place(self, tile: Tile, x: Micrometre, y: Micrometre, instance: str | None = None) -> Placement:
+        instance = instance or f"{tile.name}_{len(self.placements)}"
+        if any(placement.instance == instance for placement in self.placements):
+            raise AbutmentError(f"{self.name}: two tiles are placed as {instance}")
+        placement = Placement(tile, instance, x, y)
+        self.placements.append(placement)
+        return placement
+
+    def check(self) -> list[tuple[Placement, Port, Placement, Port]]:
+        """Every pair of joined ports; an overlap or an unmatched port is an error."""
+        if not self.placements:
+            raise AbutmentError(f"{self.name}: no tile is placed")
+        for placement in self.placements:
+            for value in (placement.x, placement.y):
+                _nanometres(value, f"{self.name}: {placement.describe()} origin", PLACEMENT_GRID_NM)
+        joined: list[tuple[Placement, Port, Placement, Port]] = []
+        for index, first in enumerate(self.placements):
+            for second in self.placements[index + 1:]:
+                joined.extend(self._check_pair(first, second))
+        return joined
+
+    def _check_pair(self, first: Placement, second: Placement) -> list[tuple[Placement, Port, Placement, Port]]:
+        ax0, ay0, ax1, ay1 = first.box()
+        bx0, by0, bx1, by1 = second.box()
+        if min(ax1, bx1) > max(ax0, bx0) and min(ay1, by1) > max(ay0, by0):
+            raise AbutmentError(f"{self.name}: {first.describe()} and {second.describe()} overlap")
+        if ax1 == bx0 and min(ay1, by1) > max(ay0, by0):
+            edges = [(first, Edge.RIGHT, second), (second, Edge.LEFT, first)]
+            shared = (2 * max(ay0, by0), 2 * min(ay1, by1))
+        elif bx1 == ax0 and min(ay1, by1) > max(ay0, by0):
+            edges = [(first, Edge.LEFT, second), (second, Edge.RIGHT, first)]
+            shared = (2 * max(ay0, by0), 2 * min(ay1, by1))
+        elif ay1 == by0 and min(ax1, bx1) > max(ax0, bx0):
+            edges = [(first, Edge.TOP, second), (second, Edge.BOTTOM, first)]
+            shared = (2 * max(ax0, bx0), 2 * min(ax1, bx1))
+        elif by1 == ay0 and min(ax1, bx1) > max(ax0, bx0):
+            edges = [(first, Edge.BOTTOM, second), (second, Edge.TOP, first)]
+            shared = (2 * max(ax0, bx0), 2 * min(ax1, bx1))
+        else:
+            return []
+        joined = []
+        for owner, edge, other in edges:
+            for port in owner.tile.ports:
+                if port.edge is not edge:
+                    continue
+                _, low, high = _port_span(owner, port)
+                if high <= shared[0] or low >= shared[1]:
+                    continue
+                partner = self._partner(owner, port, other, shared)
+                if partner is None:
+                    raise AbutmentError(
+                        f"{self.name}: port {port.name} ({port.role}, {port.layer.name}, "
+                        f"offset {port.offset} um, width {port.width} um) of {owner.describe()} "
+                        f"has no partner on {other.describe()}"
+                    )
+                if owner is first:
+                    joined.append((first, port, second, partner))
+        return joined
+
+    @staticmethod
+    def _partner(owner: Placement, port: Port, other: Placement, shared: tuple[int, int]) -> Port | None:
+        _, low, high = _port_span(owner, port)
+        if low < shared[0] or high > shared[1]:
+            return None
+        for candidate in other.tile.ports:
+            if candidate.edge is not _FACING[port.edge]:
+                continue
+            if (candidate.role, candidate.layer) != (port.role, port.layer):
+                continue
+            if _port_span(other, candidate)[1:] == (low, high):
+                return candidate
+        return None
+
+    def build(self, exposed: Iterable[str] | None = None) -> Tile:
+        """The assembled tile, with every outer port exposed.
+
+        exposed, where given, keeps only the outer ports of those roles.
+        """
+        joined = self.check()
+        nets = _Nets()
+        for placement in self.placements:
+            for net in placement.tile.nets:
+                nets.find((placement.instance, net))
+        for first, first_port, second, second_port in joined:
+            nets.join((first.instance, first_port.net), (second.instance, second_port.net))
+
+        x0 = min(placement.box()[0] for placement in self.placements)
+        y0 = min(placement.box()[1] for placement in self.placements)
+        x1 = max(placement.box()[2] for placement in self.placements)
+        y1 = max(placement.box()[3] for placement in self.placements)
+        area = sum((box[2] - box[0]) * (box[3] - box[1]) for box in (p.box() for p in self.placements))
+        if area != (x1 - x0) * (y1 - y0):
+            raise AbutmentError(f"{self.name}: the tiles do not fill a rectangle")
+
+        roles: dict[tuple[str, str], set[str]] = {}
+        for placement in self.placements:
+            for port in placement.tile.ports:
+                roles.setdefault(nets.find((placement.instance, port.net)), set()).add(port.role)
+        names = self._net_names(nets, roles)
+
+        wanted = set(exposed) if exposed is not None else None
+        joined_ports = {(first.instance, port.name) for first, port, _, _ in joined}
+        joined_ports |= {(second.instance, port.name) for _, _, second, port in joined}
+        ports: list[Port] = []
+        for placement in self.placements:
+            px, py, _, _ = placement.box()
+            for port in placement.tile.ports:
+                if (placement.instance, port.name) in joined_ports:
+                    continue
+                fixed, _, _ = _port_span(placement, port)
+                outer = {Edge.LEFT: x0, Edge.RIGHT: x1, Edge.BOTTOM: y0, Edge.TOP: y1}[port.edge]
+                if fixed != outer:
+                    raise AbutmentError(
+                        f"{self.name}: port {port.name} of {placement.describe()} faces no tile and is not on the outer edge"
+                    )
+                if wanted is not None and port.role not in wanted:
+                    continue
+                shift = (py - y0) if port.edge.vertical else (px - x0)
+                ports.append(Port(
+                    name=f"{port.name}_{placement.instance}",
+                    net=names[nets.find((placement.instance, port.net))],
+                    role=port.role,
+                    layer=port.layer,
+                    edge=port.edge,
+                    offset=um(port.offset + from_nanometres(shift)),
+                    width=port.width,
+                ))
+
+        devices: list[Device] = []
+        children: list[Child] = []
+        for placement in self.placements:
+            px, py, _, _ = placement.box()
+            dx, dy = from_nanometres(px - x0), from_nanometres(py - y0)
+            mapping = {net: names[nets.find((placement.instance, net))] for net in placement.tile.nets}
+            devices.extend(device.moved(placement.instance, dx, dy, mapping) for device in placement.tile.all_devices())
+            children.append(Child(placement.tile, placement.instance, dx, dy))
+        extra = tuple(sorted(set(names.values()) - {port.net for port in ports}))
+        return AssembledTile(
+            name=self.name,
+            width=from_nanometres(x1 - x0),
+            height=from_nanometres(y1 - y0),
+            ports=tuple(ports),
+            children=tuple(children),
+            extra_nets=extra,
+            flat_devices=tuple(devices),
+        )
+
+    @staticmethod
+    def _net_names(nets: _Nets, roles: Mapping[tuple[str, str], set[str]]) -> dict[tuple[str, str], str]:
+        groups = sorted({nets.find(key) for key in nets.parent})
+        names: dict[tuple[str, str], str] = {}
+        taken: set[str] = set()
+        for group in groups:
+            role = sorted(roles.get(group, {group[1]}))[0]
+            name = role if role not in taken else f"{role}_{group[0]}"
+            taken.add(name)
+            names[group] = name
+        return names
+
+
+@dataclass(frozen=True)
+class AssembledTile(Tile):
+    flat_devices: tuple[Device, ...] = ()
+
+    def all_devices(self) -> tuple[Device, ...]:
+        return self.flat_devices
