@@ -248,7 +248,7 @@ rows are measured and printed and gate nothing.
    * - 1
      - OTA characterisation table with G/go at every corner
      - release 2
-     - ``bias:lvs:ota`` (the OTA is not built)
+     - ``bias:lvs:*`` (the OTA is not built)
    * -
      - ac bench ripple row of signoff/ellip3.toml at every corner and
        crossing
@@ -288,11 +288,11 @@ rows are measured and printed and gate nothing.
    * - 5
      - OTA characterisation at every corner
      - release 2
-     - ``bias:lvs:ota``
+     - ``bias:lvs:*`` (ota)
    * -
      - hd3 stretch row
      - release 3
-     - ``ellip3:spec:hd3``
+     - none (stretch)
    * - 6
      - startup and track benches printing VDD − VBN and every tail's VDS at
        every crossing
@@ -317,7 +317,7 @@ rows are measured and printed and gate nothing.
        comb_out_wrapper, twist_wrapper and guard_ring_wrapper in
        signoff/tiles.toml
      - release 1
-     - ``tiles:lvs:dc_route_wrapper`` and one row for each other wrapper
+     - ``tiles:drc:*_wrapper``, ``tiles:lvs:*_wrapper`` and ``tiles:pex:*_wrapper``
    * -
      - cap_null inside the cap_array cells that contain it
      - now
@@ -330,7 +330,7 @@ rows are measured and printed and gate nothing.
    * - 10
      - OTA study tables, with the phase of G at 10 and 22 MHz
      - release 2
-     - ``bias:lvs:ota``
+     - ``bias:lvs:*`` (ota)
    * -
      - ac bench ripple row
      - release 3
@@ -338,7 +338,7 @@ rows are measured and printed and gate nothing.
    * - 11
      - OTA study tables at every crossing
      - release 2
-     - ``bias:lvs:ota``
+     - ``bias:lvs:*`` (ota)
    * - 12
      - device study of the active primitives (Devices page of this manual)
      - release 1, active primitives part
@@ -347,11 +347,11 @@ rows are measured and printed and gate nothing.
      - OTA study, with gm/Id, current and input capacitance of the chosen
        device
      - release 2
-     - ``bias:lvs:ota``
+     - ``bias:lvs:*`` (ota)
    * - 13
      - bias study tables
      - release 2
-     - ``bias:lvs:cgm_bias``
+     - ``bias:lvs:*`` (cgm_bias)
    * -
      - gm_tracking row
      - release 2
@@ -371,7 +371,7 @@ rows are measured and printed and gate nothing.
    * - 15
      - OTA study, CMFB phase margin with a node's OTAs and load
      - release 2
-     - ``bias:lvs:ota``
+     - ``bias:lvs:*`` (ota)
    * -
      - cm_step row of signoff/ellip3.toml at every corner and crossing
      - release 3
@@ -387,7 +387,7 @@ rows are measured and printed and gate nothing.
      - 3 min
    * - pytest and mypy
      - 5 min
-   * - characterisation
+   * - characterisation (run once the unit-count part lands)
      - 5 min
    * - signoff tiles
      - 5 min

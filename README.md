@@ -1,0 +1,53 @@
+# eritile
+
+eritile is a Python tile library and layout compiler for gm-C ladder filters on
+IHP SG13G2 (1.2 V CMOS), after the tiling method of *Automatic Synthesis of
+VLSI Layout for Analog Continuous-time Filters* (Robinson, 1995). Tiles route
+by abutment and carry characterised parasitics, and every capacitor array is
+predistorted so that its node lands on the prototype's value. The first
+product is ellip3, a 10 MHz third-order elliptic low-pass filter with fully
+balanced OTAs, CMFB and a constant-gm bias.
+
+One frozen description of each tile writes its ngspice netlist and its GDS
+(through klayout.db and the kit's SG13_dev PCells), so the two views can't
+drift apart. The reference manual is in doc/.
+
+## Fresh machine
+
+```
+make          # creates .venv, installs eritile, builds every layout and netlist into build/
+make test     # pytest and mypy --strict
+```
+
+`make signoff` runs `signoff run` on signoff/tiles.toml, signoff/bias.toml and
+signoff/ellip3.toml. .ci/run installs the Debian packages it needs, runs the
+three commands with a time budget for each step, and prints signoff/pending.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's KLayout DRC, Magic and netgen LVS, Magic extraction and the testbenches over the corners |
+| ngspice (with the kit's OSDI models) | unit-capacitance cross-check and the testbenches |
+| KLayout, Magic, netgen | called by `signoff` |
+| the IHP SG13G2 kit under `$PDK_ROOT` | layers, PCells and models |
+| Python 3.11 or newer with venv | the generator (numpy, scipy, sympy, gdstk, klayout, psutil; pytest and mypy for the tests) |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on signoff/pending, the one list of what
+is not met yet, and no release is cut while it holds a row.
+
+Every package that the requirements name is served from PyPI, so none is
+replaced. psutil is added because the kit's pycell library asks for it when it
+loads.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS |
+| eritile/tiles/ | one module for each family of tiles |
+| benches/ | ngspice testbenches that `signoff` runs on extracted netlists |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files from elsewhere |
+| doc/ | the reference manual |
