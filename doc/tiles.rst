@@ -1,0 +1,148 @@
+Tiles
+=====
+
+A tile is a frozen description (``eritile.tile.Tile``) with a rectangular
+boundary on the 100 nm placement grid, a list of ports, its shapes and the
+kit devices it holds. The same description writes the ngspice subcircuit
+(``eritile.netlist``) and the GDS (``eritile.layout``), in which every device
+is drawn by the kit's SG13_dev PCell. All shapes lie on the 5 nm grid.
+
+Ports and abutment
+------------------
+
+A port is a wire that meets an edge of the tile. It has a net inside the tile,
+a net role, a layer, an offset (the centre of the wire along the edge, from the
+tile's lower-left corner) and a width. Two placed tiles abut when they share an
+edge, and then every port on that edge must meet a port of the other tile with
+the same role, layer, offset and width. ``Assembly.build`` checks every pair of
+placed tiles before anything is drawn and refuses:
+
+- a port on a shared edge with no partner, naming both tiles and the port;
+- two tiles that overlap;
+- tiles that don't fill a rectangle, or a port that faces no tile inside it;
+- a placement off the placement grid.
+
+An assembled tile keeps each placed tile as a cell of its own in the GDS, with
+labels only in the top cell, and its netlist is flat. Ports left on the outer
+boundary become its ports, and nets joined across an edge take the name of
+their role.
+
+Capacitor unit
+--------------
+
+``cap_unit`` holds one cap_cmim of 2.5 × 2.5 µm on a tile of 4.5 × 6.0 µm. Two
+ribs on Metal4 cross the tile horizontally and two spines on Metal3 cross it
+vertically, so units abut into rows and rows abut into an array, with both
+nets meshed through every tile. The bottom plate (Metal5) drops to the rib
+beneath it through three Via4. The top plate is strapped on TopMetal1 to a
+Metal5 landing beside the bottom plate, which drops to the other rib. The two
+orientations mirror the capacitor stack about the middle of the tile and leave
+the ribs in place, so both have the same ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edges
+     - Offset (µm)
+     - Width (µm)
+   * - P
+     - Metal4
+     - left, right
+     - 4.47
+     - 0.42
+   * - N
+     - Metal4
+     - left, right
+     - 1.53
+     - 0.42
+   * - P
+     - Metal3
+     - bottom, top
+     - 0.60
+     - 0.50
+   * - N
+     - Metal3
+     - bottom, top
+     - 3.90
+     - 0.50
+
+.. list-table:: Extracted unit (``signoff extract signoff/tiles.toml cap_unit_p cap_unit_n``)
+   :header-rows: 1
+
+   * - Cell
+     - Top plate
+     - P to N wiring (fF)
+     - P to VSS (fF)
+     - N to VSS (fF)
+   * - cap_unit_p
+     - P
+     - 1.264
+     - 1.088
+     - 0.926
+   * - cap_unit_n
+     - N
+     - 1.264
+     - 0.926
+     - 1.088
+
+The MIM itself is 9.775 fF at the typical corner (CJ of 1.5 fF/µm² over
+6.25 µm² plus CJSW of 0.04 fF/µm over 10 µm). ``tests/test_unit_capacitance.py``
+recomputes this value from the kit's model files and compares it with an
+ngspice AC run of the kit's device (within 2 %) and with an AC run of the
+extracted cap_unit_p, whose P-to-N capacitance (11.04 fF in the run that wrote
+this page) must lie between 1.0 and 1.3 times the model value.
+
+Null tile and array
+-------------------
+
+``cap_null`` has the unit's ribs, spines and ports and no capacitor. It
+completes the last row of an array and is signed off only inside the arrays,
+because lvs refuses a schematic without a device.
+
+``cap_array(count, row_width)`` places ``count`` units in rows of
+``row_width``, from the bottom row up, and fills the rest of the last row with
+cap_null. Orientations alternate along rows and columns like a checkerboard,
+so the two sides of the node carry the same number of bottom plates to within
+one. A count or width that is not a positive whole number is refused.
+
+signoff/tiles.toml signs off both units and the arrays below. The unit bench
+(``benches/unit_capacitance.sp``) measures the P-to-N capacitance of the
+extracted cap_unit_p at every corner. In ``signoff run signoff/tiles.toml`` it
+read 10.10 fF at the fast corner and 11.98 fF at the slow one, inside the
+tile row's 8.5 to 12.5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Row width
+     - Null tiles
+     - Case
+   * - cap_array_n7_w4
+     - 7
+     - 4
+     - 1
+     - one unit short of a full row
+   * - cap_array_n8_w4
+     - 8
+     - 4
+     - 0
+     - full rows
+   * - cap_array_n9_w4
+     - 9
+     - 4
+     - 3
+     - one unit past a full row
+   * - cap_array_n24_w6
+     - 24
+     - 6
+     - 0
+     - size of a zero-capacitor array
+   * - cap_array_n126_w12
+     - 126
+     - 12
+     - 6
+     - size of node 1's array before predistortion
