@@ -20,7 +20,7 @@ views: $(BIN)/eritile
 
 test: views
 	$(BIN)/python -m pytest -q
-	$(BIN)/python -m mypy --strict eritile
+	$(BIN)/python -m mypy --strict eritile tests
 
 signoff: $(addprefix signoff-,$(CONFIGS))
 

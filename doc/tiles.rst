@@ -4,8 +4,11 @@ Tiles
 A tile is a frozen description (``eritile.tile.Tile``) with a rectangular
 boundary on the 100 nm placement grid, a list of ports, its shapes and the
 kit devices it holds. The same description writes the ngspice subcircuit
-(``eritile.netlist``) and the GDS (``eritile.layout``), in which every device
-is drawn by the kit's SG13_dev PCell. All shapes lie on the 5 nm grid.
+(``eritile.netlist``), the GDS (``eritile.layout``), in which every device is
+drawn by the kit's SG13_dev PCell, and the LEF abstract (``eritile.lef``). All
+shapes lie on the 5 nm grid. The abstract offers each port as a pin on its own
+metal and blocks every metal layer that the tile uses over the extent of that
+layer's shapes, so no route is offered through a tile.
 
 Ports and abutment
 ------------------

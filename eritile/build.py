@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 from typing import Callable, Sequence
 
-from eritile.layout import write_gds
+from eritile.layout import Writer
+from eritile.lef import lef_text
 from eritile.netlist import spice_deck
 from eritile.tile import Tile
 from eritile.tiles.capacitor import array_name, cap_array, cap_null, cap_unit
@@ -36,10 +37,15 @@ def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
         raise KeyError(f"no tile is named {', '.join(unknown)}")
     built = [makers[name]() for name in chosen]
     for tile in built:
-        write_gds(tile, out / "gds" / f"{tile.name}.gds")
-        netlist = out / "netlist" / f"{tile.name}.spice"
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(spice_deck(tile))
+        writer = Writer()
+        cell = writer.write(tile, out / "gds" / f"{tile.name}.gds")
+        for folder, suffix, text in (
+            ("netlist", "spice", spice_deck(tile)),
+            ("lef", "lef", lef_text(tile, writer.layout, cell)),
+        ):
+            path = out / folder / f"{tile.name}.{suffix}"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
     return [tile.name for tile in built]
 
 

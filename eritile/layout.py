@@ -17,7 +17,7 @@ def _layer(layout: db.Layout, layer: pdk.Layer) -> int:
     return layout.layer(layer.number, layer.datatype)
 
 
-def _pin_box(tile: Tile, port: Port) -> db.Box:
+def pin_box(tile: Tile, port: Port) -> db.Box:
     width = to_nanometres(tile.width)
     height = to_nanometres(tile.height)
     centre = to_nanometres(port.offset)
@@ -63,18 +63,20 @@ class Writer:
             cell.insert(db.CellInstArray(inner.cell_index(), transform))
         if labelled:
             for port in tile.ports:
-                box = _pin_box(tile, port)
+                box = pin_box(tile, port)
                 cell.shapes(_layer(self.layout, port.layer.pin)).insert(box)
                 cell.shapes(_layer(self.layout, port.layer.text)).insert(db.Text(port.net, db.Trans(box.center().to_v())))
         return cell
 
-    def write(self, tile: Tile, path: Path) -> None:
+    def write(self, tile: Tile, path: Path) -> db.Cell:
         top = self.cell(tile, labelled=True)
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
+        options.write_context_info = False
         options.add_cell(top.cell_index())
         self.layout.write(str(path), options)
+        return top
 
 
 def write_gds(tile: Tile, path: Path) -> None:

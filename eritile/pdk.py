@@ -10,8 +10,6 @@ from typing import Mapping
 
 import klayout.db as db
 
-from eritile.units import Micrometre, to_nanometres, um
-
 KIT = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -69,42 +67,6 @@ LAYERS: Mapping[str, Layer] = {
 ROUTING_LAYERS: Mapping[str, Layer] = {
     layer.name: layer for layer in (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
 }
-
-
-@dataclass(frozen=True)
-class MetalRule:
-    width: Micrometre
-    space: Micrometre
-
-
-@dataclass(frozen=True)
-class ViaRule:
-    size: Micrometre
-    space: Micrometre
-    enclosure_below: Micrometre
-    enclosure_above: Micrometre
-
-
-# values from the kit's DRC rule table (sg13g2_tech_default.json)
-METAL_RULES: Mapping[str, MetalRule] = {
-    "Metal3": MetalRule(um(0.20), um(0.21)),
-    "Metal4": MetalRule(um(0.20), um(0.21)),
-    "Metal5": MetalRule(um(0.20), um(0.21)),
-    "TopMetal1": MetalRule(um(1.64), um(1.64)),
-}
-VIA_RULES: Mapping[str, ViaRule] = {
-    "Via3": ViaRule(um(0.19), um(0.22), um(0.05), um(0.05)),
-    "Via4": ViaRule(um(0.19), um(0.22), um(0.05), um(0.05)),
-    "TopVia1": ViaRule(um(0.42), um(0.42), um(0.10), um(0.42)),
-}
-MIM_ENCLOSURE_BY_METAL5 = um(0.6)
-
-
-def on_grid(length: Micrometre, grid_nm: int = MANUFACTURING_GRID_NM) -> bool:
-    try:
-        return to_nanometres(length) % grid_nm == 0
-    except ValueError:
-        return False
 
 
 def kit_root() -> Path:

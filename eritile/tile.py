@@ -224,7 +224,7 @@ def tile_from_mapping(record: Mapping[str, Any]) -> Tile:
             width=um(_get(entry, "width", float, where)),
         ))
     shapes = []
-    for index, entry in enumerate(record.get("shapes", [])):
+    for index, entry in enumerate(_get(record, "shapes", list, name) if "shapes" in record else []):
         where = f"{name}: shape {index}"
         if not isinstance(entry, Mapping):
             raise TileError(f"{where} must be a table")

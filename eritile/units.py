@@ -17,7 +17,6 @@ Siemens = NewType("Siemens", float)
 Ampere = NewType("Ampere", float)
 Volt = NewType("Volt", float)
 Hertz = NewType("Hertz", float)
-SquareMicrometre = NewType("SquareMicrometre", float)
 FaradPerSquareMicrometre = NewType("FaradPerSquareMicrometre", float)
 FaradPerMicrometre = NewType("FaradPerMicrometre", float)
 
@@ -28,33 +27,15 @@ def um(value: float) -> Micrometre:
     return Micrometre(float(value))
 
 
-def farad(value: float) -> Farad:
-    return Farad(float(value))
-
-
-def femtofarad(value: float) -> Farad:
-    return Farad(float(value) * 1e-15)
-
-
-def picofarad(value: float) -> Farad:
-    return Farad(float(value) * 1e-12)
-
-
-def to_femtofarad(value: Farad) -> float:
+def to_femtofarad(value: float) -> float:
     return float(value) * 1e15
-
-
-def siemens(value: float) -> Siemens:
-    return Siemens(float(value))
-
-
-def hertz(value: float) -> Hertz:
-    return Hertz(float(value))
 
 
 def to_nanometres(length: Micrometre) -> int:
     """Integer nanometres of a length, refused unless it is whole."""
     scaled = float(length) * NANOMETRES_PER_MICROMETRE
+    if not math.isfinite(scaled):
+        raise ValueError(f"{length} um is not a finite length")
     whole = round(scaled)
     if not math.isclose(scaled, whole, abs_tol=1e-6):
         raise ValueError(f"{length} um is not a whole number of nanometres")

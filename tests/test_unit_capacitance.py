@@ -109,7 +109,9 @@ def test_tile_limits() -> None:
 
 
 def test_cmim_size() -> None:
-    assert cmim_size(EXTRACTED) == (pytest.approx(2.5e-6), pytest.approx(2.5e-6))
+    width, length = cmim_size(EXTRACTED)
+    assert width == pytest.approx(2.5e-6)
+    assert length == pytest.approx(2.5e-6)
 
 
 @pytest.mark.parametrize(

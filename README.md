@@ -8,14 +8,14 @@ predistorted so that its node lands on the prototype's value. The first
 product is ellip3, a 10 MHz third-order elliptic low-pass filter with fully
 balanced OTAs, CMFB and a constant-gm bias.
 
-One frozen description of each tile writes its ngspice netlist and its GDS
-(through klayout.db and the kit's SG13_dev PCells), so the two views can't
-drift apart. The reference manual is in doc/.
+One frozen description of each tile writes its ngspice netlist, its GDS
+(through klayout.db and the kit's SG13_dev PCells) and its LEF abstract, so
+the views can't drift apart. The reference manual is in doc/.
 
 ## Fresh machine
 
 ```
-make          # creates .venv, installs eritile, builds every layout and netlist into build/
+make          # creates .venv, installs eritile, builds every layout, netlist and LEF into build/
 make test     # pytest and mypy --strict
 ```
 
@@ -45,7 +45,7 @@ loads.
 
 | path | contents |
 |---|---|
-| eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS |
+| eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS and LEF |
 | eritile/tiles/ | one module for each family of tiles |
 | benches/ | ngspice testbenches that `signoff` runs on extracted netlists |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
