@@ -330,22 +330,26 @@ class Assembly:
     def _check_pair(self, first: Placement, second: Placement) -> list[tuple[Placement, Port, Placement, Port]]:
         ax0, ay0, ax1, ay1 = first.box()
         bx0, by0, bx1, by1 = second.box()
-        if min(ax1, bx1) > max(ax0, bx0) and min(ay1, by1) > max(ay0, by0):
+        beside = min(ay1, by1) > max(ay0, by0)
+        stacked = min(ax1, bx1) > max(ax0, bx0)
+        if beside and stacked:
             raise AbutmentError(f"{self.name}: {first.describe()} and {second.describe()} overlap")
-        if ax1 == bx0 and min(ay1, by1) > max(ay0, by0):
-            edges = [(first, Edge.RIGHT, second), (second, Edge.LEFT, first)]
-            shared = (2 * max(ay0, by0), 2 * min(ay1, by1))
-        elif bx1 == ax0 and min(ay1, by1) > max(ay0, by0):
-            edges = [(first, Edge.LEFT, second), (second, Edge.RIGHT, first)]
-            shared = (2 * max(ay0, by0), 2 * min(ay1, by1))
-        elif ay1 == by0 and min(ax1, bx1) > max(ax0, bx0):
-            edges = [(first, Edge.TOP, second), (second, Edge.BOTTOM, first)]
-            shared = (2 * max(ax0, bx0), 2 * min(ax1, bx1))
-        elif by1 == ay0 and min(ax1, bx1) > max(ax0, bx0):
-            edges = [(first, Edge.BOTTOM, second), (second, Edge.TOP, first)]
-            shared = (2 * max(ax0, bx0), 2 * min(ax1, bx1))
+        if ax1 == bx0 and beside:
+            facing = Edge.RIGHT
+        elif bx1 == ax0 and beside:
+            facing = Edge.LEFT
+        elif ay1 == by0 and stacked:
+            facing = Edge.TOP
+        elif by1 == ay0 and stacked:
+            facing = Edge.BOTTOM
         else:
             return []
+        edges = [(first, facing, second), (second, _FACING[facing], first)]
+        if facing.vertical:
+            shared = (2 * max(ay0, by0), 2 * min(ay1, by1))
+        else:
+            shared = (2 * max(ax0, bx0), 2 * min(ax1, bx1))
+
         joined = []
         for owner, edge, other in edges:
             for port in owner.tile.ports:
