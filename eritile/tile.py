@@ -6,7 +6,7 @@ import json
 from dataclasses import dataclass, field
 from enum import Enum
 from pathlib import Path
-from typing import Any, Iterable, Mapping
+from typing import Any, Mapping
 
 from eritile.pdk import LAYERS, MANUFACTURING_GRID_NM, PLACEMENT_GRID_NM, ROUTING_LAYERS, Layer
 from eritile.units import Micrometre, from_nanometres, to_nanometres, um
@@ -55,9 +55,6 @@ class Rect:
         if box[2] <= box[0] or box[3] <= box[1]:
             raise TileError(f"{what} ({self.x0}, {self.y0}; {self.x1}, {self.y1}) is empty")
         return box[0], box[1], box[2], box[3]
-
-    def moved(self, dx: Micrometre, dy: Micrometre) -> Rect:
-        return Rect(self.layer, um(self.x0 + dx), um(self.y0 + dy), um(self.x1 + dx), um(self.y1 + dy))
 
 
 @dataclass(frozen=True)
@@ -383,11 +380,8 @@ class Assembly:
                 return candidate
         return None
 
-    def build(self, exposed: Iterable[str] | None = None) -> Tile:
-        """The assembled tile, with every outer port exposed.
-
-        exposed, where given, keeps only the outer ports of those roles.
-        """
+    def build(self) -> Tile:
+        """The assembled tile, whose ports are those left on its outer edges."""
         joined = self.check()
         nets = _Nets()
         for placement in self.placements:
@@ -410,7 +404,6 @@ class Assembly:
                 roles.setdefault(nets.find((placement.instance, port.net)), set()).add(port.role)
         names = self._net_names(nets, roles)
 
-        wanted = set(exposed) if exposed is not None else None
         joined_ports = {(first.instance, port.name) for first, port, _, _ in joined}
         joined_ports |= {(second.instance, port.name) for _, _, second, port in joined}
         ports: list[Port] = []
@@ -425,8 +418,6 @@ class Assembly:
                     raise AbutmentError(
                         f"{self.name}: port {port.name} of {placement.describe()} faces no tile and is not on the outer edge"
                     )
-                if wanted is not None and port.role not in wanted:
-                    continue
                 shift = (py - y0) if port.edge.vertical else (px - x0)
                 ports.append(Port(
                     name=f"{port.name}_{placement.instance}",
