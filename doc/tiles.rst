@@ -42,6 +42,11 @@ Metal5 landing beside the bottom plate, which drops to the other rib. The two
 orientations mirror the capacitor stack about the middle of the tile and leave
 the ribs in place, so both have the same ports.
 
+The tile is 6.0 µm tall, not 4.5 µm as first estimated, because the landing
+needs its own Metal5 island with TopVia1 and TopMetal1 needs 1.64 µm of space
+to the neighbouring tiles' straps. A unit therefore takes 27 µm², and 410
+units about 11,100 µm².
+
 .. list-table::
    :header-rows: 1
 
