@@ -46,7 +46,7 @@ class Writer:
         key = tile.name if labelled else tile.name + "_core"
         if key in self.cells:
             return self.cells[key]
-        cell = self.layout.create_cell(key if not labelled else tile.name)
+        cell = self.layout.create_cell(key)
         self.cells[key] = cell
         for rect in tile.shapes:
             cell.shapes(_layer(self.layout, rect.layer)).insert(db.Box(*rect.nanometres()))
