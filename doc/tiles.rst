@@ -115,7 +115,8 @@ cap_null. Orientations alternate along rows and columns like a checkerboard,
 so the two sides of the node carry the same number of bottom plates to within
 one. A count or width that is not a positive whole number is refused.
 
-signoff/tiles.toml signs off both units and the arrays below. The unit bench
+signoff/tiles.toml signs off both units and the arrays below. Their
+extractions are the characterisation tables of the Predistortion page. The unit bench
 (``benches/unit_capacitance.sp``) measures the P-to-N capacitance of the
 extracted cap_unit_p at every corner. In ``signoff run signoff/tiles.toml`` it
 read 10.10 fF at the fast corner and 11.98 fF at the slow one, inside the
@@ -144,11 +145,26 @@ tile row's 8.5 to 12.5 fF.
      - 4
      - 3
      - one unit past a full row
+   * - cap_array_n16_w4
+     - 16
+     - 4
+     - 0
+     - a fourth full row, for the array fit
    * - cap_array_n24_w6
      - 24
      - 6
      - 0
      - size of a zero-capacitor array
+   * - cap_array_n40_w8
+     - 40
+     - 8
+     - 0
+     - a third row width, for the array fit
+   * - cap_array_n60_w12
+     - 60
+     - 12
+     - 0
+     - full rows of node 1's width, for the array fit
    * - cap_array_n126_w12
      - 126
      - 12

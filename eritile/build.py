@@ -14,8 +14,11 @@ from eritile.netlist import spice_deck
 from eritile.tile import Tile
 from eritile.tiles.capacitor import array_name, cap_array, cap_null, cap_unit
 
-# arrays just below, at and just above a full row, the zero array and node 1
-ARRAY_CASES: tuple[tuple[int, int], ...] = ((7, 4), (8, 4), (9, 4), (24, 6), (126, 12))
+# arrays just below, at and just above a full row, the zero array and node 1,
+# and three more sizes so that the characterisation fit has spare points
+ARRAY_CASES: tuple[tuple[int, int], ...] = (
+    (7, 4), (8, 4), (9, 4), (16, 4), (24, 6), (40, 8), (60, 12), (126, 12),
+)
 
 
 def tiles() -> dict[str, Callable[[], Tile]]:
@@ -50,12 +53,21 @@ def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
 
 
 def main(arguments: Sequence[str] | None = None) -> int:
+    given = list(sys.argv[1:] if arguments is None else arguments)
+    if given and given[0] in ("characterise", "size"):
+        from eritile import characterise, predistort
+
+        command = characterise.main if given[0] == "characterise" else predistort.main
+        return command(given[1:])
+
     parser = argparse.ArgumentParser(prog="eritile")
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="write GDS and netlists")
     build_command.add_argument("tiles", nargs="*", help="tiles to build (default: all)")
     build_command.add_argument("--out", type=Path, default=Path("build"))
-    options = parser.parse_args(arguments)
+    commands.add_parser("characterise", help="characterisation tables from signoff extract")
+    commands.add_parser("size", help="unit counts of a node file and the build report")
+    options = parser.parse_args(given)
     if options.command == "build":
         for name in build(options.out, options.tiles):
             print(f"built {name}")

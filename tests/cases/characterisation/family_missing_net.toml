@@ -1,0 +1,28 @@
+# an array family table as make characterise writes it, kept as a test input
+family = "cap_array"
+model = "fixed + per_row * rows + per_column * columns + per_site * rows * columns + per_unit_p * units_p + per_unit_n * units_n"
+cells = ["cap_array_n126_w12", "cap_array_n16_w4", "cap_array_n24_w6", "cap_array_n40_w8", "cap_array_n60_w12", "cap_array_n7_w4", "cap_array_n8_w4", "cap_array_n9_w4", "cap_unit_n", "cap_unit_p"]
+
+[[capacitance]]
+nets = ["P", "N"]
+fixed = -0.0328
+per_row = -0.7720
+per_column = -0.5279
+per_site = 0.8036
+per_unit_p = 1.8447
+per_unit_n = 1.7067
+worst_residual = 0.0906
+worst_cell = "cap_array_n7_w4"
+unit = "fF"
+
+[[capacitance]]
+nets = ["P", "VSS"]
+fixed = -0.0216
+per_row = 0.4685
+per_column = 0.3055
+per_site = 0.1701
+per_unit_p = 0.1683
+per_unit_n = 0.0084
+worst_residual = -0.0158
+worst_cell = "cap_array_n8_w4"
+unit = "fF"
