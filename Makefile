@@ -2,11 +2,12 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIGS := tiles bias ellip3
+NODES := eritile/filters/ellip3_nodes.toml
 
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views test signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views characterise test signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -17,6 +18,11 @@ $(BIN)/eritile: pyproject.toml
 
 views: $(BIN)/eritile
 	$(BIN)/eritile build --out build
+	$(BIN)/eritile size $(NODES) --out build/predistortion.txt
+	$(BIN)/eritile size $(NODES) --uncompensated --out build/predistortion_uncompensated.txt
+
+characterise: views
+	$(BIN)/eritile characterise $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS)))
 
 test: views
 	$(BIN)/python -m pytest -q

@@ -1,0 +1,3 @@
+unit = "fF"
+[ota
+input = 22.4

@@ -15,13 +15,17 @@ the views can't drift apart. The reference manual is in doc/.
 ## Fresh machine
 
 ```
-make          # creates .venv, installs eritile, builds every layout, netlist and LEF into build/
-make test     # pytest and mypy --strict
+make              # creates .venv, installs eritile, builds every layout, netlist and LEF into build/,
+                  # and prints the unit-count report of the filter's nodes
+make characterise # signoff extract on every listed cell, tables into characterisation/
+make test         # pytest and mypy --strict
 ```
 
 `make signoff` runs `signoff run` on signoff/tiles.toml, signoff/bias.toml and
-signoff/ellip3.toml. .ci/run installs the Debian packages it needs, runs the
-three commands with a time budget for each step, and prints signoff/pending.
+signoff/ellip3.toml. .ci/run installs the Debian packages it needs, runs these
+commands with a time budget for each step, fails when the regenerated
+characterisation tables differ from the committed ones, and prints
+signoff/pending.
 
 ## Tools the project needs
 
@@ -45,9 +49,10 @@ loads.
 
 | path | contents |
 |---|---|
-| eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS and LEF |
+| eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS and LEF, characterisation and the unit-count rule |
 | eritile/tiles/ | one module for each family of tiles |
 | benches/ | ngspice testbenches that `signoff` runs on extracted netlists |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
+| characterisation/ | generated tables of every characterised tile and the capacitor-array fit |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files from elsewhere |
 | doc/ | the reference manual |
