@@ -230,9 +230,11 @@ folded-cascode candidate.
 Coverage
 --------
 
-Two of the covering checks run now. ``.ci/run`` times every step against its
-budget below on every run, and cap_null is signed off inside the cap_array
-cells that contain it. Every other test or run belongs to a later part. Until
+Four of the covering checks run now. ``.ci/run`` times every step against its
+budget below on every run, cap_null is signed off inside the cap_array cells
+that contain it, ``make`` prints the build report of the unit-count rule, and
+pytest compares the array table's site entry with an estimate from the tile's
+geometry. Every other test or run belongs to a later part. Until
 it exists, its open row stays on the pending list (signoff/pending), which CI
 prints, and no release is cut while its configuration holds a row. Stretch
 rows are measured and printed and gate nothing.
@@ -278,9 +280,10 @@ rows are measured and printed and gate nothing.
      - none (stretch)
    * - 4
      - build report with the requested and realised capacitance and the
-       rounding error of every node
-     - release 1, unit-count part
-     - ``eritile:characterisation:*``
+       rounding error of every node (build/predistortion.txt, printed by
+       ``make``; Predistortion page)
+     - now
+     - none
    * -
      - f3db row at every corner and crossing
      - release 3
@@ -324,9 +327,9 @@ rows are measured and printed and gate nothing.
      - none
    * -
      - a characterisation table entry against a parallel-plate and fringe
-       estimate from the tile's geometry
-     - release 1, next part
-     - ``eritile:crosscheck:rib_estimate``
+       estimate from the tile's geometry (tests/test_rib_estimate.py)
+     - now
+     - none
    * - 10
      - OTA study tables, with the phase of G at 10 and 22 MHz
      - release 2
@@ -387,7 +390,7 @@ rows are measured and printed and gate nothing.
      - 3 min
    * - pytest and mypy
      - 5 min
-   * - characterisation (run once the unit-count part lands)
+   * - characterisation
      - 5 min
    * - signoff tiles
      - 5 min
