@@ -295,9 +295,9 @@ will choose floor or ceiling for every array jointly to bring it down.
 Cross-checks
 ------------
 
-``tests/test_predistort.py`` works node 1 of tests/cases/predistortion/ by
-hand from the coefficients of the array table and compares every step with
-the rule: the half-circuit terms, C_io = 401.8 fF, the counts 106, 81 and 83
+``tests/test_predistort.py`` writes out a hand calculation of node 1 of
+tests/cases/predistortion/ from the coefficients of the array table and
+compares every step with the rule: the half-circuit terms, C_io = 401.8 fF, the counts 106, 81 and 83
 with 9, 7 and 7 rows, and a realised 2459.23 fF. The uncompensated count of
 126 in 11 rows and its realised 3537.40 fF are worked the same way.
 

@@ -490,8 +490,12 @@ def characterise(
     extracted: Path,
 ) -> tuple[list[Path], list[str]]:
     """Tables for every listed cell that the build makes; the cells it doesn't make are returned."""
-    listed = [entry for entry in listed_cells(configs)]
-    chosen = [entry for entry in listed if entry.cell in makers]
+    listed = listed_cells(configs)
+    first: dict[str, Listed] = {}
+    for entry in listed:
+        if entry.cell in makers:
+            first.setdefault(entry.cell, entry)
+    chosen = list(first.values())
     unbuilt = sorted({entry.cell for entry in listed if entry.cell not in makers})
 
     for entry in chosen:

@@ -48,8 +48,8 @@ def plain_node(requested: float, io: float = 0.0, fixed: float = 0.0, per_row: f
 
 # hand calculation
 
-def test_node_1_by_hand() -> None:
-    """Node 1 from the test case, worked by hand from the array table's coefficients (fF).
+def test_node_1_hand_calculation() -> None:
+    """Node 1 from the test case, as a hand calculation from the array table's coefficients (fF).
 
     Half circuit: 2 * (P to N) + ((P to VSS) + (N to VSS)) / 2
       fixed       2 * -0.0328 + (-0.0216 - 0.0230) / 2 = -0.0879
@@ -83,7 +83,7 @@ def test_node_1_by_hand() -> None:
     assert sizing.parasitic / FEMTO == pytest.approx(401.8 + 133.112 + 83 * 3.6345, abs=0.01)
 
 
-def test_node_1_uncompensated_by_hand() -> None:
+def test_node_1_uncompensated_hand_calculation() -> None:
     """N = round(2464 / 19.55) = round(126.04) = 126, in 11 rows; the node then holds
     401.8 + (-9.0687 + 11 * 20.31145) + 126 * 23.1845 = 3537.40 fF, 43.6 % over."""
     family = read_family(FAMILY)
