@@ -262,16 +262,19 @@ def table_text(table: Table) -> str:
 
 # reading tables back
 
-def _field(record: Mapping[str, Any], key: str, kind: type, where: str) -> Any:
+def field(
+    record: Mapping[str, Any], key: str, kind: type, where: str, error: type[ValueError] = CharacterisationError
+) -> Any:
+    """One value of a TOML record, of the given type; an integer passes as a float."""
     if key not in record:
-        raise CharacterisationError(f"{where}: {key} is missing")
+        raise error(f"{where}: {key} is missing")
     value: Any = record[key]
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
-        raise CharacterisationError(f"{where}: {key} must be {kind.__name__}, not {value!r}")
+        raise error(f"{where}: {key} must be {kind.__name__}, not {value!r}")
     if isinstance(value, float) and not math.isfinite(value):
-        raise CharacterisationError(f"{where}: {key} is not finite")
+        raise error(f"{where}: {key} is not finite")
     return value
 
 
@@ -291,14 +294,14 @@ def _entries(record: Mapping[str, Any], key: str, unit: str, where: str) -> list
     for index, entry in enumerate(entries):
         if not isinstance(entry, Mapping):
             raise CharacterisationError(f"{where}: {key} entry {index} must be a table")
-        found = _field(entry, "unit", str, f"{where}: {key} entry {index}")
+        found = field(entry, "unit", str, f"{where}: {key} entry {index}")
         if found != unit:
             raise CharacterisationError(f"{where}: {key} entry {index} is in {found}, the others in {unit}")
     return entries
 
 
 def _nets(entry: Mapping[str, Any], where: str) -> Pair:
-    nets = _field(entry, "nets", list, where)
+    nets = field(entry, "nets", list, where)
     if len(nets) != 2 or not all(isinstance(net, str) and net for net in nets) or nets[0] == nets[1]:
         raise CharacterisationError(f"{where}: nets must name two different nets, not {nets!r}")
     return nets[0], nets[1]
@@ -315,9 +318,9 @@ def read_table(path: Path, nets: Sequence[str]) -> Table:
     """A tile's table, refused unless it holds every pair of the given nets, in fF."""
     record = _load(path)
     where = str(path)
-    tile = _field(record, "tile", str, where)
-    parasitics = _field(record, "parasitics", str, where)
-    source = _field(record, "extraction", str, where)
+    tile = field(record, "tile", str, where)
+    parasitics = field(record, "parasitics", str, where)
+    source = field(record, "extraction", str, where)
     capacitance: dict[Pair, float] = {}
     for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
         what = f"{where}: capacitance entry {index}"
@@ -327,15 +330,15 @@ def read_table(path: Path, nets: Sequence[str]) -> Table:
                 raise CharacterisationError(f"{what}: unknown net {net}")
         if pair in capacitance or pair[::-1] in capacitance:
             raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
-        capacitance[pair] = _field(entry, "value", float, what)
+        capacitance[pair] = field(entry, "value", float, what)
     _complete(capacitance, nets, where)
     resistance: dict[str, float] = {}
     for index, entry in enumerate(_entries(record, "resistance", RESISTANCE_UNIT, where)):
         what = f"{where}: resistance entry {index}"
-        net = _field(entry, "net", str, what)
+        net = field(entry, "net", str, what)
         if net not in nets:
             raise CharacterisationError(f"{what}: unknown net {net}")
-        resistance[net] = _field(entry, "value", float, what)
+        resistance[net] = field(entry, "value", float, what)
     return Table(tile, parasitics, source, tuple(nets), capacitance, resistance)
 
 
@@ -388,13 +391,17 @@ class Family:
 
 def fit_arrays(tables: Mapping[str, Table]) -> Family:
     """Least-squares fit of every capacitance of the unit and array cells to the array model."""
-    shapes = {cell: array_shape(cell) for cell in sorted(tables)}
-    cells = [cell for cell, shape in shapes.items() if shape is not None]
+    shapes: dict[str, ArrayShape] = {}
+    for cell in sorted(tables):
+        shape = array_shape(cell)
+        if shape is not None:
+            shapes[cell] = shape
+    cells = list(shapes)
     if len(cells) < len(ARRAY_TERMS) + 1:
         raise CharacterisationError(
             f"{ARRAY_FAMILY}: {len(cells)} unit and array cells can't fit {len(ARRAY_TERMS)} terms with a residual"
         )
-    matrix = np.array([shapes[cell].terms() for cell in cells])  # type: ignore[union-attr]
+    matrix = np.array([shapes[cell].terms() for cell in cells])
     if np.linalg.matrix_rank(matrix) < len(ARRAY_TERMS):
         raise CharacterisationError(f"{ARRAY_FAMILY}: the cells {', '.join(cells)} don't separate the model's terms")
     nets = tables[cells[0]].nets
@@ -432,13 +439,13 @@ def read_family(path: Path) -> Family:
     """The array family's table, refused unless P to N, P to VSS and N to VSS are all there, in fF."""
     record = _load(path)
     where = str(path)
-    name = _field(record, "family", str, where)
+    name = field(record, "family", str, where)
     if name != ARRAY_FAMILY:
         raise CharacterisationError(f"{where}: family {name!r} is not {ARRAY_FAMILY}")
-    model = _field(record, "model", str, where)
+    model = field(record, "model", str, where)
     if model != ARRAY_MODEL:
         raise CharacterisationError(f"{where}: the model {model!r} is not the array model")
-    cells = _field(record, "cells", list, where)
+    cells = field(record, "cells", list, where)
     nets = ("P", "N")
     fits: dict[Pair, Fit] = {}
     for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
@@ -449,8 +456,8 @@ def read_family(path: Path) -> Family:
                 raise CharacterisationError(f"{what}: unknown net {net}")
         if pair in fits or pair[::-1] in fits:
             raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
-        coefficients = {term: _field(entry, term, float, what) for term in ARRAY_TERMS}
-        fits[pair] = Fit(coefficients, _field(entry, "worst_residual", float, what), _field(entry, "worst_cell", str, what))
+        coefficients = {term: field(entry, term, float, what) for term in ARRAY_TERMS}
+        fits[pair] = Fit(coefficients, field(entry, "worst_residual", float, what), field(entry, "worst_cell", str, what))
     _complete(fits, nets, where)
     return Family(name, tuple(str(cell) for cell in cells), nets, fits)
 

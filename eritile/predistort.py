@@ -15,7 +15,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Any, Mapping, Sequence
 
-from eritile.characterise import GROUND, CharacterisationError, Family, read_family
+from eritile.characterise import GROUND, CharacterisationError, Family, field, read_family
 from eritile.kit_models import read_cmim_model, unit_capacitance
 from eritile.pdk import ngspice_models
 from eritile.tiles.capacitor import MIM_SIDE
@@ -198,15 +198,9 @@ def model_unit(models: Path | None = None) -> Farad:
 
 
 def _field(record: Mapping[str, Any], key: str, kind: type, where: str) -> Any:
-    if key not in record:
-        raise PredistortionError(f"{where}: {key} is missing")
-    value: Any = record[key]
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if not isinstance(value, kind) or isinstance(value, bool):
-        raise PredistortionError(f"{where}: {key} must be {kind.__name__}, not {value!r}")
-    if isinstance(value, float) and (not math.isfinite(value) or value < 0):
-        raise PredistortionError(f"{where}: {key} must be a finite capacitance of at least zero, not {value!r}")
+    value = field(record, key, kind, where, PredistortionError)
+    if isinstance(value, float) and value < 0:
+        raise PredistortionError(f"{where}: {key} must be a capacitance of at least zero, not {value!r}")
     return value
 
 

@@ -157,6 +157,8 @@ def test_node_refused() -> None:
         ("node_missing_width.toml", "row_width is missing"),
         ("node_unknown_key.toml", "unknown key spare"),
         ("node_broken_toml.toml", "not a node file"),
+        ("node_negative_load.toml", "at least zero"),
+        ("node_negative_inputs.toml", "can't be negative"),
         ("no_such_node.toml", "no node file"),
     ],
 )
