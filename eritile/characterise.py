@@ -14,6 +14,7 @@ from typing import Any, Callable, Iterable, Mapping, Sequence
 
 import numpy as np
 
+from eritile.records import field, unordered
 from eritile.spice import parse_number
 from eritile.tiles.capacitor import array_layout
 
@@ -55,7 +56,6 @@ class Element:
 class Extraction:
     cell: str
     ports: tuple[str, ...]
-    devices: tuple[str, ...]
     capacitors: tuple[Element, ...]
     resistors: tuple[Element, ...]
 
@@ -95,7 +95,6 @@ def read_extraction(text: str, cell: str, source: str = "extraction") -> Extract
     """
     ports: tuple[str, ...] | None = None
     ended = False
-    devices: list[str] = []
     capacitors: list[Element] = []
     resistors: list[Element] = []
     for number, line in _cards(text, source):
@@ -118,7 +117,6 @@ def read_extraction(text: str, cell: str, source: str = "extraction") -> Extract
         elif head[0] == "x":
             if len(words) < 3:
                 raise CharacterisationError(f"{where}: device {words[0]} has no nodes or model")
-            devices.append(words[0])
         elif head[0] == "c":
             capacitors.append(_element(words, number, source))
         elif head[0] == "r":
@@ -129,7 +127,7 @@ def read_extraction(text: str, cell: str, source: str = "extraction") -> Extract
         raise CharacterisationError(f"{source}: no .subckt {cell}")
     if not ended:
         raise CharacterisationError(f"{source}: .subckt {cell} has no .ends")
-    return Extraction(cell, ports, tuple(devices), tuple(capacitors), tuple(resistors))
+    return Extraction(cell, ports, tuple(capacitors), tuple(resistors))
 
 
 def net_of(node: str, nets: Sequence[str]) -> str:
@@ -157,9 +155,9 @@ class Table:
     resistance: Mapping[str, float]
 
     def between(self, first: str, second: str) -> float:
-        for pair in ((first, second), (second, first)):
-            if pair in self.capacitance:
-                return self.capacitance[pair]
+        value = unordered(self.capacitance, first, second)
+        if value is not None:
+            return value
         raise CharacterisationError(f"{self.tile}: the table has no capacitance from {first} to {second}")
 
 
@@ -262,20 +260,8 @@ def table_text(table: Table) -> str:
 
 # reading tables back
 
-def field(
-    record: Mapping[str, Any], key: str, kind: type, where: str, error: type[ValueError] = CharacterisationError
-) -> Any:
-    """One value of a TOML record, of the given type; an integer passes as a float."""
-    if key not in record:
-        raise error(f"{where}: {key} is missing")
-    value: Any = record[key]
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if not isinstance(value, kind) or isinstance(value, bool):
-        raise error(f"{where}: {key} must be {kind.__name__}, not {value!r}")
-    if isinstance(value, float) and not math.isfinite(value):
-        raise error(f"{where}: {key} is not finite")
-    return value
+def _field(record: Mapping[str, Any], key: str, kind: type, where: str) -> Any:
+    return field(record, key, kind, where, CharacterisationError)
 
 
 def _load(path: Path) -> dict[str, Any]:
@@ -294,14 +280,14 @@ def _entries(record: Mapping[str, Any], key: str, unit: str, where: str) -> list
     for index, entry in enumerate(entries):
         if not isinstance(entry, Mapping):
             raise CharacterisationError(f"{where}: {key} entry {index} must be a table")
-        found = field(entry, "unit", str, f"{where}: {key} entry {index}")
+        found = _field(entry, "unit", str, f"{where}: {key} entry {index}")
         if found != unit:
             raise CharacterisationError(f"{where}: {key} entry {index} is in {found}, the others in {unit}")
     return entries
 
 
 def _nets(entry: Mapping[str, Any], where: str) -> Pair:
-    nets = field(entry, "nets", list, where)
+    nets = _field(entry, "nets", list, where)
     if len(nets) != 2 or not all(isinstance(net, str) and net for net in nets) or nets[0] == nets[1]:
         raise CharacterisationError(f"{where}: nets must name two different nets, not {nets!r}")
     return nets[0], nets[1]
@@ -318,9 +304,9 @@ def read_table(path: Path, nets: Sequence[str]) -> Table:
     """A tile's table, refused unless it holds every pair of the given nets, in fF."""
     record = _load(path)
     where = str(path)
-    tile = field(record, "tile", str, where)
-    parasitics = field(record, "parasitics", str, where)
-    source = field(record, "extraction", str, where)
+    tile = _field(record, "tile", str, where)
+    parasitics = _field(record, "parasitics", str, where)
+    source = _field(record, "extraction", str, where)
     capacitance: dict[Pair, float] = {}
     for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
         what = f"{where}: capacitance entry {index}"
@@ -330,15 +316,15 @@ def read_table(path: Path, nets: Sequence[str]) -> Table:
                 raise CharacterisationError(f"{what}: unknown net {net}")
         if pair in capacitance or pair[::-1] in capacitance:
             raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
-        capacitance[pair] = field(entry, "value", float, what)
+        capacitance[pair] = _field(entry, "value", float, what)
     _complete(capacitance, nets, where)
     resistance: dict[str, float] = {}
     for index, entry in enumerate(_entries(record, "resistance", RESISTANCE_UNIT, where)):
         what = f"{where}: resistance entry {index}"
-        net = field(entry, "net", str, what)
+        net = _field(entry, "net", str, what)
         if net not in nets:
             raise CharacterisationError(f"{what}: unknown net {net}")
-        resistance[net] = field(entry, "value", float, what)
+        resistance[net] = _field(entry, "value", float, what)
     return Table(tile, parasitics, source, tuple(nets), capacitance, resistance)
 
 
@@ -383,9 +369,9 @@ class Family:
     fits: Mapping[Pair, Fit]
 
     def coefficient(self, first: str, second: str, term: str) -> float:
-        for pair in ((first, second), (second, first)):
-            if pair in self.fits:
-                return self.fits[pair].coefficients[term]
+        fit = unordered(self.fits, first, second)
+        if fit is not None:
+            return fit.coefficients[term]
         raise CharacterisationError(f"{self.name}: the table has no capacitance from {first} to {second}")
 
 
@@ -439,13 +425,13 @@ def read_family(path: Path) -> Family:
     """The array family's table, refused unless P to N, P to VSS and N to VSS are all there, in fF."""
     record = _load(path)
     where = str(path)
-    name = field(record, "family", str, where)
+    name = _field(record, "family", str, where)
     if name != ARRAY_FAMILY:
         raise CharacterisationError(f"{where}: family {name!r} is not {ARRAY_FAMILY}")
-    model = field(record, "model", str, where)
+    model = _field(record, "model", str, where)
     if model != ARRAY_MODEL:
         raise CharacterisationError(f"{where}: the model {model!r} is not the array model")
-    cells = field(record, "cells", list, where)
+    cells = _field(record, "cells", list, where)
     nets = ("P", "N")
     fits: dict[Pair, Fit] = {}
     for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
@@ -456,8 +442,8 @@ def read_family(path: Path) -> Family:
                 raise CharacterisationError(f"{what}: unknown net {net}")
         if pair in fits or pair[::-1] in fits:
             raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
-        coefficients = {term: field(entry, term, float, what) for term in ARRAY_TERMS}
-        fits[pair] = Fit(coefficients, field(entry, "worst_residual", float, what), field(entry, "worst_cell", str, what))
+        coefficients = {term: _field(entry, term, float, what) for term in ARRAY_TERMS}
+        fits[pair] = Fit(coefficients, _field(entry, "worst_residual", float, what), _field(entry, "worst_cell", str, what))
     _complete(fits, nets, where)
     return Family(name, tuple(str(cell) for cell in cells), nets, fits)
 

@@ -15,9 +15,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Any, Mapping, Sequence
 
-from eritile.characterise import GROUND, CharacterisationError, Family, field, read_family
+from eritile.characterise import GROUND, CharacterisationError, Family, read_family
 from eritile.kit_models import read_cmim_model, unit_capacitance
 from eritile.pdk import ngspice_models
+from eritile.records import field
 from eritile.tiles.capacitor import MIM_SIDE
 from eritile.units import Farad
 
@@ -161,34 +162,27 @@ def size(node: Node, compensated: bool = True, max_iterations: int = MAX_ITERATI
 
 # nodes from the array table and a node file
 
+def family_term(family: Family, term: str) -> Farad:
+    """One term of the array table as a half-circuit capacitance."""
+    return Farad(half_circuit(
+        family.coefficient("P", "N", term),
+        family.coefficient("P", GROUND, term),
+        family.coefficient("N", GROUND, term),
+    ) / FEMTO)
+
+
 def array_routing(family: Family, row_width: int) -> RoutingPart:
     """The array's ribs and spines, as a fixed part and a part per row of the given width."""
-
-    def term(name: str) -> float:
-        return half_circuit(
-            family.coefficient("P", "N", name),
-            family.coefficient("P", GROUND, name),
-            family.coefficient("N", GROUND, name),
-        ) / FEMTO
-
     return RoutingPart(
         family.name,
-        Farad(term("fixed") + term("per_column") * row_width),
-        Farad(term("per_row") + term("per_site") * row_width),
+        Farad(family_term(family, "fixed") + family_term(family, "per_column") * row_width),
+        Farad(family_term(family, "per_row") + family_term(family, "per_site") * row_width),
     )
 
 
 def unit_parasitic(family: Family) -> Farad:
     """A unit's plate parasitics over a null site, averaged over both orientations."""
-    each = [
-        half_circuit(
-            family.coefficient("P", "N", term),
-            family.coefficient("P", GROUND, term),
-            family.coefficient("N", GROUND, term),
-        )
-        for term in ("per_unit_p", "per_unit_n")
-    ]
-    return Farad(sum(each) / len(each) / FEMTO)
+    return Farad((family_term(family, "per_unit_p") + family_term(family, "per_unit_n")) / 2)
 
 
 def model_unit(models: Path | None = None) -> Farad:
@@ -239,8 +233,6 @@ def read_nodes(path: Path, family: Family, unit: Farad) -> list[Node]:
             raise PredistortionError(f"{what} ({name}): port counts can't be negative")
         io = counts[0] * port_input + counts[1] * port_output + _field(entry, "load", float, f"{what} ({name})")
         row_width = counts[2]
-        if row_width <= 0:
-            raise PredistortionError(f"{what} ({name}): the row width must be positive")
         nodes.append(Node(
             name=name,
             requested=Farad(_field(entry, "requested", float, f"{what} ({name})") / FEMTO),

@@ -8,6 +8,7 @@ from enum import Enum
 from pathlib import Path
 from typing import Any, Mapping
 
+from eritile import records
 from eritile.pdk import LAYERS, MANUFACTURING_GRID_NM, PLACEMENT_GRID_NM, ROUTING_LAYERS, Layer
 from eritile.units import Micrometre, from_nanometres, to_nanometres, um
 
@@ -178,14 +179,7 @@ class Tile:
 # descriptions read from files
 
 def _get(record: Mapping[str, Any], key: str, kind: type, where: str) -> Any:
-    if key not in record:
-        raise TileError(f"{where}: {key} is missing")
-    value = record[key]
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if not isinstance(value, kind) or isinstance(value, bool):
-        raise TileError(f"{where}: {key} must be {kind.__name__}, not {value!r}")
-    return value
+    return records.field(record, key, kind, where, TileError)
 
 
 def _layer(name: str, where: str) -> Layer:
