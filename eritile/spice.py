@@ -12,6 +12,7 @@ from pathlib import Path
 from typing import Mapping, Sequence
 
 NGSPICE = "ngspice"
+SINGLE_THREAD = "set num_threads=1"
 
 SCALE_FACTORS: Mapping[str, float] = {
     "t": 1e12,
@@ -54,11 +55,21 @@ def parse_number(text: str) -> float:
     return value
 
 
+def write_spiceinit(source: Path, target: Path) -> None:
+    """A copy of the kit's start-up file that holds ngspice to one thread."""
+    text = source.read_text()
+    if not text.endswith("\n"):
+        text += "\n"
+    target.write_text(text + SINGLE_THREAD + "\n")
+
+
 def run_ngspice(deck: str, folder: Path, kit: Path, name: str = "deck") -> Run:
     """Write the deck into folder and run it there in batch mode.
 
     The kit's .spiceinit is copied beside the deck, because ngspice reads it
     from the working folder, and it loads the OSDI models from $PDK_ROOT/$PDK.
+    The copy ends with `set num_threads=1`, because this ngspice starts two
+    OpenMP threads otherwise, whatever OMP_NUM_THREADS says.
     ngspice exits with 0 after most errors of a .control section, so every
     line of output that starts with "error" fails the run as well.
     """
@@ -69,13 +80,13 @@ def run_ngspice(deck: str, folder: Path, kit: Path, name: str = "deck") -> Run:
         raise SpiceError(f"{NGSPICE} is not on PATH")
 
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    write_spiceinit(spiceinit, folder / ".spiceinit")
     path = folder / f"{name}.cir"
     path.write_text(deck)
 
-    # one thread, and the kit named for the .spiceinit in place of the machine's default
+    # the kit named for the .spiceinit in place of the machine's default
     environment = dict(os.environ)
-    environment.update(PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    environment.update(PDK_ROOT=str(kit.parent), PDK=kit.name)
     result = subprocess.run(
         [NGSPICE, "-b", path.name],
         cwd=folder,

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from eritile.pdk import kit_root
-from eritile.spice import SpiceError, parse_number, printed_value, simulate
+from eritile import spice
+from eritile.spice import SpiceError, parse_number, printed_value, run_ngspice, simulate
 
 DIVIDER = """resistive divider
 R1 top middle 1k
@@ -63,6 +64,39 @@ def test_value_printed_twice() -> None:
 def test_divider(tmp_path: Path) -> None:
     assert simulate(DIVIDER, tmp_path, kit_root(), ["half"]) == {"half": pytest.approx(1.5, rel=1e-9)}
     assert (tmp_path / ".spiceinit").is_file()
+
+
+THREADS = """thread count
+R1 top 0 1k
+V1 top 0 DC 1
+.control
+op
+if $?num_threads
+  echo threads = $num_threads
+else
+  echo threads = unset
+end
+.endc
+.end
+"""
+
+
+def threads(output: str) -> str:
+    lines = [line.split("=", 1)[1].strip() for line in output.splitlines() if line.startswith("threads =")]
+    assert len(lines) == 1, output
+    return lines[0]
+
+
+def test_one_thread(tmp_path: Path) -> None:
+    run = run_ngspice(THREADS, tmp_path, kit_root())
+    assert threads(run.output) == "1"
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
+
+
+def test_thread_line_removed(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setattr(spice, "SINGLE_THREAD", "* no thread setting")
+    run = run_ngspice(THREADS, tmp_path, kit_root())
+    assert threads(run.output) != "1"
 
 
 def test_deck_that_errors(tmp_path: Path) -> None:
