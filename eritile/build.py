@@ -12,12 +12,29 @@ from eritile.layout import Writer
 from eritile.lef import lef_text
 from eritile.netlist import spice_deck
 from eritile.tile import Tile
+from eritile.tiles.active import Sources, diffpair, diffpair_name, guard_ring_wrapper, mirror, mirror_name
 from eritile.tiles.capacitor import array_name, cap_array, cap_null, cap_unit
+from eritile.tiles.mos import Kind
 
 # arrays just below, at and just above a full row, the zero array and node 1,
 # and three more sizes so that the characterisation fit has spare points
 ARRAY_CASES: tuple[tuple[int, int], ...] = (
     (7, 4), (8, 4), (9, 4), (16, 4), (24, 6), (40, 8), (60, 12), (126, 12),
+)
+
+
+# input pairs over the plan's lengths in both source forms: width and length
+# per device in um, finger width in um
+DIFFPAIR_CASES: tuple[tuple[float, float, float, Sources], ...] = (
+    (16.0, 0.5, 1.0, "joined"),
+    (40.0, 1.0, 2.5, "split"),
+    (8.0, 2.0, 1.0, "split"),
+)
+
+# mirrors: kind, input and output units, unit width, length and finger width in um
+MIRROR_CASES: tuple[tuple[Kind, tuple[int, int], float, float, float], ...] = (
+    ("nmos", (1, 2), 8.0, 2.0, 2.0),
+    ("pmos", (1, 1), 16.0, 1.0, 2.0),
 )
 
 
@@ -29,6 +46,11 @@ def tiles() -> dict[str, Callable[[], Tile]]:
     }
     for count, width in ARRAY_CASES:
         makers[array_name(count, width)] = functools.partial(cap_array, count, width)
+    for width_um, length, finger, sources in DIFFPAIR_CASES:
+        makers[diffpair_name(width_um, length, sources)] = functools.partial(diffpair, width_um, length, finger, sources)
+    for kind, ratio, width_um, length, finger in MIRROR_CASES:
+        makers[mirror_name(kind, ratio, width_um, length)] = functools.partial(mirror, kind, ratio, width_um, length, finger)
+    makers["guard_ring_wrapper"] = guard_ring_wrapper
     return makers
 
 
