@@ -137,6 +137,13 @@ def net_of(node: str, nets: Sequence[str]) -> str:
     base = node.split(PIECE, 1)[0]
     if base in nets:
         return base
+
+    # Magic writes unlabelled inner nets in lower case
+    matches = [net for net in nets if net.lower() == base.lower()]
+    if len(matches) > 1:
+        raise CharacterisationError(f"node {node} matches {' and '.join(matches)}, which differ only in case")
+    if matches:
+        return matches[0]
     raise CharacterisationError(f"node {node} belongs to no net of the tile ({', '.join(nets)})")
 
 
@@ -173,7 +180,8 @@ def _effective_resistance(net: str, resistors: Sequence[Element]) -> float:
     nodes = sorted({node for element in resistors for node in (element.first, element.second)})
     if not nodes:
         return 0.0
-    if net not in nodes:
+    named = [node for node in nodes if node == net] or [node for node in nodes if node.lower() == net.lower()]
+    if len(named) != 1:
         raise CharacterisationError(f"the resistor network of {net} never reaches its port node {net}")
     index = {node: position for position, node in enumerate(nodes)}
     conductance = np.zeros((len(nodes), len(nodes)))
@@ -186,7 +194,7 @@ def _effective_resistance(net: str, resistors: Sequence[Element]) -> float:
         conductance[b, b] += g
         conductance[a, b] -= g
         conductance[b, a] -= g
-    port = index[net]
+    port = index[named[0]]
     keep = [position for position in range(len(nodes)) if position != port]
     reduced = conductance[np.ix_(keep, keep)]
     try:

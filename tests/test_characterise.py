@@ -104,6 +104,33 @@ def test_rc_port_node_missing() -> None:
         tabulate(read_extraction(text, "rc_two_branches"), (), "rc", "no port")
 
 
+INNER = """.subckt pair A B
+X0 A G xa VSS sg13_lv_nmos w=2u l=1u
+Cw0 xa A 1e-15
+Cw1 xa__2 untied_substrate 2e-15
+Cw2 B A 3e-15
+.ends pair
+"""
+
+
+def test_inner_net_lower_case() -> None:
+    table = tabulate(read_extraction(INNER, "pair"), ("XA",), "c", "inner")
+    assert table.between("XA", "A") == pytest.approx(1.0)
+    assert table.between("XA", GROUND) == pytest.approx(2.0)
+    assert table.between("A", "B") == pytest.approx(3.0)
+
+
+def test_inner_net_resistance() -> None:
+    text = INNER.replace("Cw0 xa A 1e-15", "Cw0 xa A 1e-15\nRw0 xa xa__2 40\nRw1 xa__2 xa__3 10")
+    table = tabulate(read_extraction(text, "pair"), ("XA",), "rc", "inner")
+    assert table.resistance["XA"] == pytest.approx(50.0)
+
+
+def test_inner_net_ambiguous_case() -> None:
+    with pytest.raises(CharacterisationError, match="differ only in case"):
+        tabulate(read_extraction(INNER, "pair"), ("XA", "Xa"), "c", "inner")
+
+
 # tables read back
 
 def test_table_round_trip(tmp_path: Path) -> None:
