@@ -54,11 +54,16 @@ def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
 
 def main(arguments: Sequence[str] | None = None) -> int:
     given = list(sys.argv[1:] if arguments is None else arguments)
-    if given and given[0] in ("characterise", "size"):
+    if given and given[0] in ("characterise", "size", "check-guard-rings"):
         from eritile import characterise, predistort
+        from eritile.checks import guard_rings
 
-        command = characterise.main if given[0] == "characterise" else predistort.main
-        return command(given[1:])
+        forwarded = {
+            "characterise": characterise.main,
+            "size": predistort.main,
+            "check-guard-rings": guard_rings.main,
+        }
+        return forwarded[given[0]](given[1:])
 
     parser = argparse.ArgumentParser(prog="eritile")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +72,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
     build_command.add_argument("--out", type=Path, default=Path("build"))
     commands.add_parser("characterise", help="characterisation tables from signoff extract")
     commands.add_parser("size", help="unit counts of a node file and the build report")
+    commands.add_parser("check-guard-rings", help="closed VSS guard ring around every MOS device of a GDS")
     options = parser.parse_args(given)
     if options.command == "build":
         for name in build(options.out, options.tiles):

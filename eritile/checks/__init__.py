@@ -1,0 +1,1 @@
+"""Layout checks that extraction can't make."""
