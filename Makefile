@@ -4,10 +4,14 @@ BIN := $(VENV)/bin
 CONFIGS := tiles bias ellip3
 NODES := eritile/filters/ellip3_nodes.toml
 
+# the package runs from this folder's sources, not from wherever the venv's
+# editable install points, so a patched copy of the project builds its own
+ERITILE := $(BIN)/python -m eritile
+
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views characterise test signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views characterise check-guard-rings test signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -17,12 +21,15 @@ $(BIN)/eritile: pyproject.toml
 	touch $@
 
 views: $(BIN)/eritile
-	$(BIN)/eritile build --out build
-	$(BIN)/eritile size $(NODES) --out build/predistortion.txt
-	$(BIN)/eritile size $(NODES) --uncompensated --out build/predistortion_uncompensated.txt
+	$(ERITILE) build --out build
+	$(ERITILE) size $(NODES) --out build/predistortion.txt
+	$(ERITILE) size $(NODES) --uncompensated --out build/predistortion_uncompensated.txt
 
 characterise: views
-	$(BIN)/eritile characterise $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS)))
+	$(ERITILE) characterise $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS)))
+
+check-guard-rings: views
+	$(ERITILE) check-guard-rings $$($(ERITILE) tiles --mos | sed 's|.*|build/gds/&.gds|')
 
 test: views
 	$(BIN)/python -m pytest -q

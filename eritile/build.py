@@ -54,6 +54,13 @@ def tiles() -> dict[str, Callable[[], Tile]]:
     return makers
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def holds_mos(tile: Tile) -> bool:
+    return any(device.model in MOS_MODELS for device in tile.all_devices())
+
+
 def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
     makers = tiles()
     chosen = list(names) if names else list(makers)
@@ -95,10 +102,16 @@ def main(arguments: Sequence[str] | None = None) -> int:
     commands.add_parser("characterise", help="characterisation tables from signoff extract")
     commands.add_parser("size", help="unit counts of a node file and the build report")
     commands.add_parser("check-guard-rings", help="closed VSS guard ring around every MOS device of a GDS")
+    list_command = commands.add_parser("tiles", help="names of the tiles that the build makes")
+    list_command.add_argument("--mos", action="store_true", help="only tiles that hold a MOS device")
     options = parser.parse_args(given)
     if options.command == "build":
         for name in build(options.out, options.tiles):
             print(f"built {name}")
+    elif options.command == "tiles":
+        for name, maker in tiles().items():
+            if not options.mos or holds_mos(maker()):
+                print(name)
     return 0
 
 
