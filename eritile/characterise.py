@@ -15,6 +15,7 @@ from typing import Any, Callable, Iterable, Mapping, Sequence
 import numpy as np
 
 from eritile.records import field, unordered
+from eritile.small_signal import PairFigures, SmallSignalError, measure_pair, source_nets
 from eritile.spice import parse_number
 from eritile.tiles.capacitor import array_layout
 
@@ -23,6 +24,9 @@ SUBSTRATE_NODES = ("0", "untied_substrate")
 PIECE = "__"
 CAPACITANCE_UNIT = "fF"
 RESISTANCE_UNIT = "ohm"
+TRANSCONDUCTANCE_UNIT = "uS"
+CURRENT_UNIT = "uA"
+VOLTAGE_UNIT = "V"
 FEMTO = 1e15
 DECIMALS = 4
 COMMAND = "make characterise"
@@ -251,7 +255,7 @@ def _number(value: float) -> str:
     return "0.0000" if text == "-0.0000" else text
 
 
-def table_text(table: Table) -> str:
+def table_text(table: Table, figures: PairFigures | None = None) -> str:
     lines = [
         HEADER,
         f'tile = "{table.tile}"',
@@ -263,7 +267,29 @@ def table_text(table: Table) -> str:
                   f'unit = "{CAPACITANCE_UNIT}"']
     for net, value in table.resistance.items():
         lines += ["", "[[resistance]]", f'net = "{net}"', f"value = {_number(value)}", f'unit = "{RESISTANCE_UNIT}"']
+    if figures is not None:
+        lines += pair_lines(figures)
     return "\n".join(lines) + "\n"
+
+
+def pair_lines(figures: PairFigures) -> list[str]:
+    """The pair's operating point, gm and port capacitances, from ngspice on the extracted netlist."""
+    lines = [
+        "",
+        "[small_signal]",
+        f'netlist = "{figures.netlist}"',
+        f'point = "{figures.point.describe()}"',
+        f"drain_current = {_number(figures.drain_current * 1e6)}",
+        f'current_unit = "{CURRENT_UNIT}"',
+        f"gm = {_number(figures.gm * 1e6)}",
+        f'gm_unit = "{TRANSCONDUCTANCE_UNIT}"',
+    ]
+    for net, value in figures.sources.items():
+        lines += ["", "[[source_voltage]]", f'net = "{net}"', f"value = {_number(value)}", f'unit = "{VOLTAGE_UNIT}"']
+    for net, value in figures.capacitance.items():
+        lines += ["", "[[port_capacitance]]", f'net = "{net}"', f"value = {_number(value * 1e15)}",
+                  f'unit = "{CAPACITANCE_UNIT}"']
+    return lines
 
 
 # reading tables back
@@ -334,6 +360,33 @@ def read_table(path: Path, nets: Sequence[str]) -> Table:
             raise CharacterisationError(f"{what}: unknown net {net}")
         resistance[net] = _field(entry, "value", float, what)
     return Table(tile, parasitics, source, tuple(nets), capacitance, resistance)
+
+
+@dataclass(frozen=True)
+class PairPoint:
+    gm: float
+    capacitance: Mapping[str, float]
+
+
+def read_pair_point(path: Path, ports: Sequence[str]) -> PairPoint:
+    """The pair's gm in uS and port capacitances in fF, refused unless every port has one."""
+    record = _load(path)
+    where = f"{path}: small_signal"
+    point = _field(record, "small_signal", dict, str(path))
+    if _field(point, "gm_unit", str, where) != TRANSCONDUCTANCE_UNIT:
+        raise CharacterisationError(f"{where}: gm must be in {TRANSCONDUCTANCE_UNIT}")
+    gm = _field(point, "gm", float, where)
+    capacitance: dict[str, float] = {}
+    for index, entry in enumerate(_entries(record, "port_capacitance", CAPACITANCE_UNIT, str(path))):
+        what = f"{path}: port_capacitance entry {index}"
+        net = _field(entry, "net", str, what)
+        if net not in ports or net in capacitance:
+            raise CharacterisationError(f"{what}: {net} is no port of the pair or is given twice")
+        capacitance[net] = _field(entry, "value", float, what)
+    missing = [net for net in ports if net != GROUND and net not in capacitance]
+    if missing:
+        raise CharacterisationError(f"{path}: no port capacitance for {', '.join(missing)}")
+    return PairPoint(gm, capacitance)
 
 
 # the capacitor-array family
@@ -489,6 +542,7 @@ def characterise(
     out: Path,
     extract: Callable[[Path, Sequence[str]], None],
     extracted: Path,
+    measure: Callable[[str, Path, Sequence[str]], PairFigures] | None = None,
 ) -> tuple[list[Path], list[str]]:
     """Tables for every listed cell that the build makes; the cells it doesn't make are returned."""
     listed = listed_cells(configs)
@@ -507,6 +561,7 @@ def characterise(
         extract(config, [entry.cell for entry in chosen if entry.config == config])
 
     tables: dict[str, Table] = {}
+    points: dict[str, PairFigures] = {}
     for entry in chosen:
         path = extracted / f"{entry.cell}.spice"
         if not path.is_file():
@@ -520,14 +575,25 @@ def characterise(
             )
         source = f"signoff extract {entry.config} {entry.cell}"
         tables[entry.cell] = tabulate(extraction, tile.extra_nets, entry.parasitics, source)
+        if measure is not None and source_nets(extraction.ports) is not None:
+            try:
+                points[entry.cell] = measure(entry.cell, path, extraction.ports)
+            except SmallSignalError as error:
+                raise CharacterisationError(str(error)) from None
     family = fit_arrays(tables)
 
-    texts = {out / f"{cell}.toml": table_text(table) for cell, table in tables.items()}
+    texts = {out / f"{cell}.toml": table_text(table, points.get(cell)) for cell, table in tables.items()}
     texts[out / f"{family.name}.toml"] = family_text(family)
     out.mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():
         path.write_text(text)
     return sorted(texts), unbuilt
+
+
+def pair_point(work: Path) -> Callable[[str, Path, Sequence[str]], PairFigures]:
+    def measure(cell: str, netlist: Path, ports: Sequence[str]) -> PairFigures:
+        return measure_pair(cell, netlist, ports, work / cell)
+    return measure
 
 
 def signoff_extract(config: Path, cells: Sequence[str]) -> None:
@@ -547,9 +613,12 @@ def main(arguments: Sequence[str] | None = None) -> int:
     parser.add_argument("configs", nargs="+", type=Path, help="sign-off configurations")
     parser.add_argument("--out", type=Path, default=Path("characterisation"))
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--work", type=Path, default=Path("build/small_signal"), help="ngspice folders")
     options = parser.parse_args(arguments)
     try:
-        written, unbuilt = characterise(options.configs, tiles(), options.out, signoff_extract, options.extracted)
+        written, unbuilt = characterise(
+            options.configs, tiles(), options.out, signoff_extract, options.extracted, pair_point(options.work)
+        )
     except CharacterisationError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from typing import Literal
 
 from eritile.tile import Edge, Tile, TileError
@@ -15,7 +16,7 @@ DUMMY_FINGERS = 2
 
 def _count(total: float, part: float, what: str) -> int:
     ratio = total / part
-    if ratio < 1 or abs(ratio - round(ratio)) > 1e-6:
+    if not math.isfinite(ratio) or ratio < 1 or abs(ratio - round(ratio)) > 1e-6:
         raise TileError(f"{what}: {total} um is no whole number of {part} um fingers")
     return int(round(ratio))
 

@@ -320,9 +320,9 @@ def build_core(core: Core) -> Tile:
 def arranged(first: int, second: int) -> list[bool]:
     """Positions of a row holding two groups of units, True for the first group.
 
-    The smaller group sits in the middle and the larger is split evenly on
-    both sides, so each group's centroid is the row's centre whenever the
-    counts allow it.
+    The smaller group sits in the middle and the larger is split on both
+    sides. Both centroids are at the row's centre when the larger count is
+    even, and within half a unit of it otherwise.
     """
     if first < 0 or second < 0 or first + second == 0:
         raise TileError(f"a row needs units, not {first} and {second}")
