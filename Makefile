@@ -7,7 +7,7 @@ NODES := eritile/filters/ellip3_nodes.toml
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views characterise test signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views characterise devices test signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -23,6 +23,9 @@ views: $(BIN)/eritile
 
 characterise: views
 	$(BIN)/eritile characterise $(addprefix signoff/,$(addsuffix .toml,$(CONFIGS)))
+
+devices: $(BIN)/eritile
+	$(BIN)/python -m eritile.devices --out doc/devices.rst
 
 test: views
 	$(BIN)/python -m pytest -q

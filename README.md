@@ -18,6 +18,7 @@ the views can't drift apart. The reference manual is in doc/.
 make              # creates .venv, installs eritile, builds every layout, netlist and LEF into build/,
                   # and prints the unit-count report of the filter's nodes
 make characterise # signoff extract on every listed cell, tables into characterisation/
+make devices      # ngspice runs of the candidate MOS sizes at five points, written to doc/devices.rst
 make test         # pytest and mypy --strict
 ```
 
