@@ -38,7 +38,10 @@ def diffpair(width: float, length: float, finger_width: float, sources: Sources,
 
     Row 0 is A B B A and row 1 is B A A B, so both devices have their
     centroid at the middle of the core. The width is per device, and it must
-    be a whole number of fingers, four units of equal finger count.
+    be a whole number of fingers, four units of equal finger count. VSS runs
+    between the two gate tracks and between the two drain tracks, to keep
+    the input and output couplings small. The second row takes its tracks in
+    the mirrored order, so each side sees the same neighbours over the tile.
     """
     name = name or diffpair_name(width, length, sources)
     if sources not in ("joined", "split"):
@@ -61,6 +64,8 @@ def diffpair(width: float, length: float, finger_width: float, sources: Sources,
         rows.append(tuple(units))
 
     source_nets = ("S",) if sources == "joined" else ("SP", "SN")
+    strips = ("S", "DP", "VSS", "DN") if sources == "joined" else ("SP", "DP", "VSS", "DN", "SN")
+    swapped = {"DP": "DN", "DN": "DP", "SP": "SN", "SN": "SP"}
     exits = [("GP", Edge.BOTTOM), ("GN", Edge.BOTTOM), ("DP", Edge.TOP), ("DN", Edge.TOP), ("VSS", Edge.RIGHT)]
     exits += [(net, Edge.RIGHT) for net in source_nets]
     core = Core(
@@ -73,6 +78,8 @@ def diffpair(width: float, length: float, finger_width: float, sources: Sources,
         exits=tuple(exits),
         columns=("DP", "GP", *source_nets, "GN", "DN"),
         side_columns=("VSS",),
+        gate_orders=(("GP", "VSS", "GN"), ("GN", "VSS", "GP")),
+        strip_orders=(strips, tuple(swapped.get(net, net) for net in strips)),
     )
     return guard_ring(build_core(core), name)
 

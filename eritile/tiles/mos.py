@@ -82,6 +82,8 @@ class Core:
     exits: tuple[tuple[str, Edge], ...]
     columns: tuple[str, ...]
     side_columns: tuple[str, ...] = ()
+    gate_orders: tuple[tuple[str, ...], ...] = ()
+    strip_orders: tuple[tuple[str, ...], ...] = ()
 
 
 def _snap(value: float) -> float:
@@ -127,7 +129,8 @@ class _Drawing:
         self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def _row_nets(row: Sequence[Unit]) -> tuple[list[str], list[str]]:
+def _row_nets(row: Sequence[Unit], gate_order: Sequence[str], strip_order: Sequence[str]) -> tuple[list[str], list[str]]:
+    """Gate and strip tracks of a row, nearest the diffusion first, in the given orders where they name them."""
     gates: dict[str, None] = {}
     strips: dict[str, None] = {}
     for unit in row:
@@ -135,7 +138,12 @@ def _row_nets(row: Sequence[Unit]) -> tuple[list[str], list[str]]:
         strips.setdefault(unit.source, None)
         if unit.fingers > 1 or unit.drain != unit.source:
             strips.setdefault(unit.drain, None)
-    return list(gates), list(strips)
+
+    def ordered(nets: Sequence[str], order: Sequence[str]) -> list[str]:
+        rank = {net: index for index, net in enumerate(order)}
+        return sorted(nets, key=lambda net: (rank.get(net, len(order)), list(nets).index(net)))
+
+    return ordered(list(gates), gate_order), ordered(list(strips), strip_order)
 
 
 def build_core(core: Core) -> Tile:
@@ -156,7 +164,13 @@ def build_core(core: Core) -> Tile:
     devices: list[Device] = []
 
     # row extents in the row's own frame, diffusion from 0 to the finger width
-    track_nets = [_row_nets(row) for row in core.rows]
+    for orders in (core.gate_orders, core.strip_orders):
+        if orders and len(orders) != len(core.rows):
+            raise TileError(f"{core.name}: {len(orders)} track orders for {len(core.rows)} rows")
+    track_nets = [
+        _row_nets(row, core.gate_orders[index] if core.gate_orders else (), core.strip_orders[index] if core.strip_orders else ())
+        for index, row in enumerate(core.rows)
+    ]
     lows = [GATE_TRACK - (len(gates) - 1) * TRACK_PITCH - TRACK_WIDTH / 2 - ROW_MARGIN for gates, _ in track_nets]
     highs = [finger + SOURCE_TRACK + (len(strips) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + ROW_MARGIN for _, strips in track_nets]
 
