@@ -230,11 +230,11 @@ folded-cascode candidate.
 Coverage
 --------
 
-Four of the covering checks run now. ``.ci/run`` times every step against its
+Five of the covering checks run now. ``.ci/run`` times every step against its
 budget below on every run, cap_null is signed off inside the cap_array cells
-that contain it, ``make`` prints the build report of the unit-count rule, and
+that contain it, ``make`` prints the build report of the unit-count rule,
 pytest compares the array table's site entry with an estimate from the tile's
-geometry. Every other test or run belongs to a later part. Until
+geometry, and the Devices page holds the device study. Every other test or run belongs to a later part. Until
 it exists, its open row stays on the pending list (signoff/pending), which CI
 prints, and no release is cut while its configuration holds a row. Stretch
 rows are measured and printed and gate nothing.
@@ -317,10 +317,13 @@ rows are measured and printed and gate nothing.
      - none
    * - 9
      - dc_route_wrapper, dc_route_load_wrapper, comb_in_wrapper,
-       comb_out_wrapper, twist_wrapper and guard_ring_wrapper in
-       signoff/tiles.toml
+       comb_out_wrapper and twist_wrapper in signoff/tiles.toml
      - release 1
      - ``tiles:drc:*_wrapper``, ``tiles:lvs:*_wrapper`` and ``tiles:pex:*_wrapper``
+   * -
+     - guard_ring_wrapper in signoff/tiles.toml
+     - now
+     - none
    * -
      - cap_null inside the cap_array cells that contain it
      - now
@@ -344,8 +347,8 @@ rows are measured and printed and gate nothing.
      - ``bias:lvs:*`` (ota)
    * - 12
      - device study of the active primitives (Devices page of this manual)
-     - release 1, active primitives part
-     - none of its own
+     - now
+     - none
    * -
      - OTA study, with gm/Id, current and input capacitance of the chosen
        device

@@ -170,3 +170,238 @@ tile row's 8.5 to 12.5 fF.
      - 12
      - 6
      - size of node 1's array before predistortion
+
+Transistor tiles
+----------------
+
+The input pair and the mirrors are built from one row generator
+(``eritile.tiles.mos``). A row is a line of units, each one kit PCell
+(sg13_lv_nmos or sg13_lv_pmos) with its fingers side by side and 0.5 µm of
+field between units. Every unit's gates are strapped in poly beneath the
+diffusion, contacted on each finger and dropped on a Metal1 stub to a
+horizontal Metal2 gate track. Every source and drain strip rises on Metal1 to
+its own Metal2 track above the diffusion, so a unit joins its nets by the choice
+of via alone. A second row is mirrored about the middle of the core, where
+the source and drain tracks of both rows meet. Vertical Metal3 columns join
+each net's tracks over both rows and carry AC nets to the bottom or top edge.
+DC nets leave through a Via3 on Metal4 at the right edge. Metal1 and Metal2
+stay inside the tile.
+
+Fingers must be at least 0.3 µm wide and on 10 nm steps, and gates at least
+0.3 µm long, because the PCell draws broken devices below that and a gate
+needs room for its own contact. Dummies have two fingers, the same finger
+width and length, and every terminal on the rail, so LVS drops them as
+shorted dummies.
+
+A PMOS row sits in one NWell that covers the whole core. Its tie is an ntap
+strip 1 µm tall along the bottom of the core, contacted over its length and
+joined to the rail's column. It is drawn from layers rather than the ntap1
+PCell, because the PCell's nBuLay turned the well into a separate node in
+Magic's extraction, which then missed the tie.
+
+Input pair
+----------
+
+``diffpair(width, length, finger_width, sources)`` draws an NMOS pair of two
+rows. Row 0 is A B B A and row 1 is B A A B, each with a dummy at both ends,
+so both devices have their centroid at the middle of the core in both
+directions. The width is per device and must divide into four units of
+equal finger count. With ``sources = "joined"`` both devices share S for one
+tail. With ``"split"`` each side has its own source net (SP, SN), so a
+degeneration resistor and a tail per side can be placed outside the tile.
+
+VSS runs between the two gate tracks and between the two drain tracks. Row 1
+takes its tracks in the mirrored order of row 0, so each side has the same
+neighbours over the tile. The first track above the diffusion carries more
+capacitance to VSS than the others. In an extraction of a variant of
+diffpair_w8_l2_split with DP on that track in both rows, DP had 11.7 fF to VSS
+and DN 2.0 fF. The source tracks take that place, and the mirrored order
+shares the rest equally.
+
+.. list-table:: Ports of the input pair
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Net
+   * - GP, GN
+     - Metal3
+     - bottom
+     - gates of side A and side B
+   * - DP, DN
+     - Metal3
+     - top
+     - drains of side A and side B
+   * - S, or SP and SN
+     - Metal4
+     - right
+     - sources
+   * - VSS
+     - Metal4
+     - right
+     - dummies, substrate and guard ring
+
+.. list-table:: Signed-off input pairs (``signoff/tiles.toml``)
+   :header-rows: 1
+
+   * - Cell
+     - W/L per device (µm)
+     - Fingers per unit
+     - Finger width (µm)
+     - Sources
+     - Area (µm²)
+   * - diffpair_w16_l0p5_joined
+     - 16/0.5
+     - 4
+     - 1.0
+     - joined
+     - 404
+   * - diffpair_w40_l1_split
+     - 40/1
+     - 4
+     - 2.5
+     - split
+     - 703
+   * - diffpair_w8_l2_split
+     - 8/2
+     - 2
+     - 1.0
+     - split
+     - 612
+
+Each pair's table also holds one operating point, measured by
+``make characterise`` with ngspice on the tile's extracted netlist
+(``eritile.small_signal``). The gates and drains are held at 0.6 V, a first
+run sets 34 µA in each device from ideal tail sources and reads the source
+voltage, and a second run holds every port on a voltage source at that point.
+gm is the difference of the drain currents for a differential gate voltage
+at 1 MHz, and each port's capacitance is the imaginary part of its own
+admittance with every other port at AC ground. The step fails if the second
+run's drain current is more than 1 % from the first run's, or if gm or a
+port capacitance is not positive. The table below was written by
+``make characterise`` (mos_tt, 27 °C) at this page's commit.
+
+.. list-table:: Pairs at 34 µA a device, gates and drains at 0.6 V (extracted)
+   :header-rows: 1
+
+   * - Cell
+     - gm (µS)
+     - Source (V)
+     - GP, GN (fF)
+     - DP, DN (fF)
+     - Source port (fF)
+   * - diffpair_w16_l0p5_joined
+     - 573.4
+     - 0.226
+     - 66.2, 66.1
+     - 27.7, 27.5
+     - 81.2
+   * - diffpair_w40_l1_split
+     - 640.0
+     - 0.274
+     - 242.3, 242.1
+     - 53.5, 53.4
+     - 152.9, 152.9
+   * - diffpair_w8_l2_split
+     - 281.3
+     - 0.127
+     - 146.3, 146.2
+     - 29.8, 29.7
+     - 97.3, 97.3
+
+With the sources at AC ground, the gate capacitance is the whole Cgg, not
+the bootstrapped input capacitance of a degenerated pair. In
+``tests/test_small_signal.py`` the same runs on the schematic netlist of
+diffpair_w16_l0p5_joined give the same gm (573.4 µS, within the test's 3 %)
+and 51.1 fF at each gate, so the tile's wiring adds about 15 fF to each
+gate and 17 fF to each drain.
+
+Cascoded mirror
+---------------
+
+``mirror(kind, (inputs, outputs), width, length, finger_width)`` draws a
+cascoded mirror in NMOS or PMOS. Row 0 holds the mirror devices, with their
+gates on IN, and row 1 the cascodes, with their gates on VC. The input
+cascode's drain is IN, so the input branch biases itself and the cascode
+bias comes from outside (a low-voltage cascode). The ratio is a count of
+whole units, each of the given width and length in both rows, never an m=
+factor. The smaller group sits in the middle of each row and the larger is
+split on both sides, so both centroids are at the middle when the larger
+count is even. The rail is VSS for NMOS and VDD, also the well, for PMOS.
+
+.. list-table:: Ports of the mirror
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Net
+   * - IN
+     - Metal3
+     - bottom
+     - reference current input, mirror gates
+   * - OUT
+     - Metal3
+     - top
+     - output
+   * - VC
+     - Metal4
+     - right
+     - cascode gates
+   * - VSS or VDD
+     - Metal4
+     - right
+     - rail, and for PMOS the well
+   * - VSS
+     - Metal4
+     - right
+     - guard ring
+
+.. list-table:: Signed-off mirrors
+   :header-rows: 1
+
+   * - Cell
+     - Kind
+     - Units in:out
+     - W/L per unit (µm)
+     - Finger width (µm)
+     - Area (µm²)
+   * - mirror_n_1to2_w8_l2
+     - NMOS
+     - 1:2
+     - 8/2
+     - 2.0
+     - 757
+   * - mirror_p_1to1_w16_l1
+     - PMOS
+     - 1:1
+     - 16/1
+     - 2.0
+     - 644
+
+The mirrors are extracted with wire resistance (``parasitics = "rc"``). For
+mirror_n_1to2_w8_l2 an extraction with "c" alone gave the same capacitances
+to within 0.001 fF, so Magic's extresist does not move this tile's couplings.
+The pairs are extracted with "c" to keep their couplings as extracted.
+
+Guard ring
+----------
+
+``guard_ring(core, name)`` places a core inside a closed ptap ring tied to
+VSS. The ring is 0.78 µm of p+ diffusion under Metal1, with one row of
+contacts along its centre line, 0.5 µm outside the core and 0.32 µm inside
+the tile's boundary, so the tile grows by 1.6 µm on each side. The core's
+ports on Metal3 and Metal4 are carried across the ring to the new boundary.
+A core port on VSS drops through a via stack to the ring where it crosses
+it, so the core's own VSS and the ring are one net. The ring's own VSS port
+is on Metal4 at the lower right corner. A core port on Metal1 or Metal2 is
+refused, because it could not cross the ring.
+
+Every tile that holds a MOS device is wrapped in its own ring, and the
+Layout checks page describes the check that ``make check-guard-rings`` runs
+on each of them. The planted fault guard_ring_removed
+(``tests/faults/guard_ring_removed.patch``) builds the pair without its ring,
+and the check then fails with "no closed guard ring". The ring is signed off
+in guard_ring_wrapper, around one 1/0.5 µm NMOS, because lvs refuses a
+schematic without a device.

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -184,3 +185,14 @@ def test_every_mos_tile_is_ringed(tmp_path: Path, capsys: pytest.CaptureFixture[
     assert len(paths) == 3 + len(MIRROR_CASES) + 1
     assert check_guard_rings([str(path) for path in paths]) == 0
     assert capsys.readouterr().out.count(" pass") == len(paths)
+
+
+def test_fault_patch_applies() -> None:
+    root = Path(__file__).resolve().parents[1]
+    patch = root / "tests" / "faults" / "guard_ring_removed.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    result = subprocess.run(
+        ["patch", "-p1", "--dry-run", "--force", "-i", str(patch)], cwd=root, capture_output=True, text=True, check=False
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "fuzz" not in result.stdout and "offset" not in result.stdout

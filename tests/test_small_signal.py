@@ -180,3 +180,13 @@ def test_gm_against_schematic(tmp_path: Path) -> None:
     schematic = measure_pair(cell, netlist, JOINED, tmp_path / "run")
     extracted = read_pair_point(COMMITTED / f"{cell}.toml", JOINED)
     assert schematic.gm * 1e6 == pytest.approx(extracted.gm, rel=0.03)
+
+
+# both sides of every committed pair alike
+
+@pytest.mark.parametrize("cell", ["diffpair_w16_l0p5_joined", "diffpair_w40_l1_split", "diffpair_w8_l2_split"])
+def test_pair_tables_balanced(cell: str) -> None:
+    ports = JOINED if cell.endswith("joined") else SPLIT
+    point = read_pair_point(COMMITTED / f"{cell}.toml", ports)
+    for first, second in (("GP", "GN"), ("DP", "DN")) + ((("SP", "SN"),) if ports == SPLIT else ()):
+        assert point.capacitance[first] == pytest.approx(point.capacitance[second], rel=0.02)

@@ -19,6 +19,7 @@ make              # creates .venv, installs eritile, builds every layout, netlis
                   # and prints the unit-count report of the filter's nodes
 make characterise # signoff extract on every listed cell, tables into characterisation/
 make devices      # ngspice runs of the candidate MOS sizes at five points, written to doc/devices.rst
+make check-guard-rings  # the project's guard-ring check on every tile that holds a MOS device
 make test         # pytest and mypy --strict
 ```
 
@@ -33,7 +34,7 @@ signoff/pending.
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: the kit's KLayout DRC, Magic and netgen LVS, Magic extraction and the testbenches over the corners |
-| ngspice (with the kit's OSDI models) | unit-capacitance cross-check and the testbenches |
+| ngspice (with the kit's OSDI models) | unit-capacitance cross-check, the pairs' operating points, the device study and the testbenches |
 | KLayout, Magic, netgen | called by `signoff` |
 | the IHP SG13G2 kit under `$PDK_ROOT` | layers, PCells and models |
 | Python 3.11 or newer with venv | the generator (numpy, scipy, sympy, gdstk, klayout, psutil; pytest and mypy for the tests) |
@@ -52,8 +53,9 @@ loads.
 |---|---|
 | eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS and LEF, characterisation and the unit-count rule |
 | eritile/tiles/ | one module for each family of tiles |
+| eritile/checks/ | the project's own layout checks (guard rings) |
 | benches/ | ngspice testbenches that `signoff` runs on extracted netlists |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | characterisation/ | generated tables of every characterised tile and the capacitor-array fit |
-| tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files from elsewhere |
+| tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files from elsewhere, tests/faults/ the planted faults' patches |
 | doc/ | the reference manual |
