@@ -7,7 +7,7 @@ import pytest
 
 from eritile.build import build
 from eritile.characterise import CharacterisationError, read_pair_point
-from eritile.small_signal import Point, SmallSignalError, ac_deck, bias_deck, measure_pair, source_nets
+from eritile.small_signal import PairFigures, Point, SmallSignalError, ac_deck, bias_deck, measure_pair, source_nets
 from eritile.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,7 +41,7 @@ class Fake:
         return {value: self.values[value] for value in names}
 
 
-def measure(fake: Fake) -> object:
+def measure(fake: Fake) -> PairFigures:
     return measure_pair("pair", Path("pair.spice"), JOINED, Path("unused"), Point(), fake)
 
 
@@ -69,8 +69,8 @@ def test_decks() -> None:
 
 def test_figures() -> None:
     figures = measure(Fake())
-    assert figures.gm == pytest.approx(570e-6)  # type: ignore[attr-defined]
-    assert figures.capacitance["S"] == pytest.approx(88e-15)  # type: ignore[attr-defined]
+    assert figures.gm == pytest.approx(570e-6)
+    assert figures.capacitance["S"] == pytest.approx(88e-15)
 
 
 @pytest.mark.parametrize("current, passes", [(34.33e-6, True), (33.67e-6, True), (34.35e-6, False), (33.65e-6, False)])
