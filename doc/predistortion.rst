@@ -86,6 +86,14 @@ their net for the capacitance, and the table adds one resistance for each net:
 the largest resistance from the net's port node to any of its pieces, in ohm.
 No tile is extracted with "rc" yet.
 
+LVS merges series resistors before it matches nets, so the nodes between the
+segments of an rppd, rhigh or rsil chain come back under Magic's own names.
+The step walks the chain in the extraction and in the tile from each port
+that ends it, and gives those nodes the tile's net names (N1, N2 and so on).
+A node that signoff ties to ground through an Rfloat card is left out with
+its capacitors. In an rppd strip these nodes are the resistor bodies, whose
+capacitance the kit's rppd model already holds.
+
 Capacitor array table
 ---------------------
 

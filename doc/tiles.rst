@@ -170,3 +170,101 @@ tile row's 8.5 to 12.5 fF.
      - 12
      - 6
      - size of node 1's array before predistortion
+
+rppd strip
+----------
+
+``rppd_strip(width, length, segments)`` is a p+ poly resistor built from
+straight segments of the kit's rppd PCell, each ``width`` by ``length`` µm,
+drawn with ``b = 0`` and ``ps = 0.18u``. The segments stand vertically side
+by side and are joined in series by Metal1 links between their heads,
+alternately at the top and at the bottom, so the strip contains no poly bend.
+Adjacent bodies are 0.82 µm apart, which is the SalBlock space of 0.42 µm
+(Sal.b) plus the 0.2 µm of SalBlock that the PCell draws on each side of a
+body. The strip is placed inside ``guard_ring``, which ties the substrate and
+gives the tile its VSS port, and the body terminal of every segment is on
+VSS.
+
+A is the bottom head of the first segment. It rises through Via1 and Via2 to
+a Metal3 column that leaves by the bottom edge. B is the free head of the last
+segment. With an odd segment count that head is at the top, and its column
+rises straight to the top edge. With an even count it is at the bottom, and a
+Metal2 jog takes it to a Metal3 column beside the last segment that runs up
+to the top edge. No Metal3 crosses a resistor body. The two ends leave by
+opposite edges on Metal3, so the strip is placed in a column of tiles between
+the node that drives it and the node it feeds, in the same way as the
+mirror's IN and OUT. The right edge is left to the ring's VSS exit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+   * - A
+     - Metal3
+     - bottom
+   * - B
+     - Metal3
+     - top
+   * - VSS
+     - Metal4
+     - right
+
+The width must be at least 0.5 µm and on the 10 nm grid, so that the head
+centre, where the port column stands, lies on the 5 nm grid. The length must
+be at least 0.5 µm and on the 5 nm grid, and the segment count must be an
+integer of at least 1. Any other value (a float or bool count, a non-finite
+size) raises ``TileError``.
+
+The netlist holds one instance of the kit's ``rppd`` subcircuit for each
+segment, for example ``XR1 A N1 VSS rppd w=1u l=15.5u b=0 ps=0.18u``, with
+inner nets N1 to N(n-1). LVS merges the series segments and compares their
+summed length, so a lost segment or a length error above 1 % of the total
+fails.
+
+The resistance of a strip of n segments is
+
+   R = n · (R_sh · l / w + 2 · r_z / w)
+
+where R_sh is ``rsh_rppd`` of cornerRES.lib (260 Ω/sq at res_typ) and r_z is
+``rzspec`` of the rppd subcircuit in resistors_mod.lib (35 Ω·µm for each
+head). ngspice gives 1.2 % less for a 1 µm width, because the model takes the
+body as 12 nm wider than drawn (6 nm in the subcircuit's ``weff`` and 6 nm
+more from ``xw`` of res_rppd). ``tests/test_resistor.py`` compares the formula
+with an ngspice operating point of each signed-off cell, from its netlist and
+from its extraction, and fails beyond 3 %.
+
+The extracted values below come from ``test_extracted_resistance`` in
+``make test``, which runs ``signoff extract signoff/tiles.toml`` on the cell
+and simulates the extraction at res_typ with 0.1 V from A to B.
+
+.. list-table:: Signed-off strips
+   :header-rows: 1
+
+   * - Cell
+     - Width (µm)
+     - Length (µm)
+     - Segments
+     - Formula (Ω)
+     - Extracted (Ω)
+     - Size (µm)
+   * - rppd_strip
+     - 1.0
+     - 15.5
+     - 4
+     - 16,400
+     - 16,209
+     - 11.2 × 20.6
+   * - rppd_strip_w1_l10_s1
+     - 1.0
+     - 10.0
+     - 1
+     - 2,670
+     - 2,639
+     - 5.2 × 15.1
+
+rppd_strip is the degeneration resistor between the OTA's split tails, and
+rppd_strip_w1_l10_s1 is one unit of the bias core. In the rppd_strip table of
+``make characterise``, B has 1.44 fF to VSS, most of it from the Metal3 column
+beside the strip, and A and each inner net have about 0.4 fF.

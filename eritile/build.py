@@ -15,6 +15,7 @@ from eritile.tile import Tile
 from eritile.tiles.active import Sources, diffpair, diffpair_name, guard_ring_wrapper, mirror, mirror_name
 from eritile.tiles.capacitor import array_name, cap_array, cap_null, cap_unit
 from eritile.tiles.mos import Kind
+from eritile.tiles.resistor import rppd_strip, strip_name
 
 # arrays just below, at and just above a full row, the zero array and node 1,
 # and three more sizes so that the characterisation fit has spare points
@@ -37,6 +38,12 @@ MIRROR_CASES: tuple[tuple[Kind, tuple[int, int], float, float, float], ...] = (
     ("pmos", (1, 1), 16.0, 1.0, 2.0),
 )
 
+# rppd strips: segment width and length in um, segments; the first is signed
+# off as rppd_strip, about 16 kohm for the OTA's degeneration, and the second
+# is one 2.64 kohm unit of the bias core
+RPPD_STRIP = (1.0, 15.5, 4)
+RPPD_CASES: tuple[tuple[float, float, int], ...] = ((1.0, 10.0, 1),)
+
 
 def tiles() -> dict[str, Callable[[], Tile]]:
     makers: dict[str, Callable[[], Tile]] = {
@@ -50,6 +57,9 @@ def tiles() -> dict[str, Callable[[], Tile]]:
         makers[diffpair_name(width_um, length, sources)] = functools.partial(diffpair, width_um, length, finger, sources)
     for kind, ratio, width_um, length, finger in MIRROR_CASES:
         makers[mirror_name(kind, ratio, width_um, length)] = functools.partial(mirror, kind, ratio, width_um, length, finger)
+    makers["rppd_strip"] = functools.partial(rppd_strip, *RPPD_STRIP, name="rppd_strip")
+    for width_um, length, segments in RPPD_CASES:
+        makers[strip_name(width_um, length, segments)] = functools.partial(rppd_strip, width_um, length, segments)
     makers["guard_ring_wrapper"] = guard_ring_wrapper
     return makers
 

@@ -16,10 +16,13 @@ import numpy as np
 
 from eritile.records import field, unordered
 from eritile.spice import parse_number
+from eritile.tile import Device
 from eritile.tiles.capacitor import array_layout
 
 GROUND = "VSS"
 SUBSTRATE_NODES = ("0", "untied_substrate")
+FLOATING_TIE = "rfloat"
+RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
 PIECE = "__"
 CAPACITANCE_UNIT = "fF"
 RESISTANCE_UNIT = "ohm"
@@ -53,11 +56,19 @@ class Element:
 
 
 @dataclass(frozen=True)
+class DeviceCard:
+    name: str
+    nodes: tuple[str, ...]
+    model: str
+
+
+@dataclass(frozen=True)
 class Extraction:
     cell: str
     ports: tuple[str, ...]
     capacitors: tuple[Element, ...]
     resistors: tuple[Element, ...]
+    devices: tuple[DeviceCard, ...] = ()
 
 
 def _cards(text: str, source: str) -> list[tuple[int, str]]:
@@ -97,6 +108,7 @@ def read_extraction(text: str, cell: str, source: str = "extraction") -> Extract
     ended = False
     capacitors: list[Element] = []
     resistors: list[Element] = []
+    devices: list[DeviceCard] = []
     for number, line in _cards(text, source):
         words = line.split()
         head = words[0].lower()
@@ -115,8 +127,10 @@ def read_extraction(text: str, cell: str, source: str = "extraction") -> Extract
                 raise CharacterisationError(f"{where}: {line!r} does not end {cell}")
             ended = True
         elif head[0] == "x":
-            if len(words) < 3:
+            fields = [word for word in words[1:] if "=" not in word]
+            if len(fields) < 2:
                 raise CharacterisationError(f"{where}: device {words[0]} has no nodes or model")
+            devices.append(DeviceCard(words[0], tuple(fields[:-1]), fields[-1]))
         elif head[0] == "c":
             capacitors.append(_element(words, number, source))
         elif head[0] == "r":
@@ -127,7 +141,70 @@ def read_extraction(text: str, cell: str, source: str = "extraction") -> Extract
         raise CharacterisationError(f"{source}: no .subckt {cell}")
     if not ended:
         raise CharacterisationError(f"{source}: .subckt {cell} has no .ends")
-    return Extraction(cell, ports, tuple(capacitors), tuple(resistors))
+    return Extraction(cell, ports, tuple(capacitors), tuple(resistors), tuple(devices))
+
+
+def _chain(ends: Sequence[tuple[str, str]], start: str) -> list[str] | None:
+    """Nodes of a series chain of two-terminal devices from start, or None where it branches."""
+    nodes = [start]
+    left = list(ends)
+    while True:
+        touching = [pair for pair in left if nodes[-1] in pair]
+        if not touching:
+            return nodes
+        if len(touching) > 1:
+            return None
+        left.remove(touching[0])
+        first, second = touching[0]
+        nodes.append(second if first == nodes[-1] else first)
+
+
+def named_chains(extraction: Extraction, devices: Iterable[Device]) -> Extraction:
+    """The extraction with the inner nodes of resistor chains given the tile's net names.
+
+    The LVS match merges series resistors, so Magic's names for the nodes
+    between segments come back unmatched. Both chains are walked from each
+    port that ends one, and the nodes take the names of the tile's nets in
+    the same places.
+    """
+    drawn = [(device.nodes[0], device.nodes[1]) for device in devices if device.model in RESISTOR_MODELS]
+    found = [(card.nodes[0], card.nodes[1]) for card in extraction.devices
+             if card.model in RESISTOR_MODELS and len(card.nodes) >= 2]
+    names: dict[str, str] = {}
+    for port in extraction.ports:
+        schematic, extracted = _chain(drawn, port), _chain(found, port)
+        if schematic is None or extracted is None or len(schematic) < 3:
+            continue
+        if len(schematic) != len(extracted) or schematic[-1] != extracted[-1]:
+            raise CharacterisationError(
+                f"{extraction.cell}: the resistor chain from {port} runs {' '.join(extracted)} in the extraction"
+                f" and {' '.join(schematic)} in the tile"
+            )
+        for net, node in zip(schematic[1:-1], extracted[1:-1]):
+            if names.setdefault(node, net) != net:
+                raise CharacterisationError(f"{extraction.cell}: node {node} is both {names[node]} and {net}")
+
+    def rename(element: Element) -> Element:
+        return Element(element.name, names.get(element.first, element.first), names.get(element.second, element.second),
+                       element.value)
+
+    return Extraction(
+        extraction.cell,
+        extraction.ports,
+        tuple(rename(element) for element in extraction.capacitors),
+        tuple(rename(element) for element in extraction.resistors),
+        extraction.devices,
+    )
+
+
+def floating_nodes(extraction: Extraction) -> set[str]:
+    """Nodes that signoff ties to ground through an Rfloat card because nothing else reaches them."""
+    return {
+        element.first
+        for element in extraction.resistors
+        if element.name.lower().startswith(FLOATING_TIE) and element.second in SUBSTRATE_NODES
+        and element.first not in SUBSTRATE_NODES
+    }
 
 
 def net_of(node: str, nets: Sequence[str]) -> str:
@@ -211,7 +288,13 @@ def tabulate(extraction: Extraction, internal: Sequence[str], parasitics: str, s
     nets = tuple(dict.fromkeys([*extraction.ports, *internal]))
     ordered = pairs(nets)
     totals: dict[Pair, float] = {pair: 0.0 for pair in ordered}
+
+    # Floating nodes are left out with their capacitors. In an rppd strip
+    # they are the resistor bodies, whose capacitance the kit's model holds.
+    floating = floating_nodes(extraction)
     for element in extraction.capacitors:
+        if element.first in floating or element.second in floating:
+            continue
         try:
             first, second = net_of(element.first, nets), net_of(element.second, nets)
         except CharacterisationError as error:
@@ -223,6 +306,8 @@ def tabulate(extraction: Extraction, internal: Sequence[str], parasitics: str, s
 
     wires: dict[str, list[Element]] = {}
     for element in extraction.resistors:
+        if element.first in floating:
+            continue
         try:
             first, second = net_of(element.first, nets), net_of(element.second, nets)
         except CharacterisationError as error:
@@ -513,7 +598,7 @@ def characterise(
             raise CharacterisationError(f"signoff extract wrote no {path} for {entry.cell}")
         tile = makers[entry.cell]()
         ports = set(tile.nets) - set(tile.extra_nets)
-        extraction = read_extraction(path.read_text(), entry.cell, str(path))
+        extraction = named_chains(read_extraction(path.read_text(), entry.cell, str(path)), tile.all_devices())
         if set(extraction.ports) != ports:
             raise CharacterisationError(
                 f"{path}: ports {' '.join(extraction.ports)} are not the tile's {' '.join(sorted(ports))}"

@@ -1,4 +1,4 @@
-"""The MIM capacitor's constants, read from the kit's ngspice models."""
+"""Constants of the MIM capacitor and the rppd resistor, read from the kit's ngspice models."""
 
 from __future__ import annotations
 
@@ -13,10 +13,15 @@ from eritile.units import (
     FaradPerMicrometre,
     FaradPerSquareMicrometre,
     Micrometre,
+    Ohm,
 )
 
 CORNER_FILE = "cornerCAP.lib"
 CMIM_MODEL = "cmim_core"
+RESISTOR_CORNER_FILE = "cornerRES.lib"
+RPPD_SUBCIRCUIT = "rppd"
+RPPD_SHEET = "rsh_rppd"
+RPPD_HEAD = "rzspec"
 
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(.*?)\s*(?=\w+\s*=|$)")
 PARAMETER_NAME = re.compile(r"[a-z_]\w*", re.IGNORECASE)
@@ -63,6 +68,48 @@ def unit_capacitance(model: CmimModel, width: Micrometre, length: Micrometre) ->
     if width <= 0 or length <= 0:
         raise ValueError(f"a MIM plate of {width} um by {length} um has no area")
     return Farad(model.area_capacitance * width * length + model.perimeter_capacitance * 2 * (width + length))
+
+
+@dataclass(frozen=True)
+class RppdModel:
+    """Sheet resistance per square and the resistance of one head times the width (ohm um)."""
+
+    corner: str
+    sheet: Ohm
+    head: float
+
+
+def read_rppd_model(models: Path, corner: str = "res_typ") -> RppdModel:
+    """rsh_rppd at one corner of cornerRES.lib and rzspec of the rppd subcircuit.
+
+    The subcircuit gives each head rzspec/w in ohm, with rzspec in ohm m.
+    """
+    corners = models / RESISTOR_CORNER_FILE
+    section = corner_section(cards(corners), corner, corners)
+    parameters = section_parameters(section)
+    sheet = evaluate(RPPD_SHEET, parameters, corner)
+
+    head = None
+    for include in section_includes(section):
+        values = subcircuit_parameters(cards(corners.parent / include), RPPD_SUBCIRCUIT)
+        if values is not None:
+            if RPPD_HEAD not in values:
+                raise KitModelError(f"the subcircuit {RPPD_SUBCIRCUIT} in {include} sets no {RPPD_HEAD}")
+            head = evaluate(values[RPPD_HEAD], {}, corner) * 1e6
+            break
+    if head is None:
+        raise KitModelError(f"no file that corner {corner} of {corners} includes defines {RPPD_SUBCIRCUIT}")
+    for label, value in ((RPPD_SHEET, sheet), (RPPD_HEAD, head)):
+        if value <= 0:
+            raise KitModelError(f"{label} of {RPPD_SUBCIRCUIT} at corner {corner} is {value}, not positive")
+    return RppdModel(corner, Ohm(sheet), head)
+
+
+def rppd_resistance(model: RppdModel, width: Micrometre, length: Micrometre, segments: int = 1) -> Ohm:
+    """Straight segments in series, each its body plus two heads."""
+    if width <= 0 or length <= 0 or segments < 1:
+        raise ValueError(f"{segments} segments of {width} um by {length} um make no resistor")
+    return Ohm(segments * (model.sheet * length / width + 2 * model.head / width))
 
 
 # spice cards
@@ -131,6 +178,22 @@ def find_model(lines: list[str], name: str) -> str | None:
         if len(words) >= 3 and words[0].lower() == ".model" and words[1].lower() == name.lower():
             return line
     return None
+
+
+def subcircuit_parameters(lines: list[str], name: str) -> dict[str, str] | None:
+    """The .param values inside one .subckt, or None if the file does not define it."""
+    inside = False
+    values: dict[str, str] = {}
+    for line in lines:
+        words = line.split(maxsplit=2)
+        if keyword(line) == ".subckt" and len(words) >= 2 and words[1].lower() == name.lower():
+            inside = True
+        elif inside and keyword(line) == ".ends":
+            return values
+        elif inside and keyword(line) == ".param":
+            body = line.split(maxsplit=1)[1] if len(words) > 1 else ""
+            values.update((key.lower(), value) for key, value in ASSIGNMENT.findall(body))
+    return values if inside else None
 
 
 def model_parameter(model: str, name: str) -> str:

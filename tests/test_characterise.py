@@ -6,6 +6,7 @@ from typing import Callable, Sequence
 import pytest
 
 from eritile.build import tiles
+from eritile.tiles.resistor import rppd_strip
 from eritile.characterise import (
     ARRAY_TERMS,
     GROUND,
@@ -15,6 +16,7 @@ from eritile.characterise import (
     characterise,
     family_text,
     fit_arrays,
+    named_chains,
     read_extraction,
     read_family,
     read_table,
@@ -129,6 +131,40 @@ def test_inner_net_resistance() -> None:
 def test_inner_net_ambiguous_case() -> None:
     with pytest.raises(CharacterisationError, match="differ only in case"):
         tabulate(read_extraction(INNER, "pair"), ("XA", "Xa"), "c", "inner")
+
+
+STRIP = """.subckt strip A B VSS
+X0 net_2_1_18_01 A VSS rppd l=2u w=1u b=0
+X1 net_2_1_18_01 B VSS rppd l=2u w=1u b=0
+Cw0 A net_2_1_18_01 1e-15
+Cw1 net_2_1_18_01 VSS 2e-15
+Cw2 net_2_1_2_51 VSS 3e-15
+Cw3 net_2_1_2_51 A 4e-15
+Rfloat0 net_2_1_2_51 0 1e15
+.ends strip
+"""
+
+
+def test_resistor_chain_named() -> None:
+    devices = rppd_strip(1.0, 2.0, 2).all_devices()
+    table = tabulate(named_chains(read_extraction(STRIP, "strip"), devices), ("N1",), "c", "strip")
+    assert table.between("A", "N1") == pytest.approx(1.0)
+    assert table.between("N1", GROUND) == pytest.approx(2.0)
+    assert table.between("A", GROUND) == 0.0
+    assert table.between("A", "B") == 0.0
+
+
+def test_resistor_chain_too_short() -> None:
+    devices = rppd_strip(1.0, 2.0, 3).all_devices()
+    with pytest.raises(CharacterisationError, match="resistor chain from A"):
+        named_chains(read_extraction(STRIP, "strip"), devices)
+
+
+def test_floating_node_needs_its_tie() -> None:
+    devices = rppd_strip(1.0, 2.0, 2).all_devices()
+    text = STRIP.replace("Rfloat0 net_2_1_2_51 0 1e15\n", "")
+    with pytest.raises(CharacterisationError, match="belongs to no net"):
+        tabulate(named_chains(read_extraction(text, "strip"), devices), ("N1",), "c", "strip")
 
 
 # tables read back

@@ -5,11 +5,20 @@ from pathlib import Path
 
 import pytest
 
-from eritile.kit_models import CORNER_FILE, KitModelError, read_cmim_model, unit_capacitance
+from eritile.kit_models import (
+    CORNER_FILE,
+    RESISTOR_CORNER_FILE,
+    KitModelError,
+    read_cmim_model,
+    read_rppd_model,
+    rppd_resistance,
+    unit_capacitance,
+)
 from eritile.pdk import ngspice_models
 from eritile.units import um
 
 MODEL_FILE = "capacitors_mod.lib"
+RESISTOR_FILE = "resistors_mod.lib"
 TYPICAL_SECTION = """.LIB cap_typ
 .param cap_carea = 1.5E-15
 .param cap_cpara  = 1.0
@@ -108,3 +117,35 @@ def test_zero_area_capacitance(models: Path) -> None:
 def test_empty_plate() -> None:
     with pytest.raises(ValueError):
         unit_capacitance(read_cmim_model(ngspice_models()), um(0), um(2.5))
+
+
+# rppd
+
+@pytest.fixture
+def resistor_models(tmp_path: Path) -> Path:
+    for name in (RESISTOR_CORNER_FILE, RESISTOR_FILE):
+        shutil.copyfile(ngspice_models() / name, tmp_path / name)
+    return tmp_path
+
+
+def test_rppd_corners() -> None:
+    typical = read_rppd_model(ngspice_models())
+    assert (typical.sheet, typical.head) == pytest.approx((260.0, 35.0), rel=1e-12)
+    assert read_rppd_model(ngspice_models(), "res_wcs").sheet == pytest.approx(286.0, rel=1e-12)
+
+
+def test_rppd_head_from_its_own_subcircuit(resistor_models: Path) -> None:
+    edit(resistor_models / RESISTOR_FILE, "+rzspec=35e-6", "+rzspec=70e-6")
+    assert read_rppd_model(resistor_models).head == pytest.approx(70.0, rel=1e-12)
+
+
+def test_rppd_head_missing(resistor_models: Path) -> None:
+    edit(resistor_models / RESISTOR_FILE, "+rzspec=35e-6\n", "")
+    with pytest.raises(KitModelError, match="rzspec"):
+        read_rppd_model(resistor_models)
+
+
+def test_rppd_empty_strip() -> None:
+    model = read_rppd_model(ngspice_models())
+    with pytest.raises(ValueError):
+        rppd_resistance(model, um(1.0), um(2.0), 0)
