@@ -84,7 +84,13 @@ Where a tile is extracted with ``parasitics = "rc"``, Magic splits a net into
 pieces (``NET__n``) joined by wire resistors. The pieces are folded back into
 their net for the capacitance, and the table adds one resistance for each net:
 the largest resistance from the net's port node to any of its pieces, in ohm.
-No tile is extracted with "rc" yet.
+A net inside the tile, with no port, is named in lower case by Magic and is
+matched to the tile's net regardless of case. The mirrors and the ring's
+wrapper are extracted with "rc".
+
+The tables of the input pairs also hold one operating point, with gm, the
+source voltages and the capacitance at each port, measured by ngspice on the
+extraction (Tiles page, Input pair).
 
 LVS merges series resistors before it matches nets, so the nodes between the
 segments of an rppd, rhigh or rsil chain come back under Magic's own names.
