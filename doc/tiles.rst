@@ -315,7 +315,9 @@ the bootstrapped input capacitance of a degenerated pair. In
 ``tests/test_small_signal.py`` the same runs on the schematic netlist of
 diffpair_w16_l0p5_joined give the same gm (573.4 µS, within the test's 3 %)
 and 51.1 fF at each gate, so the tile's wiring adds about 15 fF to each
-gate and 17 fF to each drain.
+gate and 17 fF to each drain. The same test requires each extracted port to
+equal the schematic's port plus the table's wiring from that net to every
+other net, within 3 % (66.2 fF against 67.2 fF at GP).
 
 Cascoded mirror
 ---------------

@@ -6,7 +6,7 @@ from typing import Mapping, Sequence
 import pytest
 
 from eritile.build import build
-from eritile.characterise import CharacterisationError, read_pair_point
+from eritile.characterise import CharacterisationError, read_pair_point, read_table
 from eritile.small_signal import PairFigures, Point, SmallSignalError, ac_deck, bias_deck, measure_pair, source_nets
 from eritile.spice import SpiceError
 
@@ -180,6 +180,12 @@ def test_gm_against_schematic(tmp_path: Path) -> None:
     schematic = measure_pair(cell, netlist, JOINED, tmp_path / "run")
     extracted = read_pair_point(COMMITTED / f"{cell}.toml", JOINED)
     assert schematic.gm * 1e6 == pytest.approx(extracted.gm, rel=0.03)
+
+    # each port of the extraction is its devices plus the table's wiring to every other net
+    table = read_table(COMMITTED / f"{cell}.toml", JOINED)
+    for net in ("GP", "GN", "DP", "DN", "S"):
+        wiring = sum(table.between(net, other) for other in JOINED if other != net)
+        assert extracted.capacitance[net] == pytest.approx(schematic.capacitance[net] * 1e15 + wiring, rel=0.03)
 
 
 # both sides of every committed pair alike
