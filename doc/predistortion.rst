@@ -85,8 +85,8 @@ pieces (``NET__n``) joined by wire resistors. The pieces are folded back into
 their net for the capacitance, and the table adds one resistance for each net:
 the largest resistance from the net's port node to any of its pieces, in ohm.
 A net inside the tile, with no port, is named in lower case by Magic and is
-matched to the tile's net regardless of case. The mirrors and the ring's
-wrapper are extracted with "rc".
+matched to the tile's net regardless of case. Every transistor and resistor
+tile is extracted with "rc".
 
 The tables of the input pairs also hold one operating point, with gm, the
 source voltages and the capacitance at each port, measured by ngspice on the

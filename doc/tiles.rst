@@ -382,10 +382,12 @@ count is even. The rail is VSS for NMOS and VDD, also the well, for PMOS.
      - 2.0
      - 644
 
-The mirrors are extracted with wire resistance (``parasitics = "rc"``). For
-mirror_n_1to2_w8_l2 an extraction with "c" alone gave the same capacitances
-to within 0.001 fF, so Magic's extresist does not move this tile's couplings.
-The pairs are extracted with "c" to keep their couplings as extracted.
+Every transistor and resistor tile is extracted with wire resistance
+(``parasitics = "rc"``). Magic's extresist is known to turn a coupling
+capacitor into two capacitors to the substrate, so each table was compared
+once with an extraction with "c" alone. For the three pairs, the NMOS mirror
+and both strips the capacitances agreed to within 0.001 fF, and the pairs'
+gm and port capacitances did not change.
 
 Guard ring
 ----------
@@ -474,7 +476,12 @@ from its extraction, and fails beyond 3 %.
 
 The extracted values below come from ``test_extracted_resistance`` in
 ``make test``, which runs ``signoff extract signoff/tiles.toml`` on the cell
-and simulates the extraction at res_typ with 0.1 V from A to B.
+and simulates the extraction at res_typ with 0.1 V from A to B. The strips
+are extracted with wire resistance ("rc"), so the values include about 50 Ω
+of heads and links, and the kit's model takes the extractor's contacts into
+account (``postsim=1`` on the extracted instances). With "c" alone the same
+runs gave 16,209 Ω and 2,639 Ω, and the capacitances of the tables did not
+change.
 
 .. list-table:: Signed-off strips
    :header-rows: 1
@@ -491,14 +498,14 @@ and simulates the extraction at res_typ with 0.1 V from A to B.
      - 15.5
      - 4
      - 16,400
-     - 16,209
+     - 16,257
      - 11.2 × 20.6
    * - rppd_strip_w1_l10_s1
      - 1.0
      - 10.0
      - 1
      - 2,670
-     - 2,639
+     - 2,677
      - 5.2 × 15.1
 
 rppd_strip is the degeneration resistor between the OTA's split tails, and

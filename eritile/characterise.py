@@ -148,6 +148,11 @@ def read_extraction(text: str, cell: str, source: str = "extraction") -> Extract
     return Extraction(cell, ports, tuple(capacitors), tuple(resistors), tuple(devices))
 
 
+def _base(node: str) -> str:
+    """The net of a node, without the piece that an "rc" extraction appends."""
+    return node.split(PIECE, 1)[0]
+
+
 def _chain(ends: Sequence[tuple[str, str]], start: str) -> list[str] | None:
     """Nodes of a series chain of two-terminal devices from start, or None where it branches."""
     nodes = [start]
@@ -172,7 +177,7 @@ def named_chains(extraction: Extraction, devices: Iterable[Device]) -> Extractio
     the same places.
     """
     drawn = [(device.nodes[0], device.nodes[1]) for device in devices if device.model in RESISTOR_MODELS]
-    found = [(card.nodes[0], card.nodes[1]) for card in extraction.devices
+    found = [(_base(card.nodes[0]), _base(card.nodes[1])) for card in extraction.devices
              if card.model in RESISTOR_MODELS and len(card.nodes) >= 2]
     names: dict[str, str] = {}
     for port in extraction.ports:
@@ -188,9 +193,12 @@ def named_chains(extraction: Extraction, devices: Iterable[Device]) -> Extractio
             if names.setdefault(node, net) != net:
                 raise CharacterisationError(f"{extraction.cell}: node {node} is both {names[node]} and {net}")
 
+    def renamed(node: str) -> str:
+        base, piece, rest = node.partition(PIECE)
+        return names.get(base, base) + piece + rest
+
     def rename(element: Element) -> Element:
-        return Element(element.name, names.get(element.first, element.first), names.get(element.second, element.second),
-                       element.value)
+        return Element(element.name, renamed(element.first), renamed(element.second), element.value)
 
     return Extraction(
         extraction.cell,

@@ -154,6 +154,28 @@ def test_resistor_chain_named() -> None:
     assert table.between("A", "B") == 0.0
 
 
+STRIP_RC = """.subckt strip A B VSS
+X0 net_2_1_18_01__a_420_3602t0 A__label0xt0 VSS rppd l=2u w=1u b=0 postsim=1
+X1 net_2_1_18_01 B__label1xt0 VSS rppd l=2u w=1u b=0 postsim=1
+Rw0 A A__label0xt0 20
+Rw1 B B__label1xt0 30
+Rw2 net_2_1_18_01 net_2_1_18_01__a_420_3602t0 10
+Cw0 A net_2_1_18_01__a_420_3602t0 1e-15
+Cw1 net_2_1_18_01 VSS 2e-15
+Rfloat0 net_2_1_2_51 0 1e15
+Cw2 net_2_1_2_51 A 4e-15
+.ends strip
+"""
+
+
+def test_resistor_chain_named_in_pieces() -> None:
+    devices = rppd_strip(1.0, 2.0, 2).all_devices()
+    table = tabulate(named_chains(read_extraction(STRIP_RC, "strip"), devices), ("N1",), "rc", "strip")
+    assert table.between("A", "N1") == pytest.approx(1.0)
+    assert table.between("N1", GROUND) == pytest.approx(2.0)
+    assert table.resistance == {"A": pytest.approx(20.0), "B": pytest.approx(30.0), "N1": pytest.approx(10.0)}
+
+
 def test_resistor_chain_too_short() -> None:
     devices = rppd_strip(1.0, 2.0, 3).all_devices()
     with pytest.raises(CharacterisationError, match="resistor chain from A"):
