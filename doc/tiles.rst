@@ -292,32 +292,36 @@ port capacitance is not positive. The table below was written by
      - DP, DN (fF)
      - Source port (fF)
    * - diffpair_w16_l0p5_joined
-     - 573.4
-     - 0.226
-     - 66.2, 66.1
-     - 27.7, 27.5
-     - 81.2
+     - 572.6
+     - 0.224
+     - 65.8, 65.7
+     - 27.6, 27.5
+     - 76.4
    * - diffpair_w40_l1_split
-     - 640.0
-     - 0.274
-     - 242.3, 242.1
+     - 628.9
+     - 0.273
+     - 239.9, 239.8
      - 53.5, 53.4
-     - 152.9, 152.9
+     - 146.5, 146.6
    * - diffpair_w8_l2_split
-     - 281.3
-     - 0.127
-     - 146.3, 146.2
+     - 279.1
+     - 0.126
+     - 145.5, 145.4
      - 29.8, 29.7
-     - 97.3, 97.3
+     - 95.4, 95.5
 
 With the sources at AC ground, the gate capacitance is the whole Cgg, not
 the bootstrapped input capacitance of a degenerated pair. In
 ``tests/test_small_signal.py`` the same runs on the schematic netlist of
-diffpair_w16_l0p5_joined give the same gm (573.4 µS, within the test's 3 %)
-and 51.1 fF at each gate, so the tile's wiring adds about 15 fF to each
-gate and 17 fF to each drain. The same test requires each extracted port to
-equal the schematic's port plus the table's wiring from that net to every
-other net, within 3 % (66.2 fF against 67.2 fF at GP).
+diffpair_w16_l0p5_joined give a gm of 573.4 µS (0.1 % above the extraction,
+within the test's 3 %) and 51.1 fF at each gate, so the tile's wiring adds
+about 15 fF to each gate and 17 fF to each drain. The same test requires each
+extracted gate and drain port to equal the schematic's port plus the table's
+wiring from that net to every other net, within 3 % (65.8 fF against 67.2 fF
+at GP). The source port is left out of that comparison, because its wire
+resistance (about 44 Ω) in series with the devices' conductance (about
+1.2 mS) lowers the capacitance that its admittance shows (76.4 fF against
+82.6 fF).
 
 Cascoded mirror
 ---------------
@@ -386,8 +390,10 @@ Every transistor and resistor tile is extracted with wire resistance
 (``parasitics = "rc"``). Magic's extresist is known to turn a coupling
 capacitor into two capacitors to the substrate, so each table was compared
 once with an extraction with "c" alone. For the three pairs, the NMOS mirror
-and both strips the capacitances agreed to within 0.001 fF, and the pairs'
-gm and port capacitances did not change.
+and both strips the capacitances agreed to within 0.001 fF. The wire
+resistance itself moves the pairs' operating points a little: with "c" alone
+gm was 0.1 % (diffpair_w16_l0p5_joined) to 1.8 % (diffpair_w40_l1_split)
+higher and the source ports 2 to 6 % larger.
 
 Guard ring
 ----------

@@ -181,9 +181,11 @@ def test_gm_against_schematic(tmp_path: Path) -> None:
     extracted = read_pair_point(COMMITTED / f"{cell}.toml", JOINED)
     assert schematic.gm * 1e6 == pytest.approx(extracted.gm, rel=0.03)
 
-    # each port of the extraction is its devices plus the table's wiring to every other net
+    # each gate and drain port of the extraction is its devices plus the
+    # table's wiring; the source's wire resistance in series with the devices'
+    # conductance lowers what its admittance shows, so it is left out
     table = read_table(COMMITTED / f"{cell}.toml", JOINED)
-    for net in ("GP", "GN", "DP", "DN", "S"):
+    for net in ("GP", "GN", "DP", "DN"):
         wiring = sum(table.between(net, other) for other in JOINED if other != net)
         assert extracted.capacitance[net] == pytest.approx(schematic.capacitance[net] * 1e15 + wiring, rel=0.03)
 
