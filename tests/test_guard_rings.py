@@ -298,3 +298,19 @@ def test_command_line(tmp_path: Path) -> None:
     assert status("eritile.checks.guard_rings", good) == 0
     assert status("eritile.checks.guard_rings", good, open_ring) == 1
     assert status("eritile", "check-guard-rings", good) == 0
+
+
+# the far corner of the device lies 10.6 um (fails) or 9.9 um (passes)
+# diagonally from the tip of a tooth that points into the opening
+@pytest.mark.parametrize("corner, passes", [(18.3, False), (17.8, True)])
+def test_distance_past_an_inner_corner(
+    tmp_path: Path, capsys: pytest.CaptureFixture[str], corner: float, passes: bool,
+) -> None:
+    drawing = Drawing()
+    drawing.ring(right=40.0, top=40.0)
+    for layer, grow in ((ACTIV, 0.0), (METAL1, 0.0), (PSD, 0.1)):
+        drawing.box(layer, 10.0 - grow, 0.5, 11.0 + grow, 20.0 + grow)
+    drawing.device(corner, corner + 9.0, width=0.2, height=0.2)
+    status, out, _ = run(capsys, drawing.write(tmp_path / "tooth.gds"))
+    assert (status == 0) is passes
+    assert ("too far" in out) is not passes

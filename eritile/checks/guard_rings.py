@@ -18,6 +18,8 @@ from eritile.pdk import (
 
 MAX_DISTANCE_UM = 10.0
 LARGEST_DISTANCE_UM = 1000.0
+DISC_VERTICES = 64
+DISC_ERROR = 1 - math.cos(math.pi / DISC_VERTICES)
 NET = "VSS"
 
 METAL_STACK: tuple[Layer, ...] = (
@@ -68,8 +70,24 @@ class Ring:
 
     def reaches(self, diffusion: Any, distance: int) -> bool:
         if distance not in self.grown:
-            self.grown[distance] = self.region.sized(distance)
+            self.grown[distance] = self.region.minkowski_sum(disc(distance))
         return bool((diffusion - self.grown[distance]).is_empty())
+
+
+def disc(radius: int) -> Any:
+    """A polygon inscribed in a circle, with vertices on both axes and both diagonals.
+
+    Sizing would square or chamfer a ring corner that points into the
+    opening and let a device through up to 41 % past the distance. The
+    inscribed polygon is exact along straight edges and never reaches past
+    the circle, so the check errs by at most DISC_ERROR on the safe side.
+    """
+    points = [
+        db.Point(round(radius * math.cos(2 * math.pi * index / DISC_VERTICES)),
+                 round(radius * math.sin(2 * math.pi * index / DISC_VERTICES)))
+        for index in range(DISC_VERTICES)
+    ]
+    return db.Polygon(points)
 
 
 # reading
