@@ -277,8 +277,8 @@ run sets 34 µA in each device from ideal tail sources and reads the source
 voltage, and a second run holds every port on a voltage source at that point.
 gm is the difference of the drain currents for a differential gate voltage
 at 1 MHz, and each port's capacitance is the imaginary part of its own
-admittance with every other port at AC ground. The step fails if the second
-run's drain current is more than 1 % from the first run's, or if gm or a
+admittance with every other port at AC ground. The step fails if either
+drain current of the second run is more than 1 % from 34 µA, or if gm or a
 port capacitance is not positive. The table below was written by
 ``make characterise`` (mos_tt, 27 °C) at this page's commit.
 
@@ -335,6 +335,13 @@ whole units, each of the given width and length in both rows, never an m=
 factor. The smaller group sits in the middle of each row and the larger is
 split on both sides, so both centroids are at the middle when the larger
 count is even. The rail is VSS for NMOS and VDD, also the well, for PMOS.
+
+``tests/test_active.py`` simulates the netlist of each signed-off mirror at
+typical with 10 µA into IN, VC 0.55 V from the rail and OUT at 0.6 V, and
+requires the output current to be the unit ratio within 3 %. The runs gave
+2.010 for mirror_n_1to2_w8_l2 and 1.004 for mirror_p_1to1_w16_l1. With VC
+0.75 V from the rail the input cascode falls into triode (IN sits at one
+VGS, 0.34 V at this current), and the NMOS ratio rose to 2.06.
 
 .. list-table:: Ports of the mirror
    :header-rows: 1

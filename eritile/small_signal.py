@@ -104,7 +104,9 @@ def ac_deck(cell: str, netlist: Path, ports: Sequence[str], sources: Mapping[str
     values = {**{net: point.gates for net in GATES}, **{net: point.drains for net in DRAINS}, **sources}
     lines += [f"{_name(net)} {net} 0 dc {values[net]:.9g} ac 0" for net in driven]
     omega = 2 * math.pi * point.frequency
-    lines += [".control", "op", f"let drain_current = -i({_name(DRAINS[0])})", "print drain_current"]
+    lines += [".control", "op"]
+    for net in DRAINS:
+        lines += [f"let current_{net.lower()} = -i({_name(net)})", f"print current_{net.lower()}"]
 
     # differential drive, half on each gate
     lines += [
@@ -149,17 +151,20 @@ def measure_pair(
         found = run(bias_deck(cell, netlist, ports, sources, point), folder, kit,
                     [f"source_{net.lower()}" for net in sources], "bias")
         voltages = {net: found[f"source_{net.lower()}"] for net in sources}
-        names = ["drain_current", "gm", *(f"capacitance_{net.lower()}" for net in (*GATES, *DRAINS, *sources))]
+        names = [*(f"current_{net.lower()}" for net in DRAINS), "gm"]
+        names += [f"capacitance_{net.lower()}" for net in (*GATES, *DRAINS, *sources)]
         figures = run(ac_deck(cell, netlist, ports, voltages, point), folder, kit, names, "small_signal")
     except SpiceError as error:
         raise SmallSignalError(f"{cell}: {error}") from None
 
-    current = figures["drain_current"]
-    if abs(current / point.current - 1) > CURRENT_TOLERANCE:
-        raise SmallSignalError(
-            f"{cell}: the drain current is {current * 1e6:.3f} uA with the sources held, "
-            f"not the {point.current * 1e6:g} uA that the tail set"
-        )
+    for net in DRAINS:
+        current = figures[f"current_{net.lower()}"]
+        if abs(current / point.current - 1) > CURRENT_TOLERANCE:
+            raise SmallSignalError(
+                f"{cell}: the current into {net} is {current * 1e6:.3f} uA with the sources held, "
+                f"not the {point.current * 1e6:g} uA that the tail set"
+            )
+    current = figures[f"current_{DRAINS[0].lower()}"]
     if figures["gm"] <= 0:
         raise SmallSignalError(f"{cell}: gm is {figures['gm']:.4g} S, so a drain or a gate is swapped")
     capacitance = {net: figures[f"capacitance_{net.lower()}"] for net in (*GATES, *DRAINS, *sources)}

@@ -9,8 +9,9 @@ import pytest
 from eritile.build import MIRROR_CASES, holds_mos, tiles
 from eritile.checks.guard_rings import main as check_guard_rings
 from eritile.layout import write_gds
-from eritile.netlist import spice_deck
-from eritile.pdk import ACTIV, METAL1, METAL3, METAL4, NWELL, PSD
+from eritile.netlist import spice_deck, subcircuit
+from eritile.pdk import ACTIV, METAL1, METAL3, METAL4, NWELL, PSD, kit_root
+from eritile.spice import simulate
 from eritile.tile import Edge, Port, Tile, TileError
 from eritile.tiles.active import diffpair, guard_ring_wrapper, mirror
 from eritile.tiles.guard_ring import MARGIN, guard_ring
@@ -196,3 +197,40 @@ def test_fault_patch_applies() -> None:
     )
     assert result.returncode == 0, result.stdout + result.stderr
     assert "fuzz" not in result.stdout and "offset" not in result.stdout
+
+
+# mirror ratio from the tile's netlist, with the cascode gates about one VGS
+# plus a saturation voltage from the rail and the output at 0.6 V
+
+MIRROR_BENCH = """{cell} at {current:g} A into IN
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+Xdut {ports} {cell}
+{supplies}
+.control
+op
+let ratio = {output} / {reference:g}
+print ratio
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("case", MIRROR_CASES, ids=lambda case: f"{case[0]}_{case[1][0]}to{case[1][1]}")
+def test_mirror_ratio_simulated(case: tuple[str, tuple[int, int], float, float, float], tmp_path: Path) -> None:
+    kind, ratio, width, length, finger = case
+    tile = mirror(kind, ratio, width, length, finger)  # type: ignore[arg-type]
+    netlist = tmp_path / f"{tile.name}.spice"
+    netlist.write_text(spice_deck(tile))
+    ports = " ".join(subcircuit(tile).ports)
+    current = 10e-6
+    if kind == "nmos":
+        supplies = "\n".join([f"Iin 0 IN {current:g}", "Vc VC 0 0.55", "Vout OUT 0 0.6", "Vss VSS 0 0"])
+        output = "-i(vout)"
+    else:
+        supplies = "\n".join([f"Iin IN 0 {current:g}", "Vdd VDD 0 1.2", "Vc VC 0 0.65", "Vout OUT 0 0.6", "Vss VSS 0 0"])
+        output = "i(vout)"
+    deck = MIRROR_BENCH.format(cell=tile.name, current=current, netlist=netlist, ports=ports, supplies=supplies,
+                               output=output, reference=current)
+    measured = simulate(deck, tmp_path / "run", kit_root(), ["ratio"])["ratio"]
+    assert measured == pytest.approx(ratio[1] / ratio[0], rel=0.03)

@@ -22,7 +22,8 @@ class Fake:
     def __init__(self, **changes: float) -> None:
         self.values = {
             "source_s": 0.23,
-            "drain_current": 34e-6,
+            "current_dp": 34e-6,
+            "current_dn": 34e-6,
             "gm": 570e-6,
             "capacitance_gp": 69e-15,
             "capacitance_gn": 69e-15,
@@ -73,13 +74,14 @@ def test_figures() -> None:
     assert figures.capacitance["S"] == pytest.approx(88e-15)
 
 
+@pytest.mark.parametrize("drain", ["dp", "dn"])
 @pytest.mark.parametrize("current, passes", [(34.33e-6, True), (33.67e-6, True), (34.35e-6, False), (33.65e-6, False)])
-def test_current_tolerance(current: float, passes: bool) -> None:
+def test_current_tolerance(drain: str, current: float, passes: bool) -> None:
     if passes:
-        measure(Fake(drain_current=current))
+        measure(Fake(**{f"current_{drain}": current}))
     else:
-        with pytest.raises(SmallSignalError, match="drain current"):
-            measure(Fake(drain_current=current))
+        with pytest.raises(SmallSignalError, match=f"current into {drain.upper()}"):
+            measure(Fake(**{f"current_{drain}": current}))
 
 
 def test_swapped_sense() -> None:
