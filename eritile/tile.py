@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import dataclass, field
 from enum import Enum
 from pathlib import Path
@@ -56,6 +57,20 @@ class Rect:
         if box[2] <= box[0] or box[3] <= box[1]:
             raise TileError(f"{what} ({self.x0}, {self.y0}; {self.x1}, {self.y1}) is empty")
         return box[0], box[1], box[2], box[3]
+
+
+def rect(layer: Layer, x0: float, y0: float, x1: float, y1: float) -> Rect:
+    """A rectangle from lengths in um, rounded to whole nanometres."""
+    return Rect(layer, um(round(x0, 3)), um(round(y0, 3)), um(round(x1, 3)), um(round(y1, 3)))
+
+
+def square(layer: Layer, x: float, y: float, side: float) -> Rect:
+    return rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def round_up(value: float, step: float) -> float:
+    """The next multiple of step at or above value, to the nanometre."""
+    return round(math.ceil(value / step - 1e-9) * step, 3)
 
 
 @dataclass(frozen=True)

@@ -7,7 +7,7 @@ import numbers
 from typing import Literal
 
 from eritile.pdk import METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA3, VIA4, Layer
-from eritile.tile import Assembly, Device, Edge, Port, Rect, Tile, TileError
+from eritile.tile import Assembly, Device, Edge, Port, Rect, Tile, TileError, rect, square
 from eritile.units import Micrometre, um
 
 Side = Literal["P", "N"]
@@ -32,24 +32,16 @@ VIA4_X = (1.6, 2.25, 2.9)
 VIA_SIDE = 0.19
 
 
-def _rect(layer: Layer, x0: float, y0: float, x1: float, y1: float) -> Rect:
-    return Rect(layer, um(round(x0, 3)), um(round(y0, 3)), um(round(x1, 3)), um(round(y1, 3)))
-
-
-def _centred(layer: Layer, x: float, y: float, side: float) -> Rect:
-    return _rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
 def _ribs() -> list[Rect]:
     width, height = float(UNIT_WIDTH), float(UNIT_HEIGHT)
     shapes = [
-        _rect(METAL4, 0, RIB_P[0], width, RIB_P[1]),
-        _rect(METAL4, 0, RIB_N[0], width, RIB_N[1]),
-        _rect(METAL3, SPINE_P[0], 0, SPINE_P[1], height),
-        _rect(METAL3, SPINE_N[0], 0, SPINE_N[1], height),
+        rect(METAL4, 0, RIB_P[0], width, RIB_P[1]),
+        rect(METAL4, 0, RIB_N[0], width, RIB_N[1]),
+        rect(METAL3, SPINE_P[0], 0, SPINE_P[1], height),
+        rect(METAL3, SPINE_N[0], 0, SPINE_N[1], height),
     ]
-    shapes.append(_centred(VIA3, sum(SPINE_P) / 2, sum(RIB_P) / 2, VIA_SIDE))
-    shapes.append(_centred(VIA3, sum(SPINE_N) / 2, sum(RIB_N) / 2, VIA_SIDE))
+    shapes.append(square(VIA3, sum(SPINE_P) / 2, sum(RIB_P) / 2, VIA_SIDE))
+    shapes.append(square(VIA3, sum(SPINE_N) / 2, sum(RIB_N) / 2, VIA_SIDE))
     return shapes
 
 
@@ -76,16 +68,16 @@ def cap_unit(top_plate: Side) -> Tile:
 
     shapes = _ribs()
     landing = vertical(LANDING[1], LANDING[3])
-    shapes.append(_rect(METAL5, LANDING[0], landing[0], LANDING[2], landing[1]))
+    shapes.append(rect(METAL5, LANDING[0], landing[0], LANDING[2], landing[1]))
     strap = vertical(TOP_PLATE_STRAP[1], TOP_PLATE_STRAP[3])
-    shapes.append(_rect(TOPMETAL1, TOP_PLATE_STRAP[0], strap[0], TOP_PLATE_STRAP[2], strap[1]))
+    shapes.append(rect(TOPMETAL1, TOP_PLATE_STRAP[0], strap[0], TOP_PLATE_STRAP[2], strap[1]))
     via = vertical(*TOP_VIA_Y)
     for x in TOP_VIA_X:
-        shapes.append(_rect(TOPVIA1, x - 0.21, via[0], x + 0.21, via[1]))
+        shapes.append(rect(TOPVIA1, x - 0.21, via[0], x + 0.21, via[1]))
     top_rib, bottom_rib = (RIB_P, RIB_N) if top_plate == "P" else (RIB_N, RIB_P)
     for x in VIA4_X:
-        shapes.append(_centred(VIA4, x, sum(top_rib) / 2, VIA_SIDE))
-        shapes.append(_centred(VIA4, x, sum(bottom_rib) / 2, VIA_SIDE))
+        shapes.append(square(VIA4, x, sum(top_rib) / 2, VIA_SIDE))
+        shapes.append(square(VIA4, x, sum(bottom_rib) / 2, VIA_SIDE))
 
     bottom_plate: Side = "N" if top_plate == "P" else "P"
     mim_y = MIM_ORIGIN[1] if top_plate == "P" else height - MIM_ORIGIN[1]

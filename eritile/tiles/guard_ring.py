@@ -6,7 +6,7 @@ import dataclasses
 import math
 
 from eritile.pdk import ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, PSD, VIA1, VIA2, VIA3, Layer
-from eritile.tile import Edge, Port, Rect, Tile, TileError
+from eritile.tile import Edge, Port, Rect, Tile, TileError, rect, square
 from eritile.units import um
 
 # core boundary to ring, ring diffusion, ring to tile boundary (um)
@@ -25,20 +25,12 @@ STACK_SIDE = 0.5
 RING_NET = "VSS"
 
 
-def _rect(layer: Layer, x0: float, y0: float, x1: float, y1: float) -> Rect:
-    return Rect(layer, um(round(x0, 3)), um(round(y0, 3)), um(round(x1, 3)), um(round(y1, 3)))
-
-
-def _square(layer: Layer, x: float, y: float, side: float) -> Rect:
-    return _rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
 def _annulus(layer: Layer, x0: float, y0: float, x1: float, y1: float, width: float) -> list[Rect]:
     return [
-        _rect(layer, x0, y0, x1, y0 + width),
-        _rect(layer, x0, y1 - width, x1, y1),
-        _rect(layer, x0, y0 + width, x0 + width, y1 - width),
-        _rect(layer, x1 - width, y0 + width, x1, y1 - width),
+        rect(layer, x0, y0, x1, y0 + width),
+        rect(layer, x0, y1 - width, x1, y1),
+        rect(layer, x0, y0 + width, x0 + width, y1 - width),
+        rect(layer, x1 - width, y0 + width, x1, y1 - width),
     ]
 
 
@@ -64,18 +56,18 @@ def ring_shapes(width: float, height: float) -> list[Rect]:
     bottom, top = y0 + RING / 2, y1 - RING / 2
     horizontal = _positions(left, right)
     for x in horizontal:
-        shapes += [_square(CONT, x, bottom, CONT_SIDE), _square(CONT, x, top, CONT_SIDE)]
+        shapes += [square(CONT, x, bottom, CONT_SIDE), square(CONT, x, top, CONT_SIDE)]
     for y in _positions(bottom, top)[1:-1]:
-        shapes += [_square(CONT, left, y, CONT_SIDE), _square(CONT, right, y, CONT_SIDE)]
+        shapes += [square(CONT, left, y, CONT_SIDE), square(CONT, right, y, CONT_SIDE)]
     return shapes
 
 
 def _stack(x: float, y: float, width: float) -> list[Rect]:
     """Metal1 ring to a Metal4 port on the right edge, at the ring's lower right corner."""
     half = STACK_SIDE / 2
-    shapes = [_square(VIA1, x, y, VIA_SIDE), _square(METAL2, x, y, STACK_SIDE), _square(VIA2, x, y, VIA_SIDE)]
-    shapes += [_square(METAL3, x, y, STACK_SIDE), _square(VIA3, x, y, VIA_SIDE)]
-    shapes.append(_rect(METAL4, x - half, y - half, width, y + half))
+    shapes = [square(VIA1, x, y, VIA_SIDE), square(METAL2, x, y, STACK_SIDE), square(VIA2, x, y, VIA_SIDE)]
+    shapes += [square(METAL3, x, y, STACK_SIDE), square(VIA3, x, y, VIA_SIDE)]
+    shapes.append(rect(METAL4, x - half, y - half, width, y + half))
     return shapes
 
 
@@ -85,14 +77,14 @@ def _extension(port: Port, core: Tile) -> tuple[Port, Rect]:
     half = float(port.width) / 2
     width, height = float(core.width) + 2 * MARGIN, float(core.height) + 2 * MARGIN
     if port.edge is Edge.LEFT:
-        rect = _rect(port.layer, 0, centre - half, MARGIN, centre + half)
+        wire = rect(port.layer, 0, centre - half, MARGIN, centre + half)
     elif port.edge is Edge.RIGHT:
-        rect = _rect(port.layer, width - MARGIN, centre - half, width, centre + half)
+        wire = rect(port.layer, width - MARGIN, centre - half, width, centre + half)
     elif port.edge is Edge.BOTTOM:
-        rect = _rect(port.layer, centre - half, 0, centre + half, MARGIN)
+        wire = rect(port.layer, centre - half, 0, centre + half, MARGIN)
     else:
-        rect = _rect(port.layer, centre - half, height - MARGIN, centre + half, height)
-    return dataclasses.replace(port, offset=um(round(centre, 3))), rect
+        wire = rect(port.layer, centre - half, height - MARGIN, centre + half, height)
+    return dataclasses.replace(port, offset=um(round(centre, 3))), wire
 
 
 def _tie(port: Port, core: Tile) -> list[Rect]:
@@ -112,9 +104,9 @@ def _tie(port: Port, core: Tile) -> list[Rect]:
         raise TileError(f"{core.name}: VSS port {port.name} on {port.layer.name} can't be tied to the ring")
     shapes = []
     for via, metal in levels[:depth]:
-        shapes.append(_square(via, x, y, VIA_SIDE))
+        shapes.append(square(via, x, y, VIA_SIDE))
         if metal != port.layer:
-            shapes.append(_square(metal, x, y, STACK_SIDE))
+            shapes.append(square(metal, x, y, STACK_SIDE))
     return shapes
 
 
@@ -128,9 +120,9 @@ def guard_ring(core: Tile, name: str) -> Tile:
     width = um(round(float(core.width) + 2 * MARGIN, 3))
     height = um(round(float(core.height) + 2 * MARGIN, 3))
     shapes: list[Rect] = [
-        dataclasses.replace(rect, x0=um(round(rect.x0 + MARGIN, 3)), y0=um(round(rect.y0 + MARGIN, 3)),
-                            x1=um(round(rect.x1 + MARGIN, 3)), y1=um(round(rect.y1 + MARGIN, 3)))
-        for rect in core.shapes
+        dataclasses.replace(shape, x0=um(round(shape.x0 + MARGIN, 3)), y0=um(round(shape.y0 + MARGIN, 3)),
+                            x1=um(round(shape.x1 + MARGIN, 3)), y1=um(round(shape.y1 + MARGIN, 3)))
+        for shape in core.shapes
     ]
     devices = tuple(
         dataclasses.replace(device, x=um(round(device.x + MARGIN, 3)), y=um(round(device.y + MARGIN, 3)))
@@ -141,9 +133,9 @@ def guard_ring(core: Tile, name: str) -> Tile:
     for port in core.ports:
         if port.layer not in (METAL3, METAL4):
             raise TileError(f"{name}: port {port.name} of {core.name} is on {port.layer.name}, which can't cross the ring")
-        moved, rect = _extension(port, core)
+        moved, wire = _extension(port, core)
         ports.append(moved)
-        shapes.append(rect)
+        shapes.append(wire)
         if port.net == RING_NET:
             shapes += _tie(port, core)
 

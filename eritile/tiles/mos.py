@@ -1,13 +1,4 @@
-"""Rows of MOS units on shared tracks, the core of the pair and mirror tiles.
-
-Each unit is one kit PCell with its fingers side by side. Gates are strapped
-in poly beneath the diffusion and drop on Metal1 stubs to horizontal Metal2
-gate tracks; every source and drain strip rises on Metal1 to its own Metal2
-track above the diffusion. A second row is mirrored, so the source and drain
-tracks of both rows meet in the middle of the core. Metal3 columns join a
-net's tracks and carry it to the bottom or top edge, or through a Via3 to a
-Metal4 port on the right edge.
-"""
+"""Rows of MOS units on shared tracks, the core of the pair and mirror tiles."""
 
 from __future__ import annotations
 
@@ -16,7 +7,7 @@ from dataclasses import dataclass
 from typing import Literal, Mapping, Sequence
 
 from eritile.pdk import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA1, VIA2, VIA3, Layer
-from eritile.tile import Device, Edge, Port, Rect, Tile, TileError
+from eritile.tile import Device, Edge, Port, Rect, Tile, TileError, rect, round_up
 from eritile.units import um
 
 Kind = Literal["nmos", "pmos"]
@@ -90,10 +81,6 @@ def _snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 3)
 
 
-def _up(value: float, step: float) -> float:
-    return round(math.ceil(value / step - 1e-9) * step, 3)
-
-
 def check_finger(finger_width: float, length: float, what: str) -> None:
     for value, name in ((finger_width, "finger width"), (length, "length")):
         if not math.isfinite(value):
@@ -123,7 +110,7 @@ class _Drawing:
         self.shapes: list[Rect] = []
 
     def rect(self, layer: Layer, x0: float, y0: float, x1: float, y1: float) -> None:
-        self.shapes.append(Rect(layer, um(_snap(x0)), um(_snap(y0)), um(_snap(x1)), um(_snap(y1))))
+        self.shapes.append(rect(layer, _snap(x0), _snap(y0), _snap(x1), _snap(y1)))
 
     def centred(self, layer: Layer, x: float, y: float, width: float, height: float) -> None:
         self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -136,8 +123,7 @@ def _row_nets(row: Sequence[Unit], gate_order: Sequence[str], strip_order: Seque
     for unit in row:
         gates.setdefault(unit.gate, None)
         strips.setdefault(unit.source, None)
-        if unit.fingers > 1 or unit.drain != unit.source:
-            strips.setdefault(unit.drain, None)
+        strips.setdefault(unit.drain, None)
 
     def ordered(nets: Sequence[str], order: Sequence[str]) -> list[str]:
         rank = {net: index for index, net in enumerate(order)}
@@ -182,8 +168,8 @@ def build_core(core: Core) -> Tile:
 
     widths = [sum(unit_width(unit.fingers, length) for unit in row) + UNIT_GAP * (len(row) - 1) for row in core.rows]
     columns_room = 2 * (SIDE_COLUMN + len(core.side_columns) * COLUMN_PITCH + (len(core.columns) - 1) / 2 * COLUMN_PITCH)
-    width = _up(max(max(widths) + 2 * EDGE_MARGIN, columns_room), 0.1)
-    height = _up(top, 0.1)
+    width = round_up(max(max(widths) + 2 * EDGE_MARGIN, columns_room), 0.1)
+    height = round_up(top, 0.1)
 
     def frame(row: int, y: float) -> float:
         return origins[row] + y if row == 0 else origins[row] - y

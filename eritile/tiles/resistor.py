@@ -6,7 +6,7 @@ import math
 import numbers
 
 from eritile.pdk import METAL1, METAL2, METAL3, VIA1, VIA2, Layer
-from eritile.tile import Device, Edge, Port, Rect, Tile, TileError
+from eritile.tile import Device, Edge, Port, Rect, Tile, TileError, rect, round_up, square
 from eritile.tiles.active import size_label
 from eritile.tiles.guard_ring import guard_ring
 from eritile.tiles.mos import micrometres
@@ -32,18 +32,6 @@ COLUMN_WIDTH = 0.3
 COLUMN_OFFSET = 0.45
 PAD_SIDE = 0.5
 VIA_SIDE = 0.19
-
-
-def _rect(layer: Layer, x0: float, y0: float, x1: float, y1: float) -> Rect:
-    return Rect(layer, um(round(x0, 3)), um(round(y0, 3)), um(round(x1, 3)), um(round(y1, 3)))
-
-
-def _square(layer: Layer, x: float, y: float, side: float) -> Rect:
-    return _rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def _up(value: float, step: float) -> float:
-    return round(math.ceil(value / step - 1e-9) * step, 3)
 
 
 def _size(value: object, name: str, minimum: float, step: float, what: str) -> float:
@@ -101,8 +89,8 @@ def strip_core(width: float, length: float, count: int, name: str) -> Tile:
     right = last + width + SALBLOCK_SIDE
     if beside:
         right = last + width + COLUMN_OFFSET + PAD_SIDE / 2
-    tile_width = _up(right + EDGE_MARGIN, 0.1)
-    tile_height = _up(bottom + length + IMPLANT_END + EDGE_MARGIN, 0.1)
+    tile_width = round_up(right + EDGE_MARGIN, 0.1)
+    tile_height = round_up(bottom + length + IMPLANT_END + EDGE_MARGIN, 0.1)
 
     nets = ["A", *(f"N{index}" for index in range(1, count)), "B"]
     parameters = (("w", micrometres(width)), ("l", micrometres(length)), ("b", "0"), ("ps", POLY_SPACE))
@@ -125,27 +113,27 @@ def strip_core(width: float, length: float, count: int, name: str) -> Tile:
     half = (HEAD_METAL[1] - HEAD_METAL[0]) / 2
     for index in range(count - 1):
         y = top_head if index % 2 == 0 else bottom_head
-        shapes.append(_rect(METAL1, xs[index] + HEAD_INSET, y - half, xs[index + 1] + width - HEAD_INSET, y + half))
+        shapes.append(rect(METAL1, xs[index] + HEAD_INSET, y - half, xs[index + 1] + width - HEAD_INSET, y + half))
 
     # A down to the bottom edge
     centre = round(xs[0] + width / 2, 3)
     shapes += _lift(centre, bottom_head)
-    shapes.append(_rect(METAL3, centre - COLUMN_WIDTH / 2, 0, centre + COLUMN_WIDTH / 2, bottom_head))
+    shapes.append(rect(METAL3, centre - COLUMN_WIDTH / 2, 0, centre + COLUMN_WIDTH / 2, bottom_head))
     ports = [Port("A_bottom", "A", "A", METAL3, Edge.BOTTOM, um(centre), um(COLUMN_WIDTH))]
 
     # B up to the top edge
     centre = round(last + width / 2, 3)
     if beside:
         column = round(last + width + COLUMN_OFFSET, 3)
-        shapes.append(_square(VIA1, centre, bottom_head, VIA_SIDE))
-        shapes.append(_rect(METAL2, centre - PAD_SIDE / 2, bottom_head - PAD_SIDE / 2, column + PAD_SIDE / 2,
+        shapes.append(square(VIA1, centre, bottom_head, VIA_SIDE))
+        shapes.append(rect(METAL2, centre - PAD_SIDE / 2, bottom_head - PAD_SIDE / 2, column + PAD_SIDE / 2,
                             bottom_head + PAD_SIDE / 2))
-        shapes += [_square(VIA2, column, bottom_head, VIA_SIDE), _square(METAL3, column, bottom_head, PAD_SIDE)]
-        shapes.append(_rect(METAL3, column - COLUMN_WIDTH / 2, bottom_head, column + COLUMN_WIDTH / 2, tile_height))
+        shapes += [square(VIA2, column, bottom_head, VIA_SIDE), square(METAL3, column, bottom_head, PAD_SIDE)]
+        shapes.append(rect(METAL3, column - COLUMN_WIDTH / 2, bottom_head, column + COLUMN_WIDTH / 2, tile_height))
         centre = column
     else:
         shapes += _lift(centre, top_head)
-        shapes.append(_rect(METAL3, centre - COLUMN_WIDTH / 2, top_head, centre + COLUMN_WIDTH / 2, tile_height))
+        shapes.append(rect(METAL3, centre - COLUMN_WIDTH / 2, top_head, centre + COLUMN_WIDTH / 2, tile_height))
     ports.append(Port("B_top", "B", "B", METAL3, Edge.TOP, um(centre), um(COLUMN_WIDTH)))
 
     return Tile(
@@ -162,10 +150,10 @@ def strip_core(width: float, length: float, count: int, name: str) -> Tile:
 def _lift(x: float, y: float) -> list[Rect]:
     """A head contact up to a Metal3 pad."""
     return [
-        _square(VIA1, x, y, VIA_SIDE),
-        _square(METAL2, x, y, PAD_SIDE),
-        _square(VIA2, x, y, VIA_SIDE),
-        _square(METAL3, x, y, PAD_SIDE),
+        square(VIA1, x, y, VIA_SIDE),
+        square(METAL2, x, y, PAD_SIDE),
+        square(VIA2, x, y, VIA_SIDE),
+        square(METAL3, x, y, PAD_SIDE),
     ]
 
 
