@@ -689,9 +689,15 @@ def pair_point(work: Path) -> Callable[[str, Path, Sequence[str]], PairFigures]:
     return measure
 
 
-def signoff_extract(config: Path, cells: Sequence[str]) -> None:
+def signoff_extract(config: Path, cells: Sequence[str], root: Path | None = None) -> None:
+    """signoff extract of the listed cells, run from the project's root (default: here)."""
     result = subprocess.run(
-        ["signoff", "extract", str(config), *cells], capture_output=True, text=True, check=False
+        ["signoff", "extract", str(config), *cells],
+        cwd=root,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        check=False,
     )
     if result.returncode != 0:
         raise CharacterisationError(

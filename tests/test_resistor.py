@@ -2,13 +2,13 @@ from __future__ import annotations
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from eritile.build import RPPD_CASES, RPPD_STRIP, tiles
+from eritile.characterise import signoff_extract
 from eritile.kit_models import read_rppd_model, rppd_resistance
 from eritile.layout import Writer
 from eritile.netlist import spice_deck, subcircuit
@@ -209,15 +209,7 @@ def test_netlist_resistance(cell: str, tmp_path: Path) -> None:
 def test_extracted_resistance(cell: str, tmp_path: Path) -> None:
     layout = ROOT / "build" / "gds" / f"{cell}.gds"
     assert layout.is_file(), f"{layout} is missing, so make has not built the tiles"
-    result = subprocess.run(
-        ["signoff", "extract", str(CONFIG.relative_to(ROOT)), cell],
-        cwd=ROOT,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-        check=False,
-    )
-    assert result.returncode == 0, f"signoff extract failed:\n{result.stdout}{result.stderr}"
+    signoff_extract(CONFIG.relative_to(ROOT), [cell], ROOT)
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"signoff extract wrote no {netlist}"
     text = netlist.read_text()

@@ -2,11 +2,11 @@ from __future__ import annotations
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from eritile.characterise import signoff_extract
 from eritile.kit_models import read_cmim_model, unit_capacitance
 from eritile.pdk import kit_root, ngspice_models
 from eritile.spice import parse_number, simulate
@@ -152,15 +152,7 @@ def test_extracted_tile(tmp_path: Path) -> None:
     assert LAYOUT.is_file(), f"{LAYOUT} is missing, so make has not built the tiles"
     assert CONFIG.is_file(), f"{CONFIG} is missing"
 
-    result = subprocess.run(
-        ["signoff", "extract", str(CONFIG.relative_to(ROOT)), TILE],
-        cwd=ROOT,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-        check=False,
-    )
-    assert result.returncode == 0, f"signoff extract failed:\n{result.stdout}{result.stderr}"
+    signoff_extract(CONFIG.relative_to(ROOT), [TILE], ROOT)
     assert NETLIST.is_file(), f"signoff extract wrote no {NETLIST}"
     netlist = NETLIST.read_text()
 
