@@ -85,3 +85,10 @@ MOS device and a cell that has MOS devices but no pSD, Cont or Metal1 shape
 are each reported in one line on standard error, and the status is 1. A cell
 without a MOS device is an error because the check is only run on tiles that
 hold one. A usage error, such as a distance out of range, ends with status 2.
+
+``make check-guard-rings`` builds the views and runs the check on the GDS of
+every tile that the build makes with a MOS device in it (``eritile tiles
+--mos``). The [[fault]] guard_ring_removed of signoff/tiles.toml applies
+``tests/faults/guard_ring_removed.patch`` to a copy of the project, which
+builds the input pair without its ring, and requires this target to fail and
+print "no closed guard ring". In ``signoff run signoff/tiles.toml`` it does.
