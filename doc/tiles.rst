@@ -257,6 +257,12 @@ shares the rest equally.
      - 1.0
      - joined
      - 404
+   * - diffpair_w15_l0p5_split
+     - 15/0.5
+     - 3
+     - 1.25
+     - split
+     - 383
    * - diffpair_w40_l1_split
      - 40/1
      - 4
@@ -297,6 +303,12 @@ port capacitance is not positive. The table below was written by
      - 65.8, 65.7
      - 27.6, 27.5
      - 76.4
+   * - diffpair_w15_l0p5_split
+     - 555.2
+     - 0.223
+     - 60.7, 60.6
+     - 28.2, 28.0
+     - 42.2, 42.3
    * - diffpair_w40_l1_split
      - 628.9
      - 0.273
@@ -309,6 +321,11 @@ port capacitance is not positive. The table below was written by
      - 145.5, 145.4
      - 29.8, 29.7
      - 95.4, 95.5
+
+diffpair_w15_l0p5_split, the plan's starting size, gives 555.2 µS. That is
+2.4 % below the 568.8 µS of a lone 15/0.5 µm device at 34 µA on the Devices
+page, whose source and bulk are both at the rail, while here the sources sit
+0.223 V above the substrate and carry their wire resistance.
 
 With the sources at AC ground, the gate capacitance is the whole Cgg, not
 the bootstrapped input capacitance of a degenerated pair. In

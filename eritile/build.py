@@ -28,6 +28,7 @@ ARRAY_CASES: tuple[tuple[int, int], ...] = (
 # per device in um, finger width in um
 DIFFPAIR_CASES: tuple[tuple[float, float, float, Sources], ...] = (
     (16.0, 0.5, 1.0, "joined"),
+    (15.0, 0.5, 1.25, "split"),
     (40.0, 1.0, 2.5, "split"),
     (8.0, 2.0, 1.0, "split"),
 )

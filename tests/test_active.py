@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from eritile.build import MIRROR_CASES, holds_mos, tiles
+from eritile.build import DIFFPAIR_CASES, MIRROR_CASES, holds_mos, tiles
 from eritile.checks.guard_rings import main as check_guard_rings
 from eritile.layout import write_gds
 from eritile.netlist import spice_deck, subcircuit
@@ -183,7 +183,7 @@ def test_every_mos_tile_is_ringed(tmp_path: Path, capsys: pytest.CaptureFixture[
         if holds_mos(tile):
             paths.append(tmp_path / f"{name}.gds")
             write_gds(tile, paths[-1])
-    assert len(paths) == 3 + len(MIRROR_CASES) + 1
+    assert len(paths) == len(DIFFPAIR_CASES) + len(MIRROR_CASES) + 1
     assert check_guard_rings([str(path) for path in paths]) == 0
     assert capsys.readouterr().out.count(" pass") == len(paths)
 

@@ -5,10 +5,11 @@ from typing import Mapping, Sequence
 
 import pytest
 
-from eritile.build import build
+from eritile.build import DIFFPAIR_CASES, build
 from eritile.characterise import CharacterisationError, read_pair_point, read_table
 from eritile.small_signal import PairFigures, Point, SmallSignalError, ac_deck, bias_deck, measure_pair, source_nets
 from eritile.spice import SpiceError
+from eritile.tiles.active import diffpair_name
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "characterisation"
@@ -194,7 +195,7 @@ def test_gm_against_schematic(tmp_path: Path) -> None:
 
 # both sides of every committed pair alike
 
-@pytest.mark.parametrize("cell", ["diffpair_w16_l0p5_joined", "diffpair_w40_l1_split", "diffpair_w8_l2_split"])
+@pytest.mark.parametrize("cell", [diffpair_name(width, length, sources) for width, length, _, sources in DIFFPAIR_CASES])
 def test_pair_tables_balanced(cell: str) -> None:
     ports = JOINED if cell.endswith("joined") else SPLIT
     point = read_pair_point(COMMITTED / f"{cell}.toml", ports)
