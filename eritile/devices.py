@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
 
-from eritile.pdk import kit_root, ngspice_models
+from eritile.pdk import finger_fault, kit_root, ngspice_models
 from eritile.spice import SpiceError, printed_value, run_ngspice
 from eritile.units import Ampere, Farad, Micrometre, Siemens, Volt, to_nanometres, um
 
@@ -26,8 +26,6 @@ HEADER = (
 SWEEP_FILE = "sweep.txt"
 SWEEP_HEADER = ("v-sweep", "id")
 STEP = Volt(0.001)
-FINGER_GRID_NM = 10
-FINGER_MIN = um(0.3)
 CURRENT_TOLERANCE = 0.005
 VOLTAGE_TOLERANCE = Volt(0.0005)
 CROSS_CHECK_TOLERANCE = 0.03
@@ -76,11 +74,10 @@ class Device:
         if self.fingers < 1:
             raise DeviceError(f"{self.label}: {self.fingers} fingers")
         nanometres = to_nanometres(self.width)
-        if nanometres % (self.fingers * FINGER_GRID_NM):
-            raise DeviceError(f"{self.label}: {self.fingers} fingers leave a finger width off the {FINGER_GRID_NM} nm grid")
         width = um(nanometres / self.fingers / 1000)
-        if width < FINGER_MIN:
-            raise DeviceError(f"{self.label}: a finger width of {width:g} um is below {FINGER_MIN:g} um")
+        fault = finger_fault(nanometres / self.fingers)
+        if fault is not None:
+            raise DeviceError(f"{self.label}: a finger width of {width:g} um from {self.fingers} fingers {fault}")
         return width
 
 

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -15,6 +16,8 @@ PCELL_LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 
 MANUFACTURING_GRID_NM = 5
+FINGER_STEP_NM = 10
+MIN_FINGER_NM = 300
 PLACEMENT_GRID_NM = 100
 DATABASE_UNIT_UM = 0.001
 
@@ -67,6 +70,16 @@ LAYERS: Mapping[str, Layer] = {
 ROUTING_LAYERS: Mapping[str, Layer] = {
     layer.name: layer for layer in (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
 }
+
+
+def finger_fault(width_nm: float) -> str | None:
+    """Why the MOS PCells would draw a finger of this width broken, or None."""
+    steps = width_nm / FINGER_STEP_NM
+    if not math.isfinite(steps) or abs(steps - round(steps)) > 1e-6:
+        return f"is off the {FINGER_STEP_NM} nm grid that the PCell draws correctly"
+    if width_nm < MIN_FINGER_NM:
+        return f"is below {MIN_FINGER_NM / 1000:g} um, where the PCell breaks"
+    return None
 
 
 def kit_root() -> Path:

@@ -72,7 +72,7 @@ def test_pair_ports() -> None:
 @pytest.mark.parametrize(
     "width, length, finger, sources, says",
     [
-        (16.0, 0.5, 0.29, "joined", "under 0.3"),
+        (16.0, 0.5, 0.29, "joined", "below 0.3"),
         (16.0, 0.5, 0.305, "joined", "10 nm"),
         (16.0, 0.29, 1.0, "joined", "too short"),
         (15.0, 0.5, 1.0, "joined", "four equal units"),

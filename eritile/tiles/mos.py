@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from typing import Literal, Mapping, Sequence
 
-from eritile.pdk import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA1, VIA2, VIA3, Layer
+from eritile.pdk import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA1, VIA2, VIA3, Layer, finger_fault
 from eritile.tile import Device, Edge, Port, Rect, Tile, TileError, rect, round_up
 from eritile.units import um
 
@@ -46,7 +46,6 @@ WELL_TIE_HEIGHT = 1.0
 WELL_TIE_SPACE = 0.6
 PSD_ENCLOSURE = (0.18, 0.30)
 
-MIN_FINGER_WIDTH = 0.3
 MIN_LENGTH = 0.3
 GRID = 0.005
 
@@ -85,10 +84,11 @@ def check_finger(finger_width: float, length: float, what: str) -> None:
     for value, name in ((finger_width, "finger width"), (length, "length")):
         if not math.isfinite(value):
             raise TileError(f"{what}: the {name} must be finite")
-        if abs(value * 100 - round(value * 100)) > 1e-6:
-            raise TileError(f"{what}: the {name} {value} um is off the 10 nm steps that the PCell draws correctly")
-    if finger_width < MIN_FINGER_WIDTH:
-        raise TileError(f"{what}: fingers of {finger_width} um are under {MIN_FINGER_WIDTH} um, where the PCell breaks")
+    fault = finger_fault(finger_width * 1000)
+    if fault is not None:
+        raise TileError(f"{what}: a finger width of {finger_width:g} um {fault}")
+    if abs(length * 100 - round(length * 100)) > 1e-6:
+        raise TileError(f"{what}: the length {length} um is off the 10 nm steps")
     if length < MIN_LENGTH:
         raise TileError(f"{what}: the length {length} um is under {MIN_LENGTH} um, too short for a contact on each gate")
 
