@@ -16,12 +16,14 @@ from eritile.tiles.active import Sources, diffpair, diffpair_name, guard_ring_wr
 from eritile.tiles.capacitor import array_name, cap_array, cap_null, cap_unit
 from eritile.tiles.mos import Kind
 from eritile.tiles.resistor import rppd_strip, strip_name
+from eritile.tiles.wiring import comb, comb_name, dc_route, twist
+from eritile.tiles.wrappers import COMB_WIDTHS, wrappers
 
 # arrays just below, at and just above a full row, the zero array and node 1,
 # and three more sizes so that the characterisation fit has spare points
 ARRAY_CASES: tuple[tuple[int, int], ...] = (
     (7, 4), (8, 4), (9, 4), (16, 4), (24, 6), (40, 8), (60, 12), (126, 12),
-)
+) + tuple((columns, columns) for columns in COMB_WIDTHS)
 
 
 # input pairs over the plan's lengths in both source forms: width and length
@@ -62,7 +64,20 @@ def tiles() -> dict[str, Callable[[], Tile]]:
     for width_um, length, segments in RPPD_CASES:
         makers[strip_name(width_um, length, segments)] = functools.partial(rppd_strip, width_um, length, segments)
     makers["guard_ring_wrapper"] = guard_ring_wrapper
+    makers["twist"] = twist
+    makers["dc_route"] = dc_route
+    makers["dc_route_load"] = functools.partial(dc_route, load=True)
+    for direction in ("in", "out"):
+        for sign in ("positive", "negative"):
+            for columns in COMB_WIDTHS:
+                makers[comb_name(direction, sign, columns)] = functools.partial(comb, direction, sign, columns)
+    for name in ("comb_in_wrapper", "comb_out_wrapper", "twist_wrapper", "dc_route_wrapper", "dc_route_load_wrapper"):
+        makers[name] = functools.partial(_wrapper_tile, name)
     return makers
+
+
+def _wrapper_tile(name: str) -> Tile:
+    return wrappers()[name].tile
 
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -117,6 +132,10 @@ def main(arguments: Sequence[str] | None = None) -> int:
     list_command.add_argument("--mos", action="store_true", help="only tiles that hold a MOS device")
     options = parser.parse_args(given)
     if options.command == "build":
+        unknown = [name for name in options.tiles if name not in tiles()]
+        if unknown:
+            print(f"eritile build: no tile is named {', '.join(unknown)}", file=sys.stderr)
+            return 2
         for name in build(options.out, options.tiles):
             print(f"built {name}")
     elif options.command == "tiles":

@@ -636,6 +636,7 @@ def characterise(
     extract: Callable[[Path, Sequence[str]], None],
     extracted: Path,
     measure: Callable[[str, Path, Sequence[str]], PairFigures] | None = None,
+    wiring: Callable[[Mapping[str, Table]], Mapping[Path, str]] | None = None,
 ) -> tuple[list[Path], list[str]]:
     """Tables for every listed cell that the build makes; the cells it doesn't make are returned."""
     listed = listed_cells(configs)
@@ -677,6 +678,8 @@ def characterise(
 
     texts = {out / f"{cell}.toml": table_text(table, points.get(cell)) for cell, table in tables.items()}
     texts[out / f"{family.name}.toml"] = family_text(family)
+    if wiring is not None:
+        texts.update(wiring(tables))
     out.mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():
         path.write_text(text)
@@ -707,6 +710,8 @@ def signoff_extract(config: Path, cells: Sequence[str], root: Path | None = None
 
 def main(arguments: Sequence[str] | None = None) -> int:
     from eritile.build import tiles
+    from eritile.tiles.wrappers import wrappers
+    from eritile.wiring_tables import derive
 
     parser = argparse.ArgumentParser(prog="eritile characterise")
     parser.add_argument("configs", nargs="+", type=Path, help="sign-off configurations")
@@ -716,7 +721,8 @@ def main(arguments: Sequence[str] | None = None) -> int:
     options = parser.parse_args(arguments)
     try:
         written, unbuilt = characterise(
-            options.configs, tiles(), options.out, signoff_extract, options.extracted, pair_point(options.work)
+            options.configs, tiles(), options.out, signoff_extract, options.extracted, pair_point(options.work),
+            lambda tables: derive(wrappers(), tables, options.extracted, options.out, options.work),
         )
     except CharacterisationError as error:
         print(f"characterise: {error}", file=sys.stderr)

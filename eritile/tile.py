@@ -366,14 +366,51 @@ class Assembly:
                     continue
                 partner = self._partner(owner, port, other, shared)
                 if partner is None:
-                    raise AbutmentError(
-                        f"{self.name}: port {port.name} ({port.role}, {port.layer.name}, "
-                        f"offset {port.offset} um, width {port.width} um) of {owner.describe()} "
-                        f"has no partner on {other.describe()}"
-                    )
+                    raise AbutmentError(self._unmatched(owner, port, other))
                 if owner is first:
                     joined.append((first, port, second, partner))
         return joined
+
+    def _unmatched(self, owner: Placement, port: Port, other: Placement) -> str:
+        return (
+            f"{self.name}: port {port.name} ({port.role}, {port.layer.name}, offset {port.offset} um, "
+            f"width {port.width} um) of {owner.describe()} has no partner on {other.describe()}"
+        )
+
+    def _facing(self, owner: Placement, port: Port) -> Placement | None:
+        """The placement whose edge lies against the one that holds the port, nearest to the port."""
+        fixed, low, high = _port_span(owner, port)
+        ox0, oy0, ox1, oy1 = owner.box()
+        best: tuple[int, Placement] | None = None
+        for other in self.placements:
+            if other is owner:
+                continue
+            bx0, by0, bx1, by1 = other.box()
+            edge = {Edge.LEFT: bx1, Edge.RIGHT: bx0, Edge.BOTTOM: by1, Edge.TOP: by0}[port.edge]
+            span = (by0, by1, oy0, oy1) if port.edge.vertical else (bx0, bx1, ox0, ox1)
+            if edge != fixed or min(span[1], span[3]) <= max(span[0], span[2]):
+                continue
+            distance = max(2 * span[0] - high, low - 2 * span[1], 0)
+            if best is None or distance < best[0]:
+                best = (distance, other)
+        return best[1] if best else None
+
+    def _inner_ports(self, joined: set[tuple[str, str]], box: tuple[int, int, int, int]) -> None:
+        """Refuses a port that is joined to nothing and lies inside the assembly, naming the tile it faces."""
+        x0, y0, x1, y1 = box
+        for placement in self.placements:
+            for port in placement.tile.ports:
+                if (placement.instance, port.name) in joined:
+                    continue
+                fixed, _, _ = _port_span(placement, port)
+                if fixed == {Edge.LEFT: x0, Edge.RIGHT: x1, Edge.BOTTOM: y0, Edge.TOP: y1}[port.edge]:
+                    continue
+                other = self._facing(placement, port)
+                if other is not None:
+                    raise AbutmentError(self._unmatched(placement, port, other))
+                raise AbutmentError(
+                    f"{self.name}: port {port.name} of {placement.describe()} faces no tile and is not on the outer edge"
+                )
 
     @staticmethod
     def _partner(owner: Placement, port: Port, other: Placement, shared: tuple[int, int]) -> Port | None:
@@ -403,6 +440,9 @@ class Assembly:
         y0 = min(placement.box()[1] for placement in self.placements)
         x1 = max(placement.box()[2] for placement in self.placements)
         y1 = max(placement.box()[3] for placement in self.placements)
+        joined_ports = {(first.instance, port.name) for first, port, _, _ in joined}
+        joined_ports |= {(second.instance, port.name) for _, _, second, port in joined}
+        self._inner_ports(joined_ports, (x0, y0, x1, y1))
         area = sum((box[2] - box[0]) * (box[3] - box[1]) for box in (p.box() for p in self.placements))
         if area != (x1 - x0) * (y1 - y0):
             raise AbutmentError(f"{self.name}: the tiles do not fill a rectangle")
@@ -413,8 +453,6 @@ class Assembly:
                 roles.setdefault(nets.find((placement.instance, port.net)), set()).add(port.role)
         names = self._net_names(nets, roles)
 
-        joined_ports = {(first.instance, port.name) for first, port, _, _ in joined}
-        joined_ports |= {(second.instance, port.name) for _, _, second, port in joined}
         ports: list[Port] = []
         for placement in self.placements:
             px, py, _, _ = placement.box()
@@ -457,13 +495,19 @@ class Assembly:
             flat_devices=tuple(devices),
         )
 
-    @staticmethod
-    def _net_names(nets: _Nets, roles: Mapping[tuple[str, str], set[str]]) -> dict[tuple[str, str], str]:
+    def _net_names(self, nets: _Nets, roles: Mapping[tuple[str, str], set[str]]) -> dict[tuple[str, str], str]:
+        """A group of joined nets takes its ports' role, or, where a twist mixes roles, the net name of
+        its first placed tile."""
+        first: dict[tuple[str, str], str] = {}
+        for placement in self.placements:
+            for net in placement.tile.nets:
+                first.setdefault(nets.find((placement.instance, net)), net)
         groups = sorted({nets.find(key) for key in nets.parent})
         names: dict[tuple[str, str], str] = {}
         taken: set[str] = set()
         for group in groups:
-            role = sorted(roles.get(group, {group[1]}))[0]
+            found = roles.get(group, set())
+            role = next(iter(found)) if len(found) == 1 else first[group]
             name = role if role not in taken else f"{role}_{group[0]}"
             taken.add(name)
             names[group] = name

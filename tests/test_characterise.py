@@ -342,7 +342,8 @@ def test_step_too_few_arrays(tmp_path: Path) -> None:
 
 def test_committed_tables_read() -> None:
     makers = tiles()
-    names = sorted(path.stem for path in COMMITTED.glob("*.toml") if path.stem != "cap_array")
+    combs = {f"comb_{direction}_{sign}" for direction in ("in", "out") for sign in ("positive", "negative")}
+    names = sorted(path.stem for path in COMMITTED.glob("*.toml") if path.stem not in {"cap_array", *combs})
     assert "cap_unit_p" in names and "cap_array_n126_w12" in names
     for name in names:
         assert name in makers, f"{name}.toml has no tile in the build"

@@ -1,0 +1,246 @@
+"""Tables of the wiring tiles: each wrapper's extraction less its device tiles' tables."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Mapping, Sequence
+
+import numpy as np
+
+from eritile.characterise import (
+    CAPACITANCE_UNIT,
+    GROUND,
+    HEADER,
+    CharacterisationError,
+    Pair,
+    Table,
+    _complete,
+    _entries,
+    _field,
+    _load,
+    _nets,
+    _number,
+    pairs,
+    read_extraction,
+)
+from eritile.records import unordered
+from eritile.sense import SenseError, SenseFigure, measure_sense
+from eritile.tiles.wrappers import Part, Wrapper
+
+WIRING_TERMS = ("fixed", "per_column")
+WIRING_MODEL = "fixed + per_column * columns"
+
+# the twist's two lines must see the same capacitance of every other net
+BALANCE_LIMIT = 0.02
+
+@dataclass(frozen=True)
+class Balance:
+    first: str
+    second: str
+    neighbour: str
+    imbalance: float
+
+
+def balance(table: Table, first: str, second: str) -> Balance:
+    """The largest relative difference between the two lines' capacitance to any other net."""
+    for net in (first, second):
+        if net not in table.nets:
+            raise CharacterisationError(f"{table.tile}: the table has no line {net}")
+    others = [net for net in table.nets if net not in (first, second, GROUND)] + [GROUND]
+    worst: Balance | None = None
+    for net in others:
+        one, other = table.between(first, net), table.between(second, net)
+        mean = (one + other) / 2
+        if mean <= 0:
+            raise CharacterisationError(f"{table.tile}: {first} and {second} see no capacitance to {net}")
+        found = Balance(first, second, net, abs(one - other) / mean)
+        if worst is None or found.imbalance > worst.imbalance:
+            worst = found
+    assert worst is not None
+    return worst
+
+
+def check_balance(found: Balance, table: str, limit: float = BALANCE_LIMIT) -> None:
+    if found.imbalance > limit:
+        raise CharacterisationError(
+            f"{table}: {found.first} and {found.second} differ by {found.imbalance * 100:.2f} % in their capacitance"
+            f" to {found.neighbour}, more than {limit * 100:g} %"
+        )
+
+
+# wrapper parts
+
+def _contribution(load_table: Table, nets: Mapping[str, str]) -> dict[frozenset[str], float]:
+    """A load's capacitances, on the wrapper's nets; pairs with a net outside the mapping are left out."""
+    found: dict[frozenset[str], float] = {}
+    for (first, second), value in load_table.capacitance.items():
+        mapped = [nets.get(net, GROUND if net == GROUND else "") for net in (first, second)]
+        if "" in mapped or mapped[0] == mapped[1]:
+            continue
+        key = frozenset(mapped)
+        found[key] = found.get(key, 0.0) + value
+    return found
+
+
+@dataclass(frozen=True)
+class PartTable:
+    table: Table
+    columns: int
+    elsewhere: float
+
+
+def part_table(wrapper: str, found: Table, part: Part, tables: Mapping[str, Table]) -> PartTable:
+    """The part's table on the tile's own nets, and its coupling to the wrapper's other parts."""
+    tile_nets = tuple(part.nets.values())
+    wrapper_of = {tile: wrapped for wrapped, tile in part.nets.items()}
+    wrapper_of[GROUND] = GROUND
+    loads: dict[frozenset[str], float] = {}
+    for load in part.loads:
+        if load.cell not in tables:
+            raise CharacterisationError(f"{wrapper}: there is no table of {load.cell}, the load of {part.table}")
+        for key, value in _contribution(tables[load.cell], load.nets).items():
+            loads[key] = loads.get(key, 0.0) + value
+    capacitance: dict[Pair, float] = {}
+    for first, second in pairs(tile_nets):
+        key = frozenset((wrapper_of[first], wrapper_of[second]))
+        capacitance[(first, second)] = found.between(wrapper_of[first], wrapper_of[second]) - loads.get(key, 0.0)
+    inside = set(part.nets)
+    elsewhere = sum(
+        value for (first, second), value in found.capacitance.items()
+        if (first in inside) != (second in inside) and GROUND not in (first, second)
+    )
+    return PartTable(Table(part.table, found.parasitics, found.source, tile_nets, capacitance, {}), part.columns,
+                     elsewhere)
+
+
+@dataclass(frozen=True)
+class WiringFit:
+    coefficients: Mapping[str, float]
+
+
+def fit_columns(name: str, found: Sequence[PartTable]) -> dict[Pair, WiringFit]:
+    """fixed + per_column * columns through the tables of one form at each row width."""
+    widths = sorted({part.columns for part in found})
+    if len(widths) < 2 or len(widths) != len(found):
+        raise CharacterisationError(f"{name}: a fit needs one table at each of two or more row widths, not {widths}")
+    ordered = sorted(found, key=lambda part: part.columns)
+    matrix = np.array([[1.0, float(part.columns)] for part in ordered])
+    fits: dict[Pair, WiringFit] = {}
+    for pair in pairs(ordered[0].table.nets):
+        values = np.array([part.table.between(*pair) for part in ordered])
+        solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
+        fits[pair] = WiringFit(dict(zip(WIRING_TERMS, (float(value) for value in solution))))
+    return fits
+
+
+def _sense_lines(figure: SenseFigure | None, netlist: str) -> list[str]:
+    if figure is None:
+        return []
+    return ["", "[sense]", f'netlist = "{netlist}"', f"gain = {figure.gain:.4f}", f"expected = {figure.expected}"]
+
+
+def single_text(found: PartTable, loads: str, balanced: Balance | None, figure: SenseFigure | None,
+                netlist: str) -> str:
+    table = found.table
+    lines = [HEADER, f'tile = "{table.tile}"', f'extraction = "{table.source}"', f'parasitics = "{table.parasitics}"',
+             f'less = "{loads}"', f"other_parts = {_number(found.elsewhere)}"]
+    for (first, second), value in table.capacitance.items():
+        lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]', f"value = {_number(value)}",
+                  f'unit = "{CAPACITANCE_UNIT}"']
+    if balanced is not None:
+        lines += ["", "[balance]", f'lines = ["{balanced.first}", "{balanced.second}"]',
+                  f'worst_neighbour = "{balanced.neighbour}"', f"imbalance_percent = {balanced.imbalance * 100:.2f}",
+                  f"limit_percent = {BALANCE_LIMIT * 100:g}"]
+    lines += _sense_lines(figure, netlist)
+    return "\n".join(lines) + "\n"
+
+
+def family_text(name: str, found: Sequence[PartTable], loads: str, figure: SenseFigure | None, netlist: str) -> str:
+    fits = fit_columns(name, found)
+    widths = ", ".join(str(part.columns) for part in sorted(found, key=lambda part: part.columns))
+    lines = [HEADER, f'tile = "{name}"', f'extraction = "{found[0].table.source}"',
+             f'parasitics = "{found[0].table.parasitics}"', f'less = "{loads}"', f'model = "{WIRING_MODEL}"',
+             f"columns = [{widths}]", f"other_parts = {_number(max(part.elsewhere for part in found))}"]
+    for (first, second), fit in fits.items():
+        lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]']
+        lines += [f"{term} = {_number(fit.coefficients[term])}" for term in WIRING_TERMS]
+        lines.append(f'unit = "{CAPACITANCE_UNIT}"')
+    lines += _sense_lines(figure, netlist)
+    return "\n".join(lines) + "\n"
+
+
+def read_wiring(path: Path, nets: Sequence[str]) -> dict[Pair, WiringFit]:
+    """A comb's table, refused unless every pair of the given nets has both terms, in fF."""
+    record = _load(path)
+    where = str(path)
+    if _field(record, "model", str, where) != WIRING_MODEL:
+        raise CharacterisationError(f"{where}: the model is not {WIRING_MODEL}")
+    fits: dict[Pair, WiringFit] = {}
+    for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
+        what = f"{where}: capacitance entry {index}"
+        pair = _nets(entry, what)
+        for net in pair:
+            if net not in nets and net != GROUND:
+                raise CharacterisationError(f"{what}: unknown net {net}")
+        if unordered(fits, *pair) is not None:
+            raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
+        fits[pair] = WiringFit({term: _field(entry, term, float, what) for term in WIRING_TERMS})
+    _complete(fits, nets, where)
+    return fits
+
+
+# the step
+
+def derive(
+    wrappers: Mapping[str, Wrapper],
+    tables: Mapping[str, Table],
+    extracted: Path,
+    out: Path,
+    work: Path,
+    sense: Callable[..., SenseFigure] = measure_sense,
+) -> dict[Path, str]:
+    """Table texts of every wiring tile whose wrapper has a table."""
+    grouped: dict[str, list[tuple[str, PartTable, str]]] = {}
+    figures: dict[str, tuple[SenseFigure, str]] = {}
+    for name, wrapper in wrappers.items():
+        if name not in tables:
+            continue
+        for part in wrapper.parts:
+            loads = ", ".join(sorted(
+                f"the reference part of {load.cell} ({', '.join(sorted(load.nets))})" if load.cell == name else load.cell
+                for load in part.loads
+            ))
+            grouped.setdefault(part.table, []).append((name, part_table(name, tables[name], part, tables), loads))
+        netlist = extracted / f"{name}.spice"
+        ports: tuple[str, ...] = ()
+        if wrapper.senses:
+            if not netlist.is_file():
+                raise CharacterisationError(f"signoff extract wrote no {netlist} for {name}")
+            ports = read_extraction(netlist.read_text(), name, str(netlist)).ports
+        for check in wrapper.senses:
+            try:
+                figure = sense(name, netlist, ports, check.tile, check.inputs, check.outputs, check.gain,
+                               work / name)
+            except SenseError as error:
+                raise CharacterisationError(str(error)) from None
+            figures[check.table] = (figure, f"{netlist} ({name})")
+
+    texts: dict[Path, str] = {}
+    for table, found in grouped.items():
+        loads = ", ".join(dict.fromkeys(entry for _, _, entry in found))
+        recorded, source = figures.get(table, (None, ""))
+        tables_found = [entry for _, entry, _ in found]
+        if all(entry.columns for entry in tables_found):
+            texts[out / f"{table}.toml"] = family_text(table, tables_found, loads, recorded, source)
+            continue
+        if len(found) != 1:
+            raise CharacterisationError(f"{table}: {len(found)} wrapper parts give its table")
+        owner = wrappers[found[0][0]]
+        lines = next(entry.balanced for entry in owner.parts if entry.table == table)
+        balanced = None
+        if lines is not None:
+            balanced = balance(tables_found[0].table, *lines)
+            check_balance(balanced, table)
+        texts[out / f"{table}.toml"] = single_text(tables_found[0], loads, balanced, recorded, source)
+    return texts
