@@ -317,9 +317,10 @@ rows are measured and printed and gate nothing.
      - none
    * - 9
      - dc_route_wrapper, dc_route_load_wrapper, comb_in_wrapper,
-       comb_out_wrapper and twist_wrapper in signoff/tiles.toml
-     - release 1
-     - ``tiles:drc:*_wrapper``, ``tiles:lvs:*_wrapper`` and ``tiles:pex:*_wrapper``
+       comb_out_wrapper and twist_wrapper in signoff/tiles.toml, and the
+       wiring tables that ``make characterise`` writes from them
+     - now
+     - none
    * -
      - guard_ring_wrapper in signoff/tiles.toml
      - now

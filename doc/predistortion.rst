@@ -237,8 +237,9 @@ Build report
 build/predistortion.txt and build/predistortion_uncompensated.txt. The node
 file holds the plan's backbone values (G/ω0 = 1.651 pF) and port estimates of
 the starting OTA candidate (22.4 fF at an input, 119.0 fF at an output). The
-ladder synthesis and the OTA's characterisation replace both, and the zero
-arrays, combs, twist and DC route join the nodes as their tables appear. Node
+ladder synthesis and the OTA's characterisation replace both. The combs,
+twist and DC route have tables now (Tiles page, Wrappers and tables), and
+they join the nodes when the assembled nodes are measured against them. Node
 L uses rows of 11, because rows of 12 put it on a row boundary.
 
 .. list-table:: Report of ``make`` on this node file (half circuit, fF)

@@ -22,13 +22,16 @@ placed tiles before anything is drawn and refuses:
 
 - a port on a shared edge with no partner, naming both tiles and the port;
 - two tiles that overlap;
-- tiles that don't fill a rectangle, or a port that faces no tile inside it;
+- a port inside the assembly that is joined to nothing, naming the tile that
+  it faces where there is one (a comb narrower than the array above it);
+- tiles that don't fill a rectangle;
 - a placement off the placement grid.
 
 An assembled tile keeps each placed tile as a cell of its own in the GDS, with
 labels only in the top cell, and its netlist is flat. Ports left on the outer
 boundary become its ports, and nets joined across an edge take the name of
-their role.
+their role, or the net name of the first placed tile that they reach where a
+twist has joined both roles in one net.
 
 Capacitor unit
 --------------
@@ -542,3 +545,296 @@ rppd_strip is the degeneration resistor between the OTA's split tails, and
 rppd_strip_w1_l10_s1 is one unit of the bias core. In the rppd_strip table of
 ``make characterise``, B has 1.44 fF to VSS, most of it from the Metal3 column
 beside the strip, and A and each inner net have about 0.4 fF.
+
+Wiring tiles
+------------
+
+The wiring tiles carry every signal of the filter between the OTAs and the
+capacitor arrays and hold no device of their own. They follow the floorplan
+of the thesis (Chip Planning): each backbone row holds a forward OTA, the DC
+route channel and a backward OTA turned half a turn, and the arrays lie
+between rows, each behind a comb. An OTA tile is a whole number of unit
+columns wide, so that its comb and its array rows have the same width. It
+keeps these ports, which ``ota_standin`` reproduces without devices for the
+abutment tests:
+
+.. list-table:: Ports of an OTA tile
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Offset (µm)
+     - Width (µm)
+   * - IN_P, IN_N
+     - Metal3
+     - bottom
+     - 0.60 and 3.90 in the pair's column
+     - 0.50
+   * - OUT_P, OUT_N
+     - Metal3
+     - top
+     - 0.60 and 3.90 in the pair's column
+     - 0.50
+   * - VSS, VDD
+     - Metal4
+     - right
+     - 1.53, 4.47
+     - 0.42
+   * - VBN, VCM
+     - Metal4
+     - right
+     - 13.53, 16.47
+     - 0.42
+
+The AC pair stands on the spine positions of one unit column, so an OTA's
+lines continue straight into a twist, a comb or an array. The DC ports sit at
+the rib heights of the first and third unit rows, which lets a unit
+capacitor tap each pair (the DC route wrappers below use this), and all four
+lie in the lower half of a tile at least 34 µm tall, so the mirrored ports of
+the backward OTA never meet them in the channel. A port role is the position
+(P or N) for the AC lines and the net name for the DC ports.
+
+Twist
+~~~~~
+
+``twist(columns, column)`` crosses the pair of one column over a height of
+one unit row (6.0 µm), which is how a fully balanced OTA multiplies by −1.
+Nets are named at the bottom edge, so P leaves the top edge at the N
+position. One line climbs a middle track between the two and jogs twice on
+Metal4, 1.1 µm below and above the middle, and the other jogs once across
+the middle track. The line that turns only two corners runs on 0.3 µm past
+its jog on both layers, and this extra metal was chosen so that the two
+lines carry the same capacitance: extracted alone (a probe outside CI, with
+the bare twist listed in a scratch configuration) the two lines had
+0.5220 and 0.5230 fF to the substrate, 0.18 % apart. Wider twists place the
+crossing in any column of a row and leave the others empty.
+
+Combs
+~~~~~
+
+``comb(direction, sign, columns)`` joins an OTA's pair to every column of an
+array row. Two Metal4 buses run the width of the row, P nearer the OTA, and
+each column's spines drop onto them with one Via3 each. The OTA's pair
+arrives in column 0 (or the given column). The positive form carries the
+OTA's P line to the P bus. The negative form crosses the pair first with the
+twist's geometry, so the OTA's P line lands on the N bus. ``comb_out`` has
+the OTA below and the array above, and ``comb_in`` is its mirror image with
+the array below and the OTA above. Every comb is 5.4 µm tall and
+``columns`` × 4.5 µm wide, which is the array's row width.
+
+.. list-table:: Ports of comb_out (comb_in swaps bottom and top)
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Offset (µm)
+     - Width (µm)
+   * - OTA pair (P, N positions)
+     - Metal3
+     - bottom
+     - 0.60 and 3.90 in the pair's column
+     - 0.50
+   * - P, N of every column
+     - Metal3
+     - top
+     - 0.60 and 3.90 in each column
+     - 0.50
+
+DC route
+~~~~~~~~
+
+``dc_route(height)`` is the channel between two OTAs, three unit columns
+(13.5 µm) wide and as tall as the OTA (36.0 µm by default). VSS, VBN, VCM and
+VDD run up the channel on Metal3 and leave by its top and bottom edges, so
+channel tiles stack. Each OTA's DC ports meet Metal4 jogs to their lines: the
+forward OTA's at the left edge, the backward OTA's at the right edge at the
+mirrored heights. The generator refuses port heights whose jogs come closer
+than the Metal4 space, a height that a port does not fit, and a set of DC
+ports that is not VDD, VSS, VBN and VCM. The first column of the channel is
+kept for a termination's feedback pair.
+
+.. list-table:: Channel lines
+   :header-rows: 1
+
+   * - Net
+     - Centre (µm)
+     - Width (µm)
+   * - VSS
+     - 6.00
+     - 2.0
+   * - VBN
+     - 7.85
+     - 0.5
+   * - VCM
+     - 8.95
+     - 0.5
+   * - VDD
+     - 10.80
+     - 2.0
+
+The supply lines carry the whole filter, 1.3 mA at the hot fast point
+(ff, bcs, 125 °C, 1.32 V). The kit's technology LEF for its standard cells
+gives Metal3 an average DC current density of 2 mA/µm, so a 2.0 µm line
+carries 4 mA, three times the worst current. Each channel tile is 18 squares
+of Metal3 at 0.103 Ω/sq, 1.85 Ω, and drops 2.4 mV at 1.3 mA. An OTA draws at
+most 150 µA through its 0.42 µm jog, a fifth of what the jog can carry.
+
+``dc_route(load=True)`` (dc_route_load) is the same channel, with the same
+width and ports, plus a termination's feedback pair on the spine positions
+of its first column. The pair enters at the top edge from the OTA's output
+node and leaves at the bottom edge to its input node, crossed once, so each
+output feeds the opposite input as the thesis asks (Library Maintenance). The
+crossing sits in the tallest gap between the left edge's jogs, at 26.2 µm.
+In the channel, the line at the N position runs beside the VSS line below
+the crossing and the other line above it, so the pair is not balanced
+(2.20 and 2.55 fF to VSS in its table); only the twist has a balance
+requirement.
+
+The bridge tiles that carry the channel through the array rows and the comb
+rows belong to the filter's assembly and are not built yet.
+
+Wrappers and tables
+~~~~~~~~~~~~~~~~~~~
+
+lvs refuses a schematic without a device, so each wiring tile is signed off
+inside a wrapper (``eritile/tiles/wrappers.py``) that puts kit devices on
+every net through characterised device tiles. A wrapper is drawn as parts
+15 µm apart, which in the extractions left no coupling between parts (the
+``other_parts`` figure of each table is 0.0000 fF). At 5 µm the parts still
+shielded each other by up to 0.15 fF a net.
+
+.. list-table:: Wrappers in signoff/tiles.toml
+   :header-rows: 1
+
+   * - Wrapper
+     - Parts
+     - Taken off
+   * - comb_in_wrapper, comb_out_wrapper
+     - both forms at 4 and 8 columns, each with one array row on its spines
+     - cap_array_n4_w4 and cap_array_n8_w8, extracted alone
+   * - twist_wrapper
+     - the twist under a pair extension and a unit; the same extension and
+       unit without the twist; a sense part
+     - the second part
+   * - dc_route_wrapper
+     - two units feeding the channel's left ports through 10 µm Metal4 stubs;
+       the same units and stubs without the channel
+     - the second part
+   * - dc_route_load_wrapper
+     - as dc_route_wrapper, with a pair extension and a unit on the feedback
+       pair, and the same in the second part
+     - the second part
+
+``make characterise`` writes each wiring tile's table as its wrapper's
+extraction less what is taken off (``eritile/wiring_tables.py``). A comb's
+table keeps what abutting the array row changes, because a comb always faces
+an array, and it gives each entry as ``fixed + per_column * columns``,
+fitted through the 4 and 8 column parts. The N bus of comb_out has a
+negative per-column term to VSS (−0.049 fF), because the comb shields the
+array's bottom edge. The twist and the DC route are measured as what they
+add to a line that runs on at both ends, because with the unit abutting the
+twist directly the lines read 0.35 and 0.45 fF, and most of that difference
+was the unit's bottom edge losing its fringe to the substrate.
+
+.. list-table:: Comb tables (``make characterise``, signoff extract of the wrappers, fF)
+   :header-rows: 1
+
+   * - Table
+     - P to N, fixed
+     - P to N, per column
+     - P to VSS, per column
+     - N to VSS, per column
+   * - comb_out_positive
+     - 0.019
+     - 0.735
+     - 0.205
+     - −0.049
+   * - comb_out_negative
+     - 1.032
+     - 0.735
+     - 0.205
+     - −0.049
+   * - comb_in_positive
+     - −0.001
+     - 0.874
+     - 0.095
+     - 0.061
+   * - comb_in_negative
+     - 1.013
+     - 0.874
+     - 0.095
+     - 0.061
+
+.. list-table:: Twist and DC route tables (``make characterise``, fF)
+   :header-rows: 1
+
+   * - Table
+     - Entry
+     - Value
+   * - twist
+     - P to N
+     - 0.829
+   * - twist
+     - P to VSS, N to VSS
+     - 0.481, 0.487
+   * - dc_route
+     - VDD to VSS
+     - 3.446
+   * - dc_route
+     - VBN to VSS, VCM to VSS
+     - 3.640, 1.199
+   * - dc_route
+     - VBN to VCM
+     - 2.837
+   * - dc_route_load
+     - P to N
+     - 1.238
+   * - dc_route_load
+     - P to VSS, N to VSS
+     - 2.204, 2.547
+
+The twist's table also records its balance, the largest difference between
+the two lines' capacitance to any other net over their mean, which must not
+exceed 2 % (``make characterise`` fails otherwise). It is 1.14 %, to VSS. The
+P-to-N entry of the twist matches the bare twist's probe extraction (0.829
+against 0.828 fF), while each line to VSS reads 7 to 8 % less than the
+bare twist, which is the fringe that the line ends lose where the twist abuts the
+extension.
+
+Sense check
+~~~~~~~~~~~
+
+twist_wrapper and comb_out_wrapper hold sense parts: the tile with an
+rppd_strip_w1_l10_s1 on each output line, whose far ends are the pins
+OUT_P and OUT_N. ``make characterise`` runs ngspice on each wrapper's
+extraction with 0.65 V on IN_P and 0.55 V on IN_N and prints
+(V(OUT_P) − V(OUT_N)) / (V(IN_P) − V(IN_N)). The strips carry no current, so
+the gain must be +1 or −1 within 0.01, and the step fails otherwise
+(``eritile/sense.py``). The run that wrote the committed tables gave −1.0000
+for the twist, +1.0000 for comb_out_positive and −1.0000 for
+comb_out_negative, and each table records its figure.
+
+Abutment cases
+~~~~~~~~~~~~~~
+
+``tests/test_wiring.py`` stacks ota_standin, an 8-column twist, an 8-column
+positive comb_out and cap_array_n16_w8, which builds, and shows that the
+OTA's P output reaches the array's N spines. It also shows three refusals,
+each naming both tiles and the port:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Refused with
+   * - comb_out_positive_w7 under cap_array_n16_w8
+     - port P_bottom_R0C7 of the array has no partner on the comb
+   * - the twist turned a quarter turn
+     - port OUT_P_top of ota_standin has no partner on the twist
+   * - a dc_route whose VBN port is 1 µm off
+     - port VBN_right of ota_standin has no partner on the route
+
+A net group joined across a twist holds both roles, so the assembler names
+it after the net of the first placed tile that it contains (OUT_P above).

@@ -1,0 +1,43 @@
+Releases
+========
+
+A release is complete when ``signoff run --release`` passes on its
+configuration. It is cut, with a tag and notes, only while signoff/pending
+holds no row other than rows that analysis and three recorded attempts show
+out of reach, so the milestones below are recorded here and are not tagged.
+
+Release 1, the primitive tiles
+------------------------------
+
+``signoff run --release signoff/tiles.toml`` ended with SIGNOFF PASS on
+2026-12-23, run on the tree of the commit that adds this page after
+``make characterise``. All 26 listed cells were clean in DRC, LVS,
+extraction and LEF, the unit-capacitance bench passed, and the planted fault
+guard_ring_removed was caught by the guard-ring check. signoff/pending then
+held no ``tiles:`` row and no ``eritile:characterisation:wiring`` row.
+
+.. list-table:: Release 1 cells
+   :header-rows: 1
+
+   * - Family
+     - Signed-off cells
+   * - capacitor
+     - cap_unit_p, cap_unit_n, cap_array_n4_w4, n7_w4, n8_w4, n8_w8,
+       n9_w4, n16_w4, n24_w6, n40_w8, n60_w12 and n126_w12 (cap_null inside
+       the arrays)
+   * - input pair
+     - diffpair_w16_l0p5_joined, diffpair_w15_l0p5_split,
+       diffpair_w40_l1_split, diffpair_w8_l2_split
+   * - mirror
+     - mirror_n_1to2_w8_l2, mirror_p_1to1_w16_l1
+   * - resistor
+     - rppd_strip, rppd_strip_w1_l10_s1
+   * - guard ring
+     - guard_ring_wrapper
+   * - wiring
+     - dc_route_wrapper, dc_route_load_wrapper, comb_in_wrapper,
+       comb_out_wrapper, twist_wrapper
+
+The characterisation tables of every release-1 tile are in
+characterisation/. What is still open for the product (the OTA, the bias,
+the filter, its views and the cross-checks) stands in signoff/pending.
