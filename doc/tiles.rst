@@ -610,6 +610,25 @@ the bare twist listed in a scratch configuration) the two lines had
 0.5220 and 0.5230 fF to the substrate, 0.18 % apart. Wider twists place the
 crossing in any column of a row and leave the others empty.
 
+.. list-table:: Ports of the twist
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Bottom offset (µm)
+     - Top offset (µm)
+     - Width (µm)
+   * - P
+     - Metal3
+     - 0.60
+     - 3.90
+     - 0.50
+   * - N
+     - Metal3
+     - 3.90
+     - 0.60
+     - 0.50
+
 Combs
 ~~~~~
 
@@ -673,6 +692,40 @@ kept for a termination's feedback pair.
    * - VDD
      - 10.80
      - 2.0
+
+.. list-table:: Ports of dc_route (height H)
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Edges
+     - Offset (µm)
+     - Width (µm)
+   * - VSS, VBN, VCM, VDD
+     - Metal3
+     - bottom, top
+     - the line centres above
+     - the line widths above
+   * - VSS, VDD, VBN, VCM
+     - Metal4
+     - left
+     - 1.53, 4.47, 13.53, 16.47
+     - 0.42
+   * - VSS, VDD, VBN, VCM
+     - Metal4
+     - right
+     - H − 1.53, H − 4.47, H − 13.53, H − 16.47
+     - 0.42
+   * - P, N (dc_route_load)
+     - Metal3
+     - bottom
+     - 0.60, 3.90
+     - 0.50
+   * - N, P (dc_route_load)
+     - Metal3
+     - top
+     - 0.60, 3.90
+     - 0.50
 
 The supply lines carry the whole filter, 1.3 mA at the hot fast point
 (ff, bcs, 125 °C, 1.32 V). The kit's technology LEF for its standard cells

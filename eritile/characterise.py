@@ -10,7 +10,7 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Any, Callable, Iterable, Mapping, Sequence
+from typing import Any, Callable, Iterable, Mapping, Sequence, TypeVar
 
 import numpy as np
 
@@ -427,6 +427,26 @@ def _complete(found: Iterable[Pair], nets: Sequence[str], where: str) -> None:
         raise CharacterisationError(f"{where}: no capacitance from {', '.join(missing)}")
 
 
+Entry = TypeVar("Entry")
+
+
+def capacitance_entries(record: Mapping[str, Any], where: str, nets: Sequence[str],
+                        read: Callable[[Mapping[str, Any], str], Entry]) -> dict[Pair, Entry]:
+    """Every capacitance entry of a table, read by read, refused unless each pair of the nets is there once."""
+    found: dict[Pair, Entry] = {}
+    for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
+        what = f"{where}: capacitance entry {index}"
+        pair = _nets(entry, what)
+        for net in pair:
+            if net not in nets and net != GROUND:
+                raise CharacterisationError(f"{what}: unknown net {net}")
+        if pair in found or pair[::-1] in found:
+            raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
+        found[pair] = read(entry, what)
+    _complete(found, nets, where)
+    return found
+
+
 def read_table(path: Path, nets: Sequence[str]) -> Table:
     """A tile's table, refused unless it holds every pair of the given nets, in fF."""
     record = _load(path)
@@ -434,17 +454,7 @@ def read_table(path: Path, nets: Sequence[str]) -> Table:
     tile = _field(record, "tile", str, where)
     parasitics = _field(record, "parasitics", str, where)
     source = _field(record, "extraction", str, where)
-    capacitance: dict[Pair, float] = {}
-    for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
-        what = f"{where}: capacitance entry {index}"
-        pair = _nets(entry, what)
-        for net in pair:
-            if net not in nets and net != GROUND:
-                raise CharacterisationError(f"{what}: unknown net {net}")
-        if pair in capacitance or pair[::-1] in capacitance:
-            raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
-        capacitance[pair] = _field(entry, "value", float, what)
-    _complete(capacitance, nets, where)
+    capacitance = capacitance_entries(record, where, nets, lambda entry, what: _field(entry, "value", float, what))
     resistance: dict[str, float] = {}
     for index, entry in enumerate(_entries(record, "resistance", RESISTANCE_UNIT, where)):
         what = f"{where}: resistance entry {index}"
@@ -587,18 +597,11 @@ def read_family(path: Path) -> Family:
         raise CharacterisationError(f"{where}: the model {model!r} is not the array model")
     cells = _field(record, "cells", list, where)
     nets = ("P", "N")
-    fits: dict[Pair, Fit] = {}
-    for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
-        what = f"{where}: capacitance entry {index}"
-        pair = _nets(entry, what)
-        for net in pair:
-            if net not in nets and net != GROUND:
-                raise CharacterisationError(f"{what}: unknown net {net}")
-        if pair in fits or pair[::-1] in fits:
-            raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
-        coefficients = {term: _field(entry, term, float, what) for term in ARRAY_TERMS}
-        fits[pair] = Fit(coefficients, _field(entry, "worst_residual", float, what), _field(entry, "worst_cell", str, what))
-    _complete(fits, nets, where)
+    fits = capacitance_entries(record, where, nets, lambda entry, what: Fit(
+        {term: _field(entry, term, float, what) for term in ARRAY_TERMS},
+        _field(entry, "worst_residual", float, what),
+        _field(entry, "worst_cell", str, what),
+    ))
     return Family(name, tuple(str(cell) for cell in cells), nets, fits)
 
 

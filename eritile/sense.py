@@ -5,10 +5,10 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Mapping, Sequence
+from typing import Sequence
 
 from eritile.pdk import kit_root
-from eritile.spice import SpiceError, simulate
+from eritile.spice import Simulate, SpiceError, simulate
 
 COMMON_MODE = 0.6
 DIFFERENCE = 0.1
@@ -21,9 +21,6 @@ TOLERANCE = 0.01
 # every node gets a leak to ground, because the capacitor-only nets of the
 # other parts have no DC path
 SHUNT = 1e12
-
-Simulate = Callable[[str, Path, Path, Sequence[str], str], Mapping[str, float]]
-
 
 class SenseError(RuntimeError):
     pass

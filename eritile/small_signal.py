@@ -5,10 +5,10 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Mapping, Sequence
+from typing import Mapping, Sequence
 
 from eritile.pdk import kit_root
-from eritile.spice import SpiceError, simulate
+from eritile.spice import Simulate, SpiceError, simulate
 
 GATES = ("GP", "GN")
 DRAINS = ("DP", "DN")
@@ -18,9 +18,6 @@ GROUND = "VSS"
 # a drain current this far from the bias that the tail sources set means the
 # second run did not land on the first run's operating point
 CURRENT_TOLERANCE = 0.01
-
-Simulate = Callable[[str, Path, Path, Sequence[str], str], Mapping[str, float]]
-
 
 class SmallSignalError(RuntimeError):
     pass

@@ -9,7 +9,7 @@ import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Mapping, Sequence
+from typing import Callable, Mapping, Sequence
 
 NGSPICE = "ngspice"
 SINGLE_THREAD = "set num_threads=1"
@@ -121,6 +121,9 @@ def printed_value(output: str, name: str) -> float:
     if not math.isfinite(value):
         raise SpiceError(f"{name} = {found[0]} is not finite")
     return value
+
+
+Simulate = Callable[[str, Path, Path, Sequence[str], str], Mapping[str, float]]
 
 
 def simulate(deck: str, folder: Path, kit: Path, names: Sequence[str], name: str = "deck") -> dict[str, float]:

@@ -15,16 +15,13 @@ from eritile.characterise import (
     CharacterisationError,
     Pair,
     Table,
-    _complete,
-    _entries,
     _field,
     _load,
-    _nets,
     _number,
+    capacitance_entries,
     pairs,
     read_extraction,
 )
-from eritile.records import unordered
 from eritile.sense import SenseError, SenseFigure, measure_sense
 from eritile.tiles.wrappers import Part, Wrapper
 
@@ -176,18 +173,9 @@ def read_wiring(path: Path, nets: Sequence[str]) -> dict[Pair, WiringFit]:
     where = str(path)
     if _field(record, "model", str, where) != WIRING_MODEL:
         raise CharacterisationError(f"{where}: the model is not {WIRING_MODEL}")
-    fits: dict[Pair, WiringFit] = {}
-    for index, entry in enumerate(_entries(record, "capacitance", CAPACITANCE_UNIT, where)):
-        what = f"{where}: capacitance entry {index}"
-        pair = _nets(entry, what)
-        for net in pair:
-            if net not in nets and net != GROUND:
-                raise CharacterisationError(f"{what}: unknown net {net}")
-        if unordered(fits, *pair) is not None:
-            raise CharacterisationError(f"{what}: {pair[0]} to {pair[1]} is given twice")
-        fits[pair] = WiringFit({term: _field(entry, term, float, what) for term in WIRING_TERMS})
-    _complete(fits, nets, where)
-    return fits
+    return capacitance_entries(record, where, nets, lambda entry, what: WiringFit(
+        {term: _field(entry, term, float, what) for term in WIRING_TERMS}
+    ))
 
 
 # the step
