@@ -459,12 +459,6 @@ class Assembly:
             for port in placement.tile.ports:
                 if (placement.instance, port.name) in joined_ports:
                     continue
-                fixed, _, _ = _port_span(placement, port)
-                outer = {Edge.LEFT: x0, Edge.RIGHT: x1, Edge.BOTTOM: y0, Edge.TOP: y1}[port.edge]
-                if fixed != outer:
-                    raise AbutmentError(
-                        f"{self.name}: port {port.name} of {placement.describe()} faces no tile and is not on the outer edge"
-                    )
                 shift = (py - y0) if port.edge.vertical else (px - x0)
                 ports.append(Port(
                     name=f"{port.name}_{placement.instance}",

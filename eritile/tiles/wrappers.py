@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from typing import Mapping, Sequence
 
 from eritile.pdk import METAL3, METAL4, VIA3
-from eritile.tile import AssembledTile, Child, Device, Edge, Port, Rect, Tile, TileError, rect, square
+from eritile.tile import AssembledTile, Child, Device, Edge, Port, Rect, Tile, TileError, rect, round_up, square
 from eritile.tiles.capacitor import cap_array, cap_unit
 from eritile.tiles.resistor import rppd_strip
 from eritile.tiles.wiring import (
@@ -36,6 +36,7 @@ from eritile.tiles.wiring import (
 )
 from eritile.units import um
 
+PLACEMENT_STEP = 0.1
 PART_GAP = 15.0
 DC_STUB_LENGTH = 10.0
 SENSE_GAP = 2.0
@@ -91,7 +92,7 @@ class Wrapper:
 
 
 def _grid(value: float) -> float:
-    return round(math.ceil(value * 10 - 1e-6) / 10, 1)
+    return round_up(value, PLACEMENT_STEP)
 
 
 def compose(name: str, pieces: Sequence[Piece], shapes: Sequence[Rect] = (), height: float | None = None,
