@@ -15,6 +15,8 @@ from eritile.tiles.wiring import (
     OTA_DC_PORTS,
     ROUTE_HEIGHT,
     ROUTE_LINES,
+    Direction,
+    Sign,
     comb,
     dc_route,
     extension,
@@ -55,8 +57,8 @@ def test_twist_refused(columns: object, column: object) -> None:
 @pytest.mark.parametrize("direction, sign, kept", [
     ("out", "positive", True), ("out", "negative", False), ("in", "positive", True), ("in", "negative", False),
 ])
-def test_comb_forms(direction: str, sign: str, kept: bool) -> None:
-    tile = comb(direction, sign, 4)  # type: ignore[arg-type]
+def test_comb_forms(direction: Direction, sign: Sign, kept: bool) -> None:
+    tile = comb(direction, sign, 4)
     ota, array = (Edge.BOTTOM, Edge.TOP) if direction == "out" else (Edge.TOP, Edge.BOTTOM)
     assert ports_at(tile, ota) == ({LINE_P: "P", LINE_N: "N"} if kept else {LINE_P: "N", LINE_N: "P"})
     spines = ports_at(tile, array)
