@@ -96,6 +96,11 @@ def part_table(wrapper: str, found: Table, part: Part, tables: Mapping[str, Tabl
     for load in part.loads:
         if load.cell not in tables:
             raise CharacterisationError(f"{wrapper}: there is no table of {load.cell}, the load of {part.table}")
+
+        # a device tile is taken off whole; only the wrapper's own reference part is taken off in part
+        unmapped = sorted(set(tables[load.cell].nets) - set(load.nets) - {GROUND})
+        if load.cell != wrapper and unmapped:
+            raise CharacterisationError(f"{wrapper}: the load {load.cell} of {part.table} leaves {', '.join(unmapped)} unplaced")
         for key, value in _contribution(tables[load.cell], load.nets).items():
             loads[key] = loads.get(key, 0.0) + value
     capacitance: dict[Pair, float] = {}

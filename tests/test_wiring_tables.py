@@ -113,6 +113,13 @@ def test_part_less_a_device_table() -> None:
     assert found.table.between("N", GROUND) == pytest.approx(2.5 - 1.0)
 
 
+def test_part_with_a_device_net_left_unplaced() -> None:
+    unit = table("cap_unit_p", {("P", "N"): 1.25, ("P", GROUND): 1.0, ("N", GROUND): 0.9})
+    part = Part("twist", {"P": "P", "N": "N"}, (Load("cap_unit_p", {"P": "N"}),))
+    with pytest.raises(CharacterisationError, match="leaves N unplaced"):
+        part_table("wrapper", wrapper_table(), part, {"cap_unit_p": unit})
+
+
 def test_part_with_a_load_that_has_no_table() -> None:
     part = Part("twist", {"P": "P", "N": "N"}, (Load("cap_unit_p", {"P": "N", "N": "P"}),))
     with pytest.raises(CharacterisationError, match="no table of cap_unit_p"):

@@ -265,8 +265,6 @@ def dc_route(
     the opposite input.
     """
     name = name or dc_route_name(height, load)
-    if round(height * 10) != height * 10 or height <= 0:
-        raise TileError(f"{name}: height {height} um is off the placement grid")
     lines = {net: (centre, width) for net, centre, width in ROUTE_LINES}
     given = [net for net, _ in dc_ports]
     if sorted(given) != sorted(lines):

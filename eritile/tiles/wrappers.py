@@ -139,6 +139,11 @@ def _identity(tile: Tile, suffix: str = "") -> dict[str, str]:
     return {net: f"{net}_{suffix}" if suffix else net for net in tile.nets}
 
 
+def _strip_column(strip: Tile) -> float:
+    """Offset of a strip's A column along its bottom edge."""
+    return next(float(port.offset) for port in strip.ports if port.net == "A")
+
+
 def _sense(tile: Tile, table: str, x: float, top: float, suffix: str) -> tuple[list[Piece], list[Rect], Sense]:
     """The tile with an rppd strip above each of its top lines, the strips' far ends at the top edge."""
     bottom = {round(float(port.offset), 3): port.net for port in tile.ports if port.edge is Edge.BOTTOM}
@@ -153,7 +158,7 @@ def _sense(tile: Tile, table: str, x: float, top: float, suffix: str) -> tuple[l
     }
     nets = {bottom[LINE_P]: names["IN_P"], bottom[LINE_N]: names["IN_N"]}
     strip = rppd_strip(*SENSE_STRIP)
-    column = next(float(port.offset) for port in strip.ports if port.net == "A")
+    column = _strip_column(strip)
     height = float(tile.height)
     y = round(top - float(strip.height), 3)
     left_x = round(x + LINE_P - column, 3)
@@ -188,8 +193,8 @@ def _sense_block(start: float, tiles: Sequence[tuple[Tile, str, str]]) -> tuple[
     senses: list[Sense] = []
     x = start
     for tile, table, suffix in tiles:
-        column = next(float(port.offset) for port in strip.ports if port.net == "A")
-        x = _grid(max(x, x + column - LINE_P))
+        # the P strip stands left of the tile's P line, and must not reach back past x
+        x = _grid(x + _strip_column(strip) - LINE_P)
         found, drawn, sense = _sense(tile, table, x, top, suffix)
         pieces += found
         shapes += drawn
