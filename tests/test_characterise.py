@@ -6,6 +6,7 @@ from typing import Callable, Sequence
 import pytest
 
 from eritile.build import tiles
+from eritile.small_signal import PairFigures, Point
 from eritile.tiles.resistor import rppd_strip
 from eritile.characterise import (
     ARRAY_TERMS,
@@ -17,6 +18,7 @@ from eritile.characterise import (
     family_text,
     fit_arrays,
     named_chains,
+    pair_lines,
     read_extraction,
     read_family,
     read_table,
@@ -232,6 +234,14 @@ def test_table_refused(name: str, says: str) -> None:
 def test_family_refused(name: str, says: str) -> None:
     with pytest.raises(CharacterisationError, match=says):
         read_family(CASES / name)
+
+
+def test_pair_entry() -> None:
+    figures = PairFigures("pair", "pair.spice", Point(), {"S": 0.2257}, 33.9871e-6, 573.2e-6, {"GP": 69.1e-15})
+    lines = pair_lines(figures)
+    assert "drain_current = 33.9871" in lines and 'current_unit = "uA"' in lines
+    assert "gm = 573.2000" in lines and 'gm_unit = "uS"' in lines
+    assert "value = 69.1000" in lines
 
 
 # the array fit

@@ -172,6 +172,19 @@ def test_distance_option(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> 
             main([str(path), "--distance", refused])
 
 
+@pytest.mark.parametrize("distance, accepted", [("1000", True), ("1000.001", False)])
+def test_largest_distance(
+    tmp_path: Path, capsys: pytest.CaptureFixture[str], distance: str, accepted: bool,
+) -> None:
+    path, _ = guarded(tmp_path)
+    if accepted:
+        assert run(capsys, path, "--distance", distance)[0] == 0
+    else:
+        with pytest.raises(SystemExit):
+            main([str(path), "--distance", distance])
+        assert "up to 1000 um" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("unguarded_first", [True, False])
 def test_one_of_two_unguarded(tmp_path: Path, capsys: pytest.CaptureFixture[str], unguarded_first: bool) -> None:
     drawing = Drawing()
@@ -300,17 +313,47 @@ def test_command_line(tmp_path: Path) -> None:
     assert status("eritile", "check-guard-rings", good) == 0
 
 
+def toothed() -> Drawing:
+    # a tooth from the bottom of the ring, its tip at (11.0, 20.0) um
+    drawing = Drawing()
+    drawing.ring(right=40.0, top=40.0)
+    for layer, grow in ((ACTIV, 0.0), (METAL1, 0.0), (PSD, 0.1)):
+        drawing.box(layer, 10.0 - grow, 0.5, 11.0 + grow, 20.0 + grow)
+    return drawing
+
+
 # the far corner of the device lies 10.6 um (fails) or 9.9 um (passes)
 # diagonally from the tip of a tooth that points into the opening
 @pytest.mark.parametrize("corner, passes", [(18.3, False), (17.8, True)])
 def test_distance_past_an_inner_corner(
     tmp_path: Path, capsys: pytest.CaptureFixture[str], corner: float, passes: bool,
 ) -> None:
-    drawing = Drawing()
-    drawing.ring(right=40.0, top=40.0)
-    for layer, grow in ((ACTIV, 0.0), (METAL1, 0.0), (PSD, 0.1)):
-        drawing.box(layer, 10.0 - grow, 0.5, 11.0 + grow, 20.0 + grow)
+    drawing = toothed()
     drawing.device(corner, corner + 9.0, width=0.2, height=0.2)
     status, out, _ = run(capsys, drawing.write(tmp_path / "tooth.gds"))
+    assert (status == 0) is passes
+    assert ("too far" in out) is not passes
+
+
+# the far corner of the device lies 3.535 um or 3.536 um along both axes
+# from the tip of the tooth, 4.9992 um (passes) or 5.0007 um (fails) away
+@pytest.mark.parametrize(
+    "offset, passes",
+    [
+        (3.535, True),
+        pytest.param(3.536, False, marks=pytest.mark.xfail(
+            strict=True,
+            reason="the disc's vertices are rounded to the nearest grid point, and at 5 um its "
+                   "diagonal vertex lies 0.66 nm outside the circle, so this device passes",
+        )),
+    ],
+)
+def test_distance_along_a_diagonal(
+    tmp_path: Path, capsys: pytest.CaptureFixture[str], offset: float, passes: bool,
+) -> None:
+    drawing = toothed()
+    corner = round(11.0 + offset - 0.2, 3), round(20.0 + offset - 0.2, 3)
+    drawing.device(*corner, width=0.2, height=0.2)
+    status, out, _ = run(capsys, drawing.write(tmp_path / "tooth.gds"), "--distance", "5")
     assert (status == 0) is passes
     assert ("too far" in out) is not passes

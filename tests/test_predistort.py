@@ -167,6 +167,17 @@ def test_node_file_refused(name: str, says: str) -> None:
         read_nodes(CASES / "predistortion" / name, read_family(FAMILY), model_unit())
 
 
+@pytest.mark.parametrize(
+    "change, io",
+    [(("inputs = 2", "inputs = 0"), 3 * 119.0), (("outputs = 3", "outputs = 0"), 2 * 22.4)],
+)
+def test_node_file_idle_ports(tmp_path: Path, change: tuple[str, str], io: float) -> None:
+    path = tmp_path / "node.toml"
+    path.write_text(NODE_1.read_text().replace(*change))
+    (node,) = read_nodes(path, read_family(FAMILY), model_unit())
+    assert node.io / FEMTO == pytest.approx(io, abs=1e-9)
+
+
 # report
 
 def sizing_with_error(name: str, error: float) -> Sizing:
@@ -178,6 +189,12 @@ def test_worst_error_either_order() -> None:
     small, large = sizing_with_error("small", 3.0), sizing_with_error("large", -5.0)
     assert worst_error([small, large]).node.name == "large"
     assert worst_error([large, small]).node.name == "large"
+
+
+def test_report_largest_error() -> None:
+    small, large = sizing_with_error("small", 3.0), sizing_with_error("large", -5.0)
+    for sizings in ([small, large], [large, small]):
+        assert report(sizings).splitlines()[-1] == "largest error: large, -0.500 %"
 
 
 def test_report_table() -> None:

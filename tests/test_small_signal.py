@@ -85,9 +85,10 @@ def test_current_tolerance(drain: str, current: float, passes: bool) -> None:
             measure(Fake(**{f"current_{drain}": current}))
 
 
-def test_swapped_sense() -> None:
+@pytest.mark.parametrize("gm", [-570e-6, 0.0])
+def test_swapped_sense(gm: float) -> None:
     with pytest.raises(SmallSignalError, match="swapped"):
-        measure(Fake(gm=-570e-6))
+        measure(Fake(gm=gm))
 
 
 @pytest.mark.parametrize("net", ["gp", "dn", "s"])

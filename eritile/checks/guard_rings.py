@@ -19,7 +19,6 @@ from eritile.pdk import (
 MAX_DISTANCE_UM = 10.0
 LARGEST_DISTANCE_UM = 1000.0
 DISC_VERTICES = 64
-DISC_ERROR = 1 - math.cos(math.pi / DISC_VERTICES)
 NET = "VSS"
 
 METAL_STACK: tuple[Layer, ...] = (
@@ -80,7 +79,8 @@ def disc(radius: int) -> Any:
     Sizing would square or chamfer a ring corner that points into the
     opening and let a device through up to 41 % past the distance. The
     inscribed polygon is exact along straight edges and never reaches past
-    the circle, so the check errs by at most DISC_ERROR on the safe side.
+    the circle, so elsewhere the check is too strict by at most
+    1 - cos(pi / 64) of the distance, about 0.12 %.
     """
     points = [
         db.Point(round(radius * math.cos(2 * math.pi * index / DISC_VERTICES)),
