@@ -46,8 +46,10 @@ and up to 1000 µm. The ring, grown by a disc of that radius, must cover the
 device diffusion, so along a straight edge a device exactly 10.0 µm from the
 ring passes and one 10.005 µm away fails. The disc is a 64-sided polygon
 inscribed in the circle, with vertices on both axes and both diagonals, so
-the check is exact along straight and diagonal lines and at most 0.12 % too
-strict elsewhere. Sizing the ring instead would square off a ring corner that
+the check is exact along straight lines, within one grid step on the safe
+side along diagonal lines, and at most 0.12 % too strict elsewhere. A vertex
+whose nearest grid point lies outside the circle is truncated toward the
+centre. Sizing the ring instead would square off a ring corner that
 points into the opening and let a device through up to 41 % past the
 distance. A device inside several rings passes when one of them is on VSS and
 near enough.

@@ -341,11 +341,7 @@ def test_distance_past_an_inner_corner(
     "offset, passes",
     [
         (3.535, True),
-        pytest.param(3.536, False, marks=pytest.mark.xfail(
-            strict=True,
-            reason="the disc's vertices are rounded to the nearest grid point, and at 5 um its "
-                   "diagonal vertex lies 0.66 nm outside the circle, so this device passes",
-        )),
+        (3.536, False),
     ],
 )
 def test_distance_along_a_diagonal(

@@ -81,12 +81,19 @@ def disc(radius: int) -> Any:
     inscribed polygon is exact along straight edges and never reaches past
     the circle, so elsewhere the check is too strict by at most
     1 - cos(pi / 64) of the distance, about 0.12 %.
+
+    A vertex that rounds to a grid point outside the circle is truncated
+    toward the centre instead, because at 5 um the nearest grid point of the
+    diagonal vertex lies 0.66 nm past the radius.
     """
-    points = [
-        db.Point(round(radius * math.cos(2 * math.pi * index / DISC_VERTICES)),
-                 round(radius * math.sin(2 * math.pi * index / DISC_VERTICES)))
-        for index in range(DISC_VERTICES)
-    ]
+    points = []
+    for index in range(DISC_VERTICES):
+        angle = 2 * math.pi * index / DISC_VERTICES
+        x, y = radius * math.cos(angle), radius * math.sin(angle)
+        nearest = round(x), round(y)
+        if nearest[0] ** 2 + nearest[1] ** 2 > radius ** 2:
+            nearest = math.trunc(x), math.trunc(y)
+        points.append(db.Point(*nearest))
     return db.Polygon(points)
 
 
