@@ -33,6 +33,30 @@ boundary become its ports, and nets joined across an edge take the name of
 their role, or the net name of the first placed tile that they reach where a
 twist has joined both roles in one net.
 
+Building the views
+------------------
+
+``eritile build`` writes the GDS, the netlist and the LEF abstract of every
+tile in the catalogue (``eritile.catalogue``) into the gds, netlist and lef
+folders of build/, or of only the tiles named on the command line. ``--out``
+chooses another folder. ``eritile tiles`` prints the names of the catalogue,
+and ``eritile tiles --mos`` only those of the tiles that hold a MOS device.
+Every folder of the build is tried with a scratch file before any tile is
+drawn, so a folder that can't be written is reported at once and no view is
+written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - every chosen tile was written, one ``built NAME`` line each
+   * - 2
+     - a named tile is not in the catalogue, or a folder of the build can't
+       be written (it lies under a regular file, or it is read-only); one
+       line on standard error, starting with ``eritile build:``
+
 Capacitor unit
 --------------
 

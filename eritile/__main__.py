@@ -1,5 +1,5 @@
 import sys
 
-from eritile.build import main
+from eritile.cli import main
 
 sys.exit(main())

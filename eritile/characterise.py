@@ -2,11 +2,8 @@
 
 from __future__ import annotations
 
-import argparse
-import math
 import re
 import subprocess
-import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,17 +11,20 @@ from typing import Any, Callable, Iterable, Mapping, Sequence, TypeVar
 
 import numpy as np
 
+from eritile.extraction import (
+    GROUND,
+    CharacterisationError,
+    Element,
+    Extraction,
+    floating_nodes,
+    named_chains,
+    net_of,
+    read_extraction,
+)
 from eritile.records import field, unordered
 from eritile.small_signal import PairFigures, SmallSignalError, measure_pair, source_nets
-from eritile.spice import parse_number
-from eritile.tile import Device
 from eritile.tiles.capacitor import array_layout
 
-GROUND = "VSS"
-SUBSTRATE_NODES = ("0", "untied_substrate")
-FLOATING_TIE = "rfloat"
-RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
-PIECE = "__"
 CAPACITANCE_UNIT = "fF"
 RESISTANCE_UNIT = "ohm"
 TRANSCONDUCTANCE_UNIT = "uS"
@@ -43,197 +43,6 @@ ARRAY_MODEL = (
 )
 ARRAY_CELL = re.compile(r"cap_array_n(\d+)_w(\d+)")
 UNIT_CELL = re.compile(r"cap_unit_([pn])")
-
-
-class CharacterisationError(ValueError):
-    """An extraction or a table that can't be read whole."""
-
-
-# extracted netlists
-
-@dataclass(frozen=True)
-class Element:
-    name: str
-    first: str
-    second: str
-    value: float
-
-
-@dataclass(frozen=True)
-class DeviceCard:
-    name: str
-    nodes: tuple[str, ...]
-    model: str
-
-
-@dataclass(frozen=True)
-class Extraction:
-    cell: str
-    ports: tuple[str, ...]
-    capacitors: tuple[Element, ...]
-    resistors: tuple[Element, ...]
-    devices: tuple[DeviceCard, ...] = ()
-
-
-def _cards(text: str, source: str) -> list[tuple[int, str]]:
-    cards: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise CharacterisationError(f"{source}:{number}: a continuation line with nothing before it")
-            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:].strip())
-        else:
-            cards.append((number, line))
-    return cards
-
-
-def _element(words: list[str], number: int, source: str) -> Element:
-    where = f"{source}:{number}"
-    if len(words) != 4:
-        raise CharacterisationError(f"{where}: {words[0]} has {len(words) - 1} fields, not two nodes and a value")
-    try:
-        value = parse_number(words[3])
-    except ValueError:
-        raise CharacterisationError(f"{where}: {words[0]} has the value {words[3]!r}, which is no number") from None
-    if not math.isfinite(value) or value < 0:
-        raise CharacterisationError(f"{where}: {words[0]} has the value {words[3]}, which is not a finite positive number")
-    return Element(words[0], words[1], words[2], value)
-
-
-def read_extraction(text: str, cell: str, source: str = "extraction") -> Extraction:
-    """One flat subcircuit of devices, wiring capacitors and wire resistors.
-
-    Any other card, or a card outside the subcircuit, is refused.
-    """
-    ports: tuple[str, ...] | None = None
-    ended = False
-    capacitors: list[Element] = []
-    resistors: list[Element] = []
-    devices: list[DeviceCard] = []
-    for number, line in _cards(text, source):
-        words = line.split()
-        head = words[0].lower()
-        where = f"{source}:{number}"
-        if head == ".subckt":
-            if ports is not None:
-                raise CharacterisationError(f"{where}: a second .subckt")
-            if len(words) < 3 or words[1] != cell:
-                raise CharacterisationError(f"{where}: expected .subckt {cell} with its ports, found {line!r}")
-            ports = tuple(words[2:])
-            continue
-        if ports is None or ended:
-            raise CharacterisationError(f"{where}: {line!r} lies outside the subcircuit")
-        if head == ".ends":
-            if len(words) > 2 or (len(words) == 2 and words[1] != cell):
-                raise CharacterisationError(f"{where}: {line!r} does not end {cell}")
-            ended = True
-        elif head[0] == "x":
-            fields = [word for word in words[1:] if "=" not in word]
-            if len(fields) < 2:
-                raise CharacterisationError(f"{where}: device {words[0]} has no nodes or model")
-            devices.append(DeviceCard(words[0], tuple(fields[:-1]), fields[-1]))
-        elif head[0] == "c":
-            capacitors.append(_element(words, number, source))
-        elif head[0] == "r":
-            resistors.append(_element(words, number, source))
-        else:
-            raise CharacterisationError(f"{where}: can't parse {line!r}")
-    if ports is None:
-        raise CharacterisationError(f"{source}: no .subckt {cell}")
-    if not ended:
-        raise CharacterisationError(f"{source}: .subckt {cell} has no .ends")
-    return Extraction(cell, ports, tuple(capacitors), tuple(resistors), tuple(devices))
-
-
-def _base(node: str) -> str:
-    """The net of a node, without the piece that an "rc" extraction appends."""
-    return node.split(PIECE, 1)[0]
-
-
-def _chain(ends: Sequence[tuple[str, str]], start: str) -> list[str] | None:
-    """Nodes of a series chain of two-terminal devices from start, or None where it branches."""
-    nodes = [start]
-    left = list(ends)
-    while True:
-        touching = [pair for pair in left if nodes[-1] in pair]
-        if not touching:
-            return nodes
-        if len(touching) > 1:
-            return None
-        left.remove(touching[0])
-        first, second = touching[0]
-        nodes.append(second if first == nodes[-1] else first)
-
-
-def named_chains(extraction: Extraction, devices: Iterable[Device]) -> Extraction:
-    """The extraction with the inner nodes of resistor chains given the tile's net names.
-
-    The LVS match merges series resistors, so Magic's names for the nodes
-    between segments come back unmatched. Both chains are walked from each
-    port that ends one, and the nodes take the names of the tile's nets in
-    the same places.
-    """
-    drawn = [(device.nodes[0], device.nodes[1]) for device in devices if device.model in RESISTOR_MODELS]
-    found = [(_base(card.nodes[0]), _base(card.nodes[1])) for card in extraction.devices
-             if card.model in RESISTOR_MODELS and len(card.nodes) >= 2]
-    names: dict[str, str] = {}
-    for port in extraction.ports:
-        schematic, extracted = _chain(drawn, port), _chain(found, port)
-        if schematic is None or extracted is None or len(schematic) < 3:
-            continue
-        if len(schematic) != len(extracted) or schematic[-1] != extracted[-1]:
-            raise CharacterisationError(
-                f"{extraction.cell}: the resistor chain from {port} runs {' '.join(extracted)} in the extraction"
-                f" and {' '.join(schematic)} in the tile"
-            )
-        for net, node in zip(schematic[1:-1], extracted[1:-1]):
-            if names.setdefault(node, net) != net:
-                raise CharacterisationError(f"{extraction.cell}: node {node} is both {names[node]} and {net}")
-
-    def renamed(node: str) -> str:
-        base, piece, rest = node.partition(PIECE)
-        return names.get(base, base) + piece + rest
-
-    def rename(element: Element) -> Element:
-        return Element(element.name, renamed(element.first), renamed(element.second), element.value)
-
-    return Extraction(
-        extraction.cell,
-        extraction.ports,
-        tuple(rename(element) for element in extraction.capacitors),
-        tuple(rename(element) for element in extraction.resistors),
-        extraction.devices,
-    )
-
-
-def floating_nodes(extraction: Extraction) -> set[str]:
-    """Nodes that signoff ties to ground through an Rfloat card because nothing else reaches them."""
-    return {
-        element.first
-        for element in extraction.resistors
-        if element.name.lower().startswith(FLOATING_TIE) and element.second in SUBSTRATE_NODES
-        and element.first not in SUBSTRATE_NODES
-    }
-
-
-def net_of(node: str, nets: Sequence[str]) -> str:
-    """The tile net that an extracted node belongs to; substrate nodes are VSS."""
-    if node in SUBSTRATE_NODES:
-        return GROUND
-    base = node.split(PIECE, 1)[0]
-    if base in nets:
-        return base
-
-    # Magic writes unlabelled inner nets in lower case
-    matches = [net for net in nets if net.lower() == base.lower()]
-    if len(matches) > 1:
-        raise CharacterisationError(f"node {node} matches {' and '.join(matches)}, which differ only in case")
-    if matches:
-        return matches[0]
-    raise CharacterisationError(f"node {node} belongs to no net of the tile ({', '.join(nets)})")
 
 
 # tables
@@ -343,7 +152,8 @@ def tabulate(extraction: Extraction, internal: Sequence[str], parasitics: str, s
     return Table(extraction.cell, parasitics, source, nets, totals, resistance)
 
 
-def _number(value: float) -> str:
+def table_number(value: float) -> str:
+    """A value with the tables' four decimals, minus zero written as zero."""
     text = f"{value:.{DECIMALS}f}"
     return "0.0000" if text == "-0.0000" else text
 
@@ -356,10 +166,11 @@ def table_text(table: Table, figures: PairFigures | None = None) -> str:
         f'parasitics = "{table.parasitics}"',
     ]
     for (first, second), value in table.capacitance.items():
-        lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]', f"value = {_number(value)}",
+        lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]', f"value = {table_number(value)}",
                   f'unit = "{CAPACITANCE_UNIT}"']
     for net, value in table.resistance.items():
-        lines += ["", "[[resistance]]", f'net = "{net}"', f"value = {_number(value)}", f'unit = "{RESISTANCE_UNIT}"']
+        lines += ["", "[[resistance]]", f'net = "{net}"', f"value = {table_number(value)}",
+                  f'unit = "{RESISTANCE_UNIT}"']
     if figures is not None:
         lines += pair_lines(figures)
     return "\n".join(lines) + "\n"
@@ -372,15 +183,16 @@ def pair_lines(figures: PairFigures) -> list[str]:
         "[small_signal]",
         f'netlist = "{figures.netlist}"',
         f'point = "{figures.point.describe()}"',
-        f"drain_current = {_number(figures.drain_current * 1e6)}",
+        f"drain_current = {table_number(figures.drain_current * 1e6)}",
         f'current_unit = "{CURRENT_UNIT}"',
-        f"gm = {_number(figures.gm * 1e6)}",
+        f"gm = {table_number(figures.gm * 1e6)}",
         f'gm_unit = "{TRANSCONDUCTANCE_UNIT}"',
     ]
     for net, value in figures.sources.items():
-        lines += ["", "[[source_voltage]]", f'net = "{net}"', f"value = {_number(value)}", f'unit = "{VOLTAGE_UNIT}"']
+        lines += ["", "[[source_voltage]]", f'net = "{net}"', f"value = {table_number(value)}",
+                  f'unit = "{VOLTAGE_UNIT}"']
     for net, value in figures.capacitance.items():
-        lines += ["", "[[port_capacitance]]", f'net = "{net}"', f"value = {_number(value * 1e15)}",
+        lines += ["", "[[port_capacitance]]", f'net = "{net}"', f"value = {table_number(value * 1e15)}",
                   f'unit = "{CAPACITANCE_UNIT}"']
     return lines
 
@@ -391,7 +203,8 @@ def _field(record: Mapping[str, Any], key: str, kind: type, where: str) -> Any:
     return field(record, key, kind, where, CharacterisationError)
 
 
-def _load(path: Path) -> dict[str, Any]:
+def table_record(path: Path) -> dict[str, Any]:
+    """The TOML record of a characterisation table."""
     if not path.is_file():
         raise CharacterisationError(f"there is no characterisation table {path}")
     try:
@@ -449,7 +262,7 @@ def capacitance_entries(record: Mapping[str, Any], where: str, nets: Sequence[st
 
 def read_table(path: Path, nets: Sequence[str]) -> Table:
     """A tile's table, refused unless it holds every pair of the given nets, in fF."""
-    record = _load(path)
+    record = table_record(path)
     where = str(path)
     tile = _field(record, "tile", str, where)
     parasitics = _field(record, "parasitics", str, where)
@@ -473,7 +286,7 @@ class PairPoint:
 
 def read_pair_point(path: Path, ports: Sequence[str]) -> PairPoint:
     """The pair's gm in uS and port capacitances in fF, refused unless every port has one."""
-    record = _load(path)
+    record = table_record(path)
     where = f"{path}: small_signal"
     point = _field(record, "small_signal", dict, str(path))
     if _field(point, "gm_unit", str, where) != TRANSCONDUCTANCE_UNIT:
@@ -579,15 +392,15 @@ def family_text(family: Family) -> str:
     ]
     for (first, second), fit in family.fits.items():
         lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]']
-        lines += [f"{term} = {_number(fit.coefficients[term])}" for term in ARRAY_TERMS]
-        lines += [f"worst_residual = {_number(fit.worst_residual)}", f'worst_cell = "{fit.worst_cell}"',
+        lines += [f"{term} = {table_number(fit.coefficients[term])}" for term in ARRAY_TERMS]
+        lines += [f"worst_residual = {table_number(fit.worst_residual)}", f'worst_cell = "{fit.worst_cell}"',
                   f'unit = "{CAPACITANCE_UNIT}"']
     return "\n".join(lines) + "\n"
 
 
 def read_family(path: Path) -> Family:
     """The array family's table, refused unless P to N, P to VSS and N to VSS are all there, in fF."""
-    record = _load(path)
+    record = table_record(path)
     where = str(path)
     name = _field(record, "family", str, where)
     if name != ARRAY_FAMILY:
@@ -709,33 +522,3 @@ def signoff_extract(config: Path, cells: Sequence[str], root: Path | None = None
         raise CharacterisationError(
             f"signoff extract {config} failed with exit {result.returncode}:\n{result.stdout}{result.stderr}"
         )
-
-
-def main(arguments: Sequence[str] | None = None) -> int:
-    from eritile.build import tiles
-    from eritile.tiles.wrappers import wrappers
-    from eritile.wiring_tables import derive
-
-    parser = argparse.ArgumentParser(prog="eritile characterise")
-    parser.add_argument("configs", nargs="+", type=Path, help="sign-off configurations")
-    parser.add_argument("--out", type=Path, default=Path("characterisation"))
-    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
-    parser.add_argument("--work", type=Path, default=Path("build/small_signal"), help="ngspice folders")
-    options = parser.parse_args(arguments)
-    try:
-        written, unbuilt = characterise(
-            options.configs, tiles(), options.out, signoff_extract, options.extracted, pair_point(options.work),
-            lambda tables: derive(wrappers(), tables, options.extracted, options.out, options.work),
-        )
-    except CharacterisationError as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        return 1
-    for path in written:
-        print(f"wrote {path}")
-    if unbuilt:
-        print(f"no table, because the build makes no such cell yet: {', '.join(unbuilt)}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

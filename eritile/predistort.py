@@ -15,7 +15,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Any, Mapping, Sequence
 
-from eritile.characterise import GROUND, CharacterisationError, Family, read_family
+from eritile.characterise import Family, read_family
+from eritile.extraction import GROUND, CharacterisationError
 from eritile.kit_models import read_cmim_model, unit_capacitance
 from eritile.pdk import ngspice_models
 from eritile.records import field

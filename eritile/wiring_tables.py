@@ -10,18 +10,16 @@ import numpy as np
 
 from eritile.characterise import (
     CAPACITANCE_UNIT,
-    GROUND,
     HEADER,
-    CharacterisationError,
     Pair,
     Table,
-    _field,
-    _load,
-    _number,
     capacitance_entries,
     pairs,
-    read_extraction,
+    table_number,
+    table_record,
 )
+from eritile.extraction import GROUND, CharacterisationError, read_extraction
+from eritile.records import field
 from eritile.sense import SenseError, SenseFigure, measure_sense
 from eritile.tiles.wrappers import Part, Wrapper
 
@@ -146,9 +144,9 @@ def single_text(found: PartTable, loads: str, balanced: Balance | None, figure: 
                 netlist: str) -> str:
     table = found.table
     lines = [HEADER, f'tile = "{table.tile}"', f'extraction = "{table.source}"', f'parasitics = "{table.parasitics}"',
-             f'less = "{loads}"', f"other_parts = {_number(found.elsewhere)}"]
+             f'less = "{loads}"', f"other_parts = {table_number(found.elsewhere)}"]
     for (first, second), value in table.capacitance.items():
-        lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]', f"value = {_number(value)}",
+        lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]', f"value = {table_number(value)}",
                   f'unit = "{CAPACITANCE_UNIT}"']
     if balanced is not None:
         lines += ["", "[balance]", f'lines = ["{balanced.first}", "{balanced.second}"]',
@@ -163,10 +161,10 @@ def family_text(name: str, found: Sequence[PartTable], loads: str, figure: Sense
     widths = ", ".join(str(part.columns) for part in sorted(found, key=lambda part: part.columns))
     lines = [HEADER, f'tile = "{name}"', f'extraction = "{found[0].table.source}"',
              f'parasitics = "{found[0].table.parasitics}"', f'less = "{loads}"', f'model = "{WIRING_MODEL}"',
-             f"columns = [{widths}]", f"other_parts = {_number(max(part.elsewhere for part in found))}"]
+             f"columns = [{widths}]", f"other_parts = {table_number(max(part.elsewhere for part in found))}"]
     for (first, second), fit in fits.items():
         lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]']
-        lines += [f"{term} = {_number(fit.coefficients[term])}" for term in WIRING_TERMS]
+        lines += [f"{term} = {table_number(fit.coefficients[term])}" for term in WIRING_TERMS]
         lines.append(f'unit = "{CAPACITANCE_UNIT}"')
     lines += _sense_lines(figure, netlist)
     return "\n".join(lines) + "\n"
@@ -174,12 +172,12 @@ def family_text(name: str, found: Sequence[PartTable], loads: str, figure: Sense
 
 def read_wiring(path: Path, nets: Sequence[str]) -> dict[Pair, WiringFit]:
     """A comb's table, refused unless every pair of the given nets has both terms, in fF."""
-    record = _load(path)
+    record = table_record(path)
     where = str(path)
-    if _field(record, "model", str, where) != WIRING_MODEL:
+    if field(record, "model", str, where, CharacterisationError) != WIRING_MODEL:
         raise CharacterisationError(f"{where}: the model is not {WIRING_MODEL}")
     return capacitance_entries(record, where, nets, lambda entry, what: WiringFit(
-        {term: _field(entry, term, float, what) for term in WIRING_TERMS}
+        {term: field(entry, term, float, what, CharacterisationError) for term in WIRING_TERMS}
     ))
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from eritile.build import DIFFPAIR_CASES, MIRROR_CASES, holds_mos, tiles
+from eritile.catalogue import DIFFPAIR_CASES, MIRROR_CASES, holds_mos, tiles
 from eritile.checks.guard_rings import main as check_guard_rings
 from eritile.layout import write_gds
 from eritile.netlist import spice_deck, subcircuit

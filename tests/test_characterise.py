@@ -5,24 +5,21 @@ from typing import Callable, Sequence
 
 import pytest
 
-from eritile.build import tiles
+from eritile.catalogue import tiles
 from eritile.tiles.resistor import rppd_strip
 from eritile.characterise import (
     ARRAY_TERMS,
-    GROUND,
-    CharacterisationError,
     Table,
     array_shape,
     characterise,
     family_text,
     fit_arrays,
-    named_chains,
-    read_extraction,
     read_family,
     read_table,
     table_text,
     tabulate,
 )
+from eritile.extraction import GROUND, CharacterisationError, named_chains, read_extraction
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterisation"

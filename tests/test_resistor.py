@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from eritile.build import RPPD_CASES, RPPD_STRIP, tiles
+from eritile.catalogue import RPPD_CASES, RPPD_STRIP, tiles
 from eritile.characterise import signoff_extract
 from eritile.kit_models import read_rppd_model, rppd_resistance
 from eritile.layout import Writer

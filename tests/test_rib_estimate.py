@@ -9,7 +9,8 @@ import pytest
 import scipy.sparse
 import scipy.sparse.linalg
 
-from eritile.characterise import GROUND, read_family
+from eritile.characterise import read_family
+from eritile.extraction import GROUND
 from eritile.pdk import kit_root
 from eritile.tiles.capacitor import RIB_N, RIB_P, SPINE_N, SPINE_P, UNIT_HEIGHT, UNIT_WIDTH
 

@@ -5,8 +5,10 @@ from typing import Mapping, Sequence
 
 import pytest
 
-from eritile.build import DIFFPAIR_CASES, build
-from eritile.characterise import CharacterisationError, read_pair_point, read_table
+from eritile.build import build
+from eritile.catalogue import DIFFPAIR_CASES
+from eritile.characterise import read_pair_point, read_table
+from eritile.extraction import CharacterisationError
 from eritile.small_signal import PairFigures, Point, SmallSignalError, ac_deck, bias_deck, measure_pair, source_nets
 from eritile.spice import SpiceError
 from eritile.tiles.active import diffpair_name

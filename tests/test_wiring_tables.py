@@ -5,7 +5,8 @@ from typing import Mapping, Sequence
 
 import pytest
 
-from eritile.characterise import GROUND, CharacterisationError, Table, read_table
+from eritile.characterise import Table, read_table
+from eritile.extraction import GROUND, CharacterisationError
 from eritile.records import unordered
 from eritile.sense import SenseError, SenseFigure, judged, measure_sense, sense_deck
 from eritile.spice import SpiceError
