@@ -11,7 +11,7 @@ ERITILE := $(BIN)/python -m eritile
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views characterise check-guard-rings devices test signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views characterise check-guard-rings devices describe-time test signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -33,6 +33,9 @@ check-guard-rings: views
 
 devices: $(BIN)/eritile
 	$(BIN)/python -m eritile.devices --out doc/devices.rst
+
+describe-time: $(BIN)/eritile
+	$(BIN)/python -m eritile.describe_time
 
 test: views
 	$(BIN)/python -m pytest -q

@@ -17,15 +17,22 @@ A port is a wire that meets an edge of the tile. It has a net inside the tile,
 a net role, a layer, an offset (the centre of the wire along the edge, from the
 tile's lower-left corner) and a width. Two placed tiles abut when they share an
 edge, and then every port on that edge must meet a port of the other tile with
-the same role, layer, offset and width. ``Assembly.build`` checks every pair of
-placed tiles before anything is drawn and refuses:
+the same role, layer, offset and width. ``Assembly.build`` checks every shared
+edge before anything is drawn and refuses:
 
 - a port on a shared edge with no partner, naming both tiles and the port;
+- two DC ports (VDD, VSS, VBN, VCM) that meet on different nets, naming both
+  tiles, both ports and both nets;
 - two tiles that overlap;
 - a port inside the assembly that is joined to nothing, naming the tile that
   it faces where there is one (a comb narrower than the array above it);
 - tiles that don't fill a rectangle;
 - a placement off the placement grid.
+
+Overlaps are found before any port is compared, so an assembly with both faults
+reports the overlap. Neighbours are found through their shared edge
+coordinates, and the time to build an assembly grows linearly with the number
+of placed tiles (``make describe-time`` prints it for three capacitor arrays).
 
 An assembled tile keeps each placed tile as a cell of its own in the GDS, with
 labels only in the top cell, and its netlist is flat. Ports left on the outer
@@ -593,7 +600,10 @@ the rib heights of the first and third unit rows, which lets a unit
 capacitor tap each pair (the DC route wrappers below use this), and all four
 lie in the lower half of a tile at least 34 µm tall, so the mirrored ports of
 the backward OTA never meet them in the channel. A port role is the position
-(P or N) for the AC lines and the net name for the DC ports.
+(P or N) for the AC lines and the net name for the DC ports. A wrapper can carry
+a DC port on a net of its own (REFERENCE_VSS beside VSS), so the rule is kept by
+the assembler, which refuses to join DC ports of different nets, and not by
+the tile.
 
 Twist
 ~~~~~

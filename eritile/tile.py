@@ -2,12 +2,14 @@
 
 from __future__ import annotations
 
+import bisect
+import heapq
 import json
 import math
 from dataclasses import dataclass, field
 from enum import Enum
 from pathlib import Path
-from typing import Any, Mapping
+from typing import Any, Iterator, Mapping
 
 from eritile import records
 from eritile.pdk import LAYERS, MANUFACTURING_GRID_NM, PLACEMENT_GRID_NM, ROUTING_LAYERS, Layer
@@ -257,6 +259,14 @@ def load_tile(path: Path) -> Tile:
 
 # abutment
 
+Box = tuple[int, int, int, int]
+
+# a DC port's role is its net's name, but a wrapper can carry one on a net of
+# its own (REFERENCE_VSS), so the assembler, not the tile, refuses two DC
+# ports of different nets that meet
+DC_ROLES = frozenset({"VDD", "VSS", "VBN", "VCM"})
+
+
 @dataclass(frozen=True)
 class Placement:
     tile: Tile
@@ -264,7 +274,7 @@ class Placement:
     x: Micrometre
     y: Micrometre
 
-    def box(self) -> tuple[int, int, int, int]:
+    def box(self) -> Box:
         x = to_nanometres(self.x)
         y = to_nanometres(self.y)
         return x, y, x + to_nanometres(self.tile.width), y + to_nanometres(self.tile.height)
@@ -273,21 +283,108 @@ class Placement:
         return f"{self.instance} ({self.tile.name})"
 
 
-def _port_span(placement: Placement, port: Port) -> tuple[int, int, int]:
-    """The port's fixed coordinate and its span along the edge, in nanometres."""
-    x0, y0, x1, y1 = placement.box()
-    offset = to_nanometres(port.offset)
-    half = to_nanometres(port.width)
-    if port.edge is Edge.LEFT:
-        return x0, 2 * (y0 + offset) - half, 2 * (y0 + offset) + half
-    if port.edge is Edge.RIGHT:
-        return x1, 2 * (y0 + offset) - half, 2 * (y0 + offset) + half
-    if port.edge is Edge.BOTTOM:
-        return y0, 2 * (x0 + offset) - half, 2 * (x0 + offset) + half
-    return y1, 2 * (x0 + offset) - half, 2 * (x0 + offset) + half
-
-
+Joined = list[tuple[Placement, Port, Placement, Port]]
 _FACING = {Edge.RIGHT: Edge.LEFT, Edge.LEFT: Edge.RIGHT, Edge.TOP: Edge.BOTTOM, Edge.BOTTOM: Edge.TOP}
+
+
+class _TilePorts:
+    """A tile's ports by edge and by span, with spans doubled so that a wire of odd width has whole ends."""
+
+    def __init__(self, tile: Tile) -> None:
+        self.spans: dict[str, tuple[int, int]] = {}
+        self.on_edge: dict[Edge, list[tuple[Port, int, int]]] = {edge: [] for edge in Edge}
+        self.by_span: dict[tuple[Edge, str, Layer, int, int], Port] = {}
+        for port in tile.ports:
+            centre, width = 2 * to_nanometres(port.offset), to_nanometres(port.width)
+            low, high = centre - width, centre + width
+            self.spans[port.name] = (low, high)
+            self.on_edge[port.edge].append((port, low, high))
+            self.by_span.setdefault((port.edge, port.role, port.layer, low, high), port)
+
+
+class _Layout:
+    """The boxes and port spans of every placement, in nanometres, worked out once."""
+
+    def __init__(self, placements: list[Placement]) -> None:
+        self.boxes = [placement.box() for placement in placements]
+        tiles: dict[int, _TilePorts] = {}
+        self.ports: list[_TilePorts] = []
+        for placement in placements:
+            if id(placement.tile) not in tiles:
+                tiles[id(placement.tile)] = _TilePorts(placement.tile)
+            self.ports.append(tiles[id(placement.tile)])
+
+    def fixed(self, index: int, edge: Edge) -> int:
+        x0, y0, x1, y1 = self.boxes[index]
+        return {Edge.LEFT: x0, Edge.RIGHT: x1, Edge.BOTTOM: y0, Edge.TOP: y1}[edge]
+
+    def base(self, index: int, edge: Edge) -> int:
+        x0, y0, _, _ = self.boxes[index]
+        return 2 * y0 if edge.vertical else 2 * x0
+
+    def span(self, index: int, port: Port) -> tuple[int, int, int]:
+        """The port's fixed coordinate and its doubled span along the edge."""
+        low, high = self.ports[index].spans[port.name]
+        base = self.base(index, port.edge)
+        return self.fixed(index, port.edge), base + low, base + high
+
+
+def _overlap(boxes: list[Box]) -> tuple[int, int] | None:
+    """The first overlapping pair that a sweep from left to right meets, lower index first."""
+    order = sorted(range(len(boxes)), key=lambda index: (boxes[index][0], index))
+    ends: list[tuple[int, int]] = []
+    starts: list[int] = []
+    active: list[int] = []
+    for index in order:
+        x0, y0, x1, y1 = boxes[index]
+        while ends and ends[0][0] <= x0:
+            _, gone = heapq.heappop(ends)
+            position = bisect.bisect_left(starts, boxes[gone][1])
+            del starts[position], active[position]
+
+        # the boxes that the sweep line crosses never overlap, so only the
+        # nearest below and above can overlap the new one
+        position = bisect.bisect_left(starts, y0)
+        for other in active[max(position - 1, 0):position + 1]:
+            if boxes[other][3] > y0 and boxes[other][1] < y1:
+                return min(index, other), max(index, other)
+        starts.insert(position, y0)
+        active.insert(position, index)
+        heapq.heappush(ends, (x1, index))
+    return None
+
+
+def _touching(first: list[int], second: list[int], boxes: list[Box], along: int) -> Iterator[tuple[int, int]]:
+    """Pairs from two lists of boxes, neither of which holds an overlap, whose spans along one axis overlap."""
+    first = sorted(first, key=lambda index: boxes[index][along])
+    second = sorted(second, key=lambda index: boxes[index][along])
+    i = j = 0
+    while i < len(first) and j < len(second):
+        first_box, second_box = boxes[first[i]], boxes[second[j]]
+        if min(first_box[along + 2], second_box[along + 2]) > max(first_box[along], second_box[along]):
+            yield first[i], second[j]
+        if first_box[along + 2] <= second_box[along + 2]:
+            i += 1
+        else:
+            j += 1
+
+
+def _abutting(boxes: list[Box]) -> list[tuple[int, int, Edge]]:
+    """Every pair of boxes that share part of an edge, in index order, with the edge of the lower index."""
+    pairs: list[tuple[int, int, Edge]] = []
+    for high_side, low_side, along, edge in ((2, 0, 1, Edge.RIGHT), (3, 1, 0, Edge.TOP)):
+        ending: dict[int, list[int]] = {}
+        starting: dict[int, list[int]] = {}
+        for index, box in enumerate(boxes):
+            ending.setdefault(box[high_side], []).append(index)
+            starting.setdefault(box[low_side], []).append(index)
+        for coordinate, before in ending.items():
+            if coordinate not in starting:
+                continue
+            for lower, upper in _touching(before, starting[coordinate], boxes, along):
+                pairs.append((lower, upper, edge) if lower < upper else (upper, lower, _FACING[edge]))
+    pairs.sort(key=lambda pair: pair[:2])
+    return pairs
 
 
 class _Nets:
@@ -311,64 +408,69 @@ class Assembly:
     def __init__(self, name: str) -> None:
         self.name = name
         self.placements: list[Placement] = []
+        self._instances: set[str] = set()
 
     def place(self, tile: Tile, x: Micrometre, y: Micrometre, instance: str | None = None) -> Placement:
         instance = instance or f"{tile.name}_{len(self.placements)}"
-        if any(placement.instance == instance for placement in self.placements):
+        if instance in self._instances:
             raise AbutmentError(f"{self.name}: two tiles are placed as {instance}")
         placement = Placement(tile, instance, x, y)
         self.placements.append(placement)
+        self._instances.add(instance)
         return placement
 
-    def check(self) -> list[tuple[Placement, Port, Placement, Port]]:
+    def check(self) -> Joined:
         """Every pair of joined ports; an overlap or an unmatched port is an error."""
+        return self._joined(self._layout())
+
+    def _layout(self) -> _Layout:
         if not self.placements:
             raise AbutmentError(f"{self.name}: no tile is placed")
         for placement in self.placements:
             for value in (placement.x, placement.y):
                 _nanometres(value, f"{self.name}: {placement.describe()} origin", PLACEMENT_GRID_NM)
-        joined: list[tuple[Placement, Port, Placement, Port]] = []
-        for index, first in enumerate(self.placements):
-            for second in self.placements[index + 1:]:
-                joined.extend(self._check_pair(first, second))
+        return _Layout(self.placements)
+
+    def _joined(self, layout: _Layout) -> Joined:
+        overlap = _overlap(layout.boxes)
+        if overlap is not None:
+            lower, upper = (self.placements[index].describe() for index in overlap)
+            raise AbutmentError(f"{self.name}: {lower} and {upper} overlap")
+        joined: Joined = []
+        for first, second, facing in _abutting(layout.boxes):
+            joined.extend(self._check_pair(layout, first, second, facing))
         return joined
 
-    def _check_pair(self, first: Placement, second: Placement) -> list[tuple[Placement, Port, Placement, Port]]:
-        ax0, ay0, ax1, ay1 = first.box()
-        bx0, by0, bx1, by1 = second.box()
-        beside = min(ay1, by1) > max(ay0, by0)
-        stacked = min(ax1, bx1) > max(ax0, bx0)
-        if beside and stacked:
-            raise AbutmentError(f"{self.name}: {first.describe()} and {second.describe()} overlap")
-        if ax1 == bx0 and beside:
-            facing = Edge.RIGHT
-        elif bx1 == ax0 and beside:
-            facing = Edge.LEFT
-        elif ay1 == by0 and stacked:
-            facing = Edge.TOP
-        elif by1 == ay0 and stacked:
-            facing = Edge.BOTTOM
-        else:
-            return []
-        edges = [(first, facing, second), (second, _FACING[facing], first)]
+    def _check_pair(self, layout: _Layout, first: int, second: int, facing: Edge) -> Joined:
+        ax0, ay0, ax1, ay1 = layout.boxes[first]
+        bx0, by0, bx1, by1 = layout.boxes[second]
         if facing.vertical:
             shared = (2 * max(ay0, by0), 2 * min(ay1, by1))
         else:
             shared = (2 * max(ax0, bx0), 2 * min(ax1, bx1))
 
-        joined = []
-        for owner, edge, other in edges:
-            for port in owner.tile.ports:
-                if port.edge is not edge:
-                    continue
-                _, low, high = _port_span(owner, port)
+        joined: Joined = []
+        for owner, edge, other in ((first, facing, second), (second, _FACING[facing], first)):
+            owner_base, other_base = layout.base(owner, edge), layout.base(other, edge)
+            partners = layout.ports[other].by_span
+            for port, low, high in layout.ports[owner].on_edge[edge]:
+                low, high = low + owner_base, high + owner_base
                 if high <= shared[0] or low >= shared[1]:
                     continue
-                partner = self._partner(owner, port, other, shared)
+                partner = None
+                if shared[0] <= low and high <= shared[1]:
+                    key = (_FACING[edge], port.role, port.layer, low - other_base, high - other_base)
+                    partner = partners.get(key)
                 if partner is None:
-                    raise AbutmentError(self._unmatched(owner, port, other))
-                if owner is first:
-                    joined.append((first, port, second, partner))
+                    raise AbutmentError(self._unmatched(self.placements[owner], port, self.placements[other]))
+                if port.role in DC_ROLES and port.net != partner.net:
+                    raise AbutmentError(
+                        f"{self.name}: DC port {port.name} ({port.role}) of {self.placements[owner].describe()} "
+                        f"carries {port.net} but meets {partner.name} of {self.placements[other].describe()}, "
+                        f"which carries {partner.net}"
+                    )
+                if owner == first:
+                    joined.append((self.placements[first], port, self.placements[second], partner))
         return joined
 
     def _unmatched(self, owner: Placement, port: Port, other: Placement) -> str:
@@ -377,15 +479,15 @@ class Assembly:
             f"width {port.width} um) of {owner.describe()} has no partner on {other.describe()}"
         )
 
-    def _facing(self, owner: Placement, port: Port) -> Placement | None:
+    def _facing(self, layout: _Layout, owner: int, port: Port) -> Placement | None:
         """The placement whose edge lies against the one that holds the port, nearest to the port."""
-        fixed, low, high = _port_span(owner, port)
-        ox0, oy0, ox1, oy1 = owner.box()
+        fixed, low, high = layout.span(owner, port)
+        ox0, oy0, ox1, oy1 = layout.boxes[owner]
         best: tuple[int, Placement] | None = None
-        for other in self.placements:
-            if other is owner:
+        for index, other in enumerate(self.placements):
+            if index == owner:
                 continue
-            bx0, by0, bx1, by1 = other.box()
+            bx0, by0, bx1, by1 = layout.boxes[index]
             edge = {Edge.LEFT: bx1, Edge.RIGHT: bx0, Edge.BOTTOM: by1, Edge.TOP: by0}[port.edge]
             span = (by0, by1, oy0, oy1) if port.edge.vertical else (bx0, bx1, ox0, ox1)
             if edge != fixed or min(span[1], span[3]) <= max(span[0], span[2]):
@@ -395,40 +497,27 @@ class Assembly:
                 best = (distance, other)
         return best[1] if best else None
 
-    def _inner_ports(self, joined: set[tuple[str, str]], box: tuple[int, int, int, int]) -> None:
+    def _inner_ports(self, layout: _Layout, joined: set[tuple[str, str]], box: Box) -> None:
         """Refuses a port that is joined to nothing and lies inside the assembly, naming the tile it faces."""
         x0, y0, x1, y1 = box
-        for placement in self.placements:
+        outer = {Edge.LEFT: x0, Edge.RIGHT: x1, Edge.BOTTOM: y0, Edge.TOP: y1}
+        for index, placement in enumerate(self.placements):
             for port in placement.tile.ports:
                 if (placement.instance, port.name) in joined:
                     continue
-                fixed, _, _ = _port_span(placement, port)
-                if fixed == {Edge.LEFT: x0, Edge.RIGHT: x1, Edge.BOTTOM: y0, Edge.TOP: y1}[port.edge]:
+                if layout.fixed(index, port.edge) == outer[port.edge]:
                     continue
-                other = self._facing(placement, port)
+                other = self._facing(layout, index, port)
                 if other is not None:
                     raise AbutmentError(self._unmatched(placement, port, other))
                 raise AbutmentError(
                     f"{self.name}: port {port.name} of {placement.describe()} faces no tile and is not on the outer edge"
                 )
 
-    @staticmethod
-    def _partner(owner: Placement, port: Port, other: Placement, shared: tuple[int, int]) -> Port | None:
-        _, low, high = _port_span(owner, port)
-        if low < shared[0] or high > shared[1]:
-            return None
-        for candidate in other.tile.ports:
-            if candidate.edge is not _FACING[port.edge]:
-                continue
-            if (candidate.role, candidate.layer) != (port.role, port.layer):
-                continue
-            if _port_span(other, candidate)[1:] == (low, high):
-                return candidate
-        return None
-
     def build(self) -> Tile:
         """The assembled tile, whose ports are those left on its outer edges."""
-        joined = self.check()
+        layout = self._layout()
+        joined = self._joined(layout)
         nets = _Nets()
         for placement in self.placements:
             for net in placement.tile.nets:
@@ -436,14 +525,14 @@ class Assembly:
         for first, first_port, second, second_port in joined:
             nets.join((first.instance, first_port.net), (second.instance, second_port.net))
 
-        x0 = min(placement.box()[0] for placement in self.placements)
-        y0 = min(placement.box()[1] for placement in self.placements)
-        x1 = max(placement.box()[2] for placement in self.placements)
-        y1 = max(placement.box()[3] for placement in self.placements)
+        x0 = min(box[0] for box in layout.boxes)
+        y0 = min(box[1] for box in layout.boxes)
+        x1 = max(box[2] for box in layout.boxes)
+        y1 = max(box[3] for box in layout.boxes)
         joined_ports = {(first.instance, port.name) for first, port, _, _ in joined}
         joined_ports |= {(second.instance, port.name) for _, _, second, port in joined}
-        self._inner_ports(joined_ports, (x0, y0, x1, y1))
-        area = sum((box[2] - box[0]) * (box[3] - box[1]) for box in (p.box() for p in self.placements))
+        self._inner_ports(layout, joined_ports, (x0, y0, x1, y1))
+        area = sum((box[2] - box[0]) * (box[3] - box[1]) for box in layout.boxes)
         if area != (x1 - x0) * (y1 - y0):
             raise AbutmentError(f"{self.name}: the tiles do not fill a rectangle")
 
@@ -454,8 +543,7 @@ class Assembly:
         names = self._net_names(nets, roles)
 
         ports: list[Port] = []
-        for placement in self.placements:
-            px, py, _, _ = placement.box()
+        for placement, (px, py, _, _) in zip(self.placements, layout.boxes):
             for port in placement.tile.ports:
                 if (placement.instance, port.name) in joined_ports:
                     continue
@@ -472,8 +560,7 @@ class Assembly:
 
         devices: list[Device] = []
         children: list[Child] = []
-        for placement in self.placements:
-            px, py, _, _ = placement.box()
+        for placement, (px, py, _, _) in zip(self.placements, layout.boxes):
             dx, dy = from_nanometres(px - x0), from_nanometres(py - y0)
             mapping = {net: names[nets.find((placement.instance, net))] for net in placement.tile.nets}
             devices.extend(device.moved(placement.instance, dx, dy, mapping) for device in placement.tile.all_devices())

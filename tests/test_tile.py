@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,8 @@ import pytest
 from eritile.layout import write_gds
 from eritile.netlist import Instance, NetlistError, spice_deck, subcircuit
 from eritile.pdk import METAL3, METAL4, Layer
-from eritile.tile import AbutmentError, Assembly, Device, Edge, Port, Rect, Tile, TileError, load_tile
+from eritile.tile import AbutmentError, Assembly, Device, Edge, Port, Rect, Tile, TileError, _abutting, load_tile
+from eritile.tiles.wiring import dc_route, ota_standin
 from eritile.units import um
 
 CASES = Path(__file__).resolve().parent / "cases" / "tiles"
@@ -76,6 +78,141 @@ def test_port_off_grid() -> None:
 def test_size_off_placement_grid() -> None:
     with pytest.raises(TileError, match="100 nm grid"):
         Tile("odd", um(2.05), um(2.0), ())
+
+
+# neighbours and overlaps
+
+def block(name: str, width: float, height: float, shift: float = 0.0) -> Tile:
+    """P and N ports every 2 um along each edge, with a cap_cmim across them."""
+    ports = []
+    for edge in Edge:
+        layer = METAL4 if edge.vertical else METAL3
+        for step in range(round((height if edge.vertical else width) / 2)):
+            for net, offset in (("P", 0.5), ("N", 1.5)):
+                centre = um(round(2 * step + offset + (shift if edge is Edge.TOP else 0.0), 3))
+                ports.append(Port(f"{net}_{edge.value}_{step}", net, net, layer, edge, centre, um(0.2)))
+    device = Device("C1", "cap_cmim", ("P", "N"), (), "cmim", (), um(0.5), um(0.5))
+    return Tile(name, um(width), um(height), tuple(ports), devices=(device,))
+
+
+def mixed(right: Tile | None = None) -> Assembly:
+    """A wide tile over two units, beside a tall one, placed out of geometric order."""
+    unit = block("unit", 2.0, 2.0)
+    assembly = Assembly("mixed")
+    assembly.place(block("wide", 4.0, 2.0), um(0.0), um(2.0), "wide")
+    assembly.place(block("tall", 2.0, 4.0), um(4.0), um(0.0), "tall")
+    assembly.place(unit, um(0.0), um(0.0), "left")
+    assembly.place(right or unit, um(2.0), um(0.0), "right")
+    return assembly
+
+
+def test_mixed_assembly_joins() -> None:
+    joined = [(first.instance, port.name, second.instance, partner.name) for first, port, second, partner in
+              mixed().check()]
+    assert joined == [
+        ("wide", "P_right_0", "tall", "P_left_1"), ("wide", "N_right_0", "tall", "N_left_1"),
+        ("wide", "P_bottom_0", "left", "P_top_0"), ("wide", "N_bottom_0", "left", "N_top_0"),
+        ("wide", "P_bottom_1", "right", "P_top_0"), ("wide", "N_bottom_1", "right", "N_top_0"),
+        ("tall", "P_left_0", "right", "P_right_0"), ("tall", "N_left_0", "right", "N_right_0"),
+        ("left", "P_right_0", "right", "P_left_0"), ("left", "N_right_0", "right", "N_left_0"),
+    ]
+
+
+def test_mixed_assembly_builds() -> None:
+    tile = mixed().build()
+    assert (tile.width, tile.height, tile.nets) == (6.0, 4.0, ("P", "N"))
+    assert [port.name for port in tile.ports] == [
+        f"{net}_{side}_{instance}" for instance, sides in (
+            ("wide", ("left_0", "top_0", "top_1")),
+            ("tall", ("right_0", "right_1", "bottom_0", "top_0")),
+            ("left", ("left_0", "bottom_0")),
+            ("right", ("bottom_0",)),
+        ) for side in sides for net in ("P", "N")
+    ]
+    assert {port.net for port in tile.ports if port.role == "P"} == {"P"}
+    assert [(device.name, device.nodes, device.x, device.y) for device in tile.all_devices()] == [
+        ("wide_C1", ("P", "N"), 0.5, 2.5), ("tall_C1", ("P", "N"), 4.5, 0.5),
+        ("left_C1", ("P", "N"), 0.5, 0.5), ("right_C1", ("P", "N"), 2.5, 0.5),
+    ]
+
+
+def test_second_tile_on_one_edge_is_checked() -> None:
+    with pytest.raises(AbutmentError) as error:
+        mixed(block("unit_shifted", 2.0, 2.0, shift=0.1)).build()
+    message = str(error.value)
+    assert "port P_bottom_1" in message and "wide (wide)" in message and "right (unit_shifted)" in message
+
+
+@pytest.mark.parametrize("boxes, pairs", [
+    ([(0, 0, 2000, 2000), (2000, 2000, 4000, 4000)], []),
+    ([(2000, 2000, 4000, 4000), (0, 0, 2000, 2000)], []),
+    ([(0, 2000, 2000, 4000), (2000, 0, 4000, 2000)], []),
+    ([(0, 0, 2000, 2000), (2000, 1900, 4000, 3900)], [(0, 1, Edge.RIGHT)]),
+    ([(0, 0, 2000, 2000), (2100, 0, 4100, 2000)], []),
+    ([(2000, 0, 4000, 2000), (0, 0, 2000, 2000)], [(0, 1, Edge.LEFT)]),
+    ([(0, 2000, 4000, 4000), (0, 0, 2000, 2000), (2000, 0, 4000, 2000)],
+     [(0, 1, Edge.BOTTOM), (0, 2, Edge.BOTTOM), (1, 2, Edge.RIGHT)]),
+], ids=["corner", "corner_reversed", "corner_rising", "one_step_of_edge", "gap_of_one_step", "left",
+        "two_on_one_edge"])
+def test_neighbours(boxes: list[tuple[int, int, int, int]], pairs: list[tuple[int, int, Edge]]) -> None:
+    assert _abutting(boxes) == pairs
+
+
+def test_corner_only_is_no_abutment() -> None:
+    assembly = Assembly("corner")
+    assembly.place(block("unit", 2.0, 2.0), um(0.0), um(0.0), "low")
+    assembly.place(block("unit", 2.0, 2.0), um(2.0), um(2.0), "high")
+    assert assembly.check() == []
+
+
+@pytest.mark.parametrize("placements, overlapping", [
+    ([(2.0, 0.0, 0.0), (2.0, 0.0, 0.0)], ("T0", "T1")),
+    ([(4.0, 0.0, 0.0), (2.0, 1.0, 1.0)], ("T0", "T1")),
+    ([(2.0, 1.0, 1.0), (4.0, 0.0, 0.0)], ("T0", "T1")),
+    ([(2.0, 0.0, 0.0), (2.0, 1.9, 1.9)], ("T0", "T1")),
+    ([(2.0, 0.0, 0.0), (2.0, 2.0, 0.0), (2.0, 4.0, 0.0), (2.0, 0.0, 1.0)], ("T0", "T3")),
+    ([(2.0, 0.0, 4.0), (2.0, 2.0, 0.0), (2.0, 4.0, 0.0), (2.0, 3.0, 3.0), (2.0, 0.0, 2.1)], ("T0", "T4")),
+], ids=["same_origin", "inside", "inside_placed_first", "corner_by_one_step", "apart_in_order", "above_and_apart"])
+def test_overlaps(placements: list[tuple[float, float, float]], overlapping: tuple[str, str]) -> None:
+    assembly = Assembly("overlaps")
+    for index, (size, x, y) in enumerate(placements):
+        assembly.place(rib(f"rib_{size:g}".replace(".", "p"), size=size), um(x), um(y), f"T{index}")
+    with pytest.raises(AbutmentError, match="overlap") as error:
+        assembly.check()
+    message = str(error.value)
+    assert all(f"{instance} (rib_" in message for instance in overlapping), message
+
+
+# DC ports
+
+def beside_ota(route: Tile) -> Assembly:
+    assembly = Assembly("row")
+    standin = ota_standin()
+    assembly.place(standin, um(0.0), um(0.0), "ota")
+    assembly.place(route, um(float(standin.width)), um(0.0), "route")
+    return assembly
+
+
+def test_dc_route_meets_the_ota() -> None:
+    tile = beside_ota(dc_route()).build()
+    assert {"VDD", "VSS", "VBN", "VCM"} <= set(tile.nets)
+
+
+@pytest.mark.parametrize("net", ["VBN", "VCM", "VSS", "VDD"])
+def test_dc_port_of_another_net(net: str) -> None:
+    route = dc_route()
+    ports = tuple(dataclasses.replace(port, net="VXX") if port.name == f"{net}_left" else port for port in route.ports)
+    with pytest.raises(AbutmentError) as error:
+        beside_ota(dataclasses.replace(route, ports=ports)).build()
+    message = str(error.value)
+    for part in (f"{net}_right", f"{net}_left", "ota (ota_standin)", "route (dc_route)", f"carries {net}", "carries VXX"):
+        assert part in message, message
+
+
+def test_ac_ports_of_different_nets_join() -> None:
+    left = rib()
+    right = dataclasses.replace(left, ports=tuple(dataclasses.replace(port, net="Q") for port in left.ports))
+    assert pair(left, right).build().nets == ("P",)
 
 
 # views of a failed assembly
