@@ -85,8 +85,13 @@ pieces (``NET__n``) joined by wire resistors. The pieces are folded back into
 their net for the capacitance, and the table adds one resistance for each net:
 the largest resistance from the net's port node to any of its pieces, in ohm.
 A net inside the tile, with no port, is named in lower case by Magic and is
-matched to the tile's net regardless of case. Every transistor and resistor
-tile is extracted with "rc".
+matched to the tile's net regardless of case. Every tile of
+signoff/tiles.toml is extracted with "rc". The one exception is
+cap_array_n126_w12_c, the same array as cap_array_n126_w12 under another
+name, extracted with "c" alone. Magic's extresist can fold a floating
+coupling into two capacitors to the substrate, so
+``test_committed_array_coupling_rc_against_c`` holds the two tables against
+each other. They agree to 0.0002 fF (P to N 314.950 fF in both).
 
 The tables of the input pairs also hold one operating point, with gm, the
 source voltages and the capacitance at each port, measured by ngspice on the
@@ -112,7 +117,7 @@ an array of ``rows`` by ``columns`` sites as
 where units_p and units_n count the units whose top plate is on P and on N.
 The edges of the array account for the per-row and per-column terms, a site
 with its ribs and spines for per_site, and the plates of a unit for the
-per-unit terms. The fit uses the two single units and the eight arrays of
+per-unit terms. The fit uses the two single units and the ten arrays of
 signoff/tiles.toml, from 1 × 1 to 11 × 12 sites. The values below are those
 that ``make characterise`` wrote into the committed table.
 
@@ -125,39 +130,39 @@ that ``make characterise`` wrote into the committed table.
      - N to VSS
      - Half circuit
    * - fixed
-     - −0.0328
-     - −0.0216
-     - −0.0230
-     - −0.088
+     - −0.0310
+     - −0.0159
+     - −0.0195
+     - −0.080
    * - per_row
-     - −0.7720
-     - 0.4685
-     - 0.4672
-     - −1.076
+     - −0.7703
+     - 0.4624
+     - 0.4649
+     - −1.077
    * - per_column
-     - −0.5279
-     - 0.3055
-     - 0.3093
-     - −0.748
+     - −0.5297
+     - 0.3081
+     - 0.3099
+     - −0.750
    * - per_site
-     - 0.8036
-     - 0.1701
-     - 0.1801
-     - 1.782
+     - 0.8022
+     - 0.1727
+     - 0.1808
+     - 1.781
    * - per_unit_p
-     - 1.8447
-     - 0.1683
-     - −0.0121
-     - 3.768
+     - 1.8465
+     - 0.1660
+     - −0.0126
+     - 3.770
    * - per_unit_n
-     - 1.7067
-     - 0.0084
-     - 0.1678
+     - 1.7080
+     - 0.0057
+     - 0.1669
      - 3.502
    * - worst residual
-     - 0.0906 (n7_w4)
-     - −0.0158 (n8_w4)
-     - 0.0129 (cap_unit_n)
+     - 0.0879 (n7_w4)
+     - 0.0136 (n60_w12)
+     - 0.0146 (cap_unit_n)
      -
 
 The edge terms from P to N are negative because a site on the edge of an
@@ -184,6 +189,16 @@ unit tile.
      - 1.264
      - 0.926
      - 1.088
+   * - cap_array_n4_w4
+     - 1 × 4
+     - 7.404
+     - 2.725
+     - 2.725
+   * - cap_array_n8_w8
+     - 1 × 8
+     - 15.588
+     - 4.990
+     - 4.990
    * - cap_array_n7_w4
      - 2 × 4
      - 15.011
@@ -226,9 +241,91 @@ unit tile.
      - 42.402
 
 In the half circuit a unit in the middle of an array therefore adds
-19.55 fF of MIM, 3.63 fF of plate parasitics and 1.78 fF of ribs and spines,
+19.55 fF of MIM, 3.64 fF of plate parasitics and 1.78 fF of ribs and spines,
 about 25 fF in all. The wiring is 28 % of the MIM, and the rule must take it
 out.
+
+Series resistance
+-----------------
+
+An array's wire resistance enters the filter as phase. Each array table
+therefore holds, under ``[series]``, the effective series resistance from P
+to N at 10 MHz and the phase ω·R·C that it costs the node
+(``eritile/series_resistance.py``). ngspice drives P of the rc extraction
+with N held at AC ground, and the current is taken in the N source, so the
+plates' capacitance to the substrate stays out of the figure. The resistance
+is the real part of the impedance and the capacitance follows from its
+imaginary part, so C includes the MIM. The array table fits both the
+resistance and the phase to the same model as the capacitances, under
+``[[series]]``.
+
+.. list-table:: Series resistance at 10 MHz (``make characterise``)
+   :header-rows: 1
+
+   * - Cell
+     - R (Ω)
+     - C (fF)
+     - ω·R·C (mdeg)
+     - Mesh estimate (Ω)
+   * - cap_unit_p, cap_unit_n
+     - 8.70
+     - 11.04
+     - 0.35
+     - 8.31
+   * - cap_array_n4_w4
+     - 4.58
+     - 46.50
+     - 0.77
+     - 4.44
+   * - cap_array_n8_w4
+     - 6.16
+     - 95.15
+     - 2.11
+     - 5.79
+   * - cap_array_n16_w4
+     - 7.01
+     - 192.43
+     - 4.86
+     - 6.74
+   * - cap_array_n24_w6
+     - 6.70
+     - 290.21
+     - 7.00
+     - 6.23
+   * - cap_array_n60_w12
+     - 7.15
+     - 731.05
+     - 18.83
+     - 6.75
+   * - cap_array_n126_w12
+     - 7.31
+     - 1546.61
+     - 40.71
+     - 6.99
+
+The resistance hardly grows with the array. Each unit's plates reach the
+ribs through three Via4 (9 Ω each in the kit's Magic extraction deck) and
+the top plate also through two TopVia1, about 7 Ω for a lone unit, and the
+ribs and spines of a larger array spread the current over many such stacks
+while adding their own length. Magic feeds each net at one pin, the rib
+label at the array's lower-left corner, so the figure is the one for an
+array fed from a corner. In the filter the combs feed every spine, which
+can only lower it. The resistance fit is poor (worst residual 2.26 Ω, on
+cap_array_n4_w4) because the resistance is not linear in rows and columns.
+The phase fit, which the build report uses, leaves 1.0 mdeg at most
+(cap_array_n40_w8), because the phase follows the capacitance.
+
+``tests/test_series_resistance.py`` compares the extracted resistance with a
+second estimate. It builds each net's mesh of ribs, spines and vias from the
+tile geometry and the deck's sheet resistances (88 mΩ/sq for Metal3 to
+Metal5, 18 mΩ/sq for TopMetal1, 9 Ω a Via3 or Via4, 2.2 Ω a TopVia1), feeds
+it at the lower-left rib label, and takes wᵀKw, where K is the mesh's
+resistance matrix to the feed and w each unit's share of the capacitance.
+The estimates in the table above lie 3 to 8 % under the extraction. The
+plan's probe of the 126-unit array gave about 7 Ω and 0.04°, as here. The
+test's bar is 15 %, which a factor of two or a lost net can't meet. The
+phase at node 1's array (0.041°) is far inside the OTA's phase budget, but
+the compiler adds it to the node's phase all the same.
 
 Build report
 ------------
@@ -301,6 +398,11 @@ L uses rows of 11, because rows of 12 put it on a row boundary.
      - 848.7
      - 2940.5
      - +40.3 %
+
+The report's last column is the phase ω·R·C of each node's array at 10 MHz,
+from the array table's phase fit: 26.2, 27.7 and 23.2 mdeg for nodes 1, 3 and
+L of the predistorted build, and 40.7, 40.7 and 34.1 mdeg for the
+uncompensated one.
 
 The parasitic column holds C_io, the routing and the plate parasitics of the
 units. The remaining error of the predistorted build is the rounding to whole

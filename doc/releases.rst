@@ -38,6 +38,14 @@ held no ``tiles:`` row and no ``eritile:characterisation:wiring`` row.
      - dc_route_wrapper, dc_route_load_wrapper, comb_in_wrapper,
        comb_out_wrapper, twist_wrapper
 
+The release was run again after every tile moved to rc extraction.
+``signoff run --release signoff/tiles.toml`` again ended with SIGNOFF PASS
+on 2026-12-23, on the tree of the commit that records it here, with 28
+listed cells: the 26 above, each now extracted with ``parasitics = "rc"``,
+plus dc_route_line_wrapper (rc), which measures the channel's line
+resistance, and cap_array_n126_w12_c, node 1's array under another name
+extracted with "c" alone for the comparison with its rc extraction.
+
 The characterisation tables of every release-1 tile are in
 characterisation/. What is still open for the product (the OTA, the bias,
 the filter, its views and the cross-checks) stands in signoff/pending.

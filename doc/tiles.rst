@@ -444,11 +444,13 @@ VGS, 0.34 V at this current), and the NMOS ratio rose to 2.06.
      - 2.0
      - 644
 
-Every transistor and resistor tile is extracted with wire resistance
-(``parasitics = "rc"``). Magic's extresist is known to turn a coupling
-capacitor into two capacitors to the substrate, so each table was compared
-once with an extraction with "c" alone. For the three pairs, the NMOS mirror
-and both strips the capacitances agreed to within 0.001 fF. The wire
+Every tile is extracted with wire resistance (``parasitics = "rc"``).
+Magic's extresist is known to turn a coupling capacitor into two capacitors
+to the substrate, so each transistor and resistor table was compared once
+with an extraction with "c" alone. For the three pairs, the NMOS mirror and
+both strips the capacitances agreed to within 0.001 fF. Node 1's array is
+compared in a test against a copy extracted with "c" alone (Predistortion
+page, Characterisation tables). The wire
 resistance itself moves the pairs' operating points a little: with "c" alone
 gm was 0.1 % (diffpair_w16_l0p5_joined) to 1.8 % (diffpair_w40_l1_split)
 higher and the source ports 2 to 6 % larger.
@@ -765,7 +767,10 @@ The supply lines carry the whole filter, 1.3 mA at the hot fast point
 (ff, bcs, 125 °C, 1.32 V). The kit's technology LEF for its standard cells
 gives Metal3 an average DC current density of 2 mA/µm, so a 2.0 µm line
 carries 4 mA, three times the worst current. Each channel tile is 18 squares
-of Metal3 at 0.103 Ω/sq, 1.85 Ω, and drops 2.4 mV at 1.3 mA. An OTA draws at
+of Metal3, and its extraction gives 1.584 Ω a tile for VSS and VDD and
+6.336 Ω for VBN and VCM, the kit's typical 88 mΩ/sq times the squares. The
+former hand figure of 1.85 Ω took the deck's high-end 103 mΩ/sq. A tile then
+drops 2.1 mV at 1.3 mA. An OTA draws at
 most 150 µA through its 0.42 µm jog, a fifth of what the jog can carry.
 
 ``dc_route(load=True)`` (dc_route_load) is the same channel, with the same
@@ -813,9 +818,22 @@ shielded each other by up to 0.15 fF a net.
      - as dc_route_wrapper, with a pair extension and a unit on the feedback
        pair, and the same in the second part
      - the second part
+   * - dc_route_line_wrapper
+     - two units feeding a channel of one tile, and the same feeding a
+       channel of two, each net pinned only at the top of its channel
+     - the first channel's resistance, from the second's
 
 ``make characterise`` writes each wiring tile's table as its wrapper's
-extraction less what is taken off (``eritile/wiring_tables.py``). A comb's
+extraction less what is taken off (``eritile/wiring_tables.py``). Magic's rc
+extraction keeps a resistor only on the path from a net's pin to its
+devices, so a line that has pins at both ends is never measured end to end.
+In dc_route_line_wrapper each net has one pin, at the top of its channel,
+and one unit, at the foot, and every piece stands clear of the other edges,
+so that no second pin appears. The two-tile channel's resistance less the
+one-tile channel's is one whole tile of line, including the joint, and it
+goes into the dc_route table as its resistance entries.
+``test_committed_line_resistance_by_hand`` compares each entry with the
+sheet resistance times the squares, to 2 %. A comb's
 table keeps what abutting the array row changes, because a comb always faces
 an array, and it gives each entry as ``fixed + per_column * columns``,
 fitted through the 4 and 8 column parts. The N bus of comb_out has a
@@ -889,6 +907,23 @@ P-to-N entry of the twist matches the bare twist's probe extraction (0.829
 against 0.828 fF), while each line to VSS reads 7 to 8 % less than the
 bare twist, which is the fringe that the line ends lose where the twist abuts the
 extension.
+
+The twist and the reference part beside it have one pin a net, at the bottom
+edge, so the difference of their rc extractions is the twist's series
+resistance: 37.6 Ω on P and 19.6 Ω on N. P jogs twice, through four single
+Via3 cuts at 9 Ω each, and N crosses once, through two, so the lines differ
+by two cuts. At an OTA input the 18 Ω difference against 22 fF is a phase
+of about 0.001°, and at an output it sits in series with a current source,
+so the twist keeps single cuts. ``test_committed_twist_resistance_by_hand``
+compares both lines with the cuts and the squares of line, to 5 %.
+
+The comb tables hold no resistance. In its wrapper a comb is measured with
+its array row, and the row extracted alone is fed from its corner label,
+not through the comb, so the row's resistance can't be taken off. The
+wrapper's own table gives the resistance from each comb pin through the
+comb and its row, 12.1 to 50.2 Ω in comb_out_wrapper and 6.3 to 13.5 Ω in
+comb_in_wrapper. A node's series resistance as a whole is measured on the
+assembled test nodes of the predistortion-accuracy work.
 
 Sense check
 ~~~~~~~~~~~

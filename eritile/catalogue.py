@@ -19,6 +19,11 @@ ARRAY_CASES: tuple[tuple[int, int], ...] = (
     (7, 4), (8, 4), (9, 4), (16, 4), (24, 6), (40, 8), (60, 12), (126, 12),
 ) + tuple((columns, columns) for columns in COMB_WIDTHS)
 
+# node 1's array once more under another name, extracted with c alone, so
+# that its coupling can be held against the rc extraction
+C_ONLY_ARRAY = (126, 12)
+C_ONLY_SUFFIX = "_c"
+
 
 # input pairs over the plan's lengths in both source forms: width and length
 # per device in um, finger width in um
@@ -50,6 +55,8 @@ def tiles() -> dict[str, Callable[[], Tile]]:
     }
     for count, width in ARRAY_CASES:
         makers[array_name(count, width)] = functools.partial(cap_array, count, width)
+    c_only = array_name(*C_ONLY_ARRAY) + C_ONLY_SUFFIX
+    makers[c_only] = functools.partial(cap_array, *C_ONLY_ARRAY, name=c_only)
     for width_um, length, finger, sources in DIFFPAIR_CASES:
         makers[diffpair_name(width_um, length, sources)] = functools.partial(diffpair, width_um, length, finger, sources)
     for kind, ratio, width_um, length, finger in MIRROR_CASES:
@@ -65,7 +72,8 @@ def tiles() -> dict[str, Callable[[], Tile]]:
         for sign in ("positive", "negative"):
             for columns in COMB_WIDTHS:
                 makers[comb_name(direction, sign, columns)] = functools.partial(comb, direction, sign, columns)
-    for name in ("comb_in_wrapper", "comb_out_wrapper", "twist_wrapper", "dc_route_wrapper", "dc_route_load_wrapper"):
+    for name in ("comb_in_wrapper", "comb_out_wrapper", "twist_wrapper", "dc_route_wrapper", "dc_route_load_wrapper",
+                 "dc_route_line_wrapper"):
         makers[name] = functools.partial(_wrapper_tile, name)
     return makers
 

@@ -2,10 +2,12 @@
 
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 import tomllib
 from dataclasses import dataclass
+from dataclasses import field as dataclass_field
 from pathlib import Path
 from typing import Any, Callable, Iterable, Mapping, Sequence, TypeVar
 
@@ -22,6 +24,7 @@ from eritile.extraction import (
     read_extraction,
 )
 from eritile.records import field, unordered
+from eritile.series_resistance import FREQUENCY, SeriesError, SeriesFigures, measure_series
 from eritile.small_signal import PairFigures, SmallSignalError, measure_pair, source_nets
 from eritile.tiles.capacitor import array_layout
 
@@ -30,6 +33,8 @@ RESISTANCE_UNIT = "ohm"
 TRANSCONDUCTANCE_UNIT = "uS"
 CURRENT_UNIT = "uA"
 VOLTAGE_UNIT = "V"
+PHASE_UNIT = "mdeg"
+FREQUENCY_UNIT = "MHz"
 FEMTO = 1e15
 DECIMALS = 4
 COMMAND = "make characterise"
@@ -41,6 +46,7 @@ ARRAY_MODEL = (
     "fixed + per_row * rows + per_column * columns + per_site * rows * columns"
     " + per_unit_p * units_p + per_unit_n * units_n"
 )
+SERIES_QUANTITIES: Mapping[str, str] = {"resistance": RESISTANCE_UNIT, "phase": PHASE_UNIT}
 ARRAY_CELL = re.compile(r"cap_array_n(\d+)_w(\d+)")
 UNIT_CELL = re.compile(r"cap_unit_([pn])")
 
@@ -158,7 +164,7 @@ def table_number(value: float) -> str:
     return "0.0000" if text == "-0.0000" else text
 
 
-def table_text(table: Table, figures: PairFigures | None = None) -> str:
+def table_text(table: Table, figures: PairFigures | None = None, series: SeriesFigures | None = None) -> str:
     lines = [
         HEADER,
         f'tile = "{table.tile}"',
@@ -173,7 +179,26 @@ def table_text(table: Table, figures: PairFigures | None = None) -> str:
                   f'unit = "{RESISTANCE_UNIT}"']
     if figures is not None:
         lines += pair_lines(figures)
+    if series is not None:
+        lines += series_lines(series)
     return "\n".join(lines) + "\n"
+
+
+def series_lines(figures: SeriesFigures) -> list[str]:
+    """The array's series resistance from P to N and the phase omega * R * C that it gives, from ngspice."""
+    return [
+        "",
+        "[series]",
+        f'netlist = "{figures.netlist}"',
+        f"frequency = {table_number(figures.frequency / 1e6)}",
+        f'frequency_unit = "{FREQUENCY_UNIT}"',
+        f"resistance = {table_number(figures.resistance)}",
+        f'resistance_unit = "{RESISTANCE_UNIT}"',
+        f"capacitance = {table_number(figures.capacitance * FEMTO)}",
+        f'capacitance_unit = "{CAPACITANCE_UNIT}"',
+        f"phase = {table_number(figures.phase * 1e3)}",
+        f'phase_unit = "{PHASE_UNIT}"',
+    ]
 
 
 def pair_lines(figures: PairFigures) -> list[str]:
@@ -326,9 +351,19 @@ def array_shape(cell: str) -> ArrayShape | None:
     array = ARRAY_CELL.fullmatch(cell)
     if array is None:
         return None
-    sites = array_layout(int(array[1]), int(array[2]))
+    return layout_shape(int(array[1]), int(array[2]))
+
+
+def layout_shape(count: int, row_width: int) -> ArrayShape:
+    """Rows, columns and orientations of the array that cap_array draws for a unit count and row width."""
+    sites = array_layout(count, row_width)
     flat = [side for line in sites for side in line]
     return ArrayShape(len(sites), len(sites[0]), flat.count("P"), flat.count("N"))
+
+
+def fitted(fit: Fit, shape: ArrayShape) -> float:
+    """A fit of the array model, evaluated for one shape."""
+    return sum(fit.coefficients[term] * value for term, value in zip(ARRAY_TERMS, shape.terms()))
 
 
 @dataclass(frozen=True)
@@ -344,6 +379,7 @@ class Family:
     cells: tuple[str, ...]
     nets: tuple[str, ...]
     fits: Mapping[Pair, Fit]
+    series: Mapping[str, Fit] = dataclass_field(default_factory=dict)
 
     def coefficient(self, first: str, second: str, term: str) -> float:
         fit = unordered(self.fits, first, second)
@@ -352,8 +388,19 @@ class Family:
         raise CharacterisationError(f"{self.name}: the table has no capacitance from {first} to {second}")
 
 
-def fit_arrays(tables: Mapping[str, Table]) -> Family:
-    """Least-squares fit of every capacitance of the unit and array cells to the array model."""
+def _fit(matrix: Any, values: Any, cells: Sequence[str]) -> Fit:
+    solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    residuals = matrix @ solution - values
+    worst = int(np.argmax(np.abs(residuals)))
+    return Fit(dict(zip(ARRAY_TERMS, (float(value) for value in solution))), float(residuals[worst]), cells[worst])
+
+
+def fit_arrays(tables: Mapping[str, Table], series: Mapping[str, SeriesFigures] | None = None) -> Family:
+    """Least-squares fit of every capacitance of the unit and array cells to the array model.
+
+    Where series figures are given, every unit and array cell must have one,
+    and its resistance and phase are fitted to the same model.
+    """
     shapes: dict[str, ArrayShape] = {}
     for cell in sorted(tables):
         shape = array_shape(cell)
@@ -368,18 +415,16 @@ def fit_arrays(tables: Mapping[str, Table]) -> Family:
     if np.linalg.matrix_rank(matrix) < len(ARRAY_TERMS):
         raise CharacterisationError(f"{ARRAY_FAMILY}: the cells {', '.join(cells)} don't separate the model's terms")
     nets = tables[cells[0]].nets
-    fits: dict[Pair, Fit] = {}
-    for pair in pairs(nets):
-        values = np.array([tables[cell].between(*pair) for cell in cells])
-        solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
-        residuals = matrix @ solution - values
-        worst = int(np.argmax(np.abs(residuals)))
-        fits[pair] = Fit(
-            dict(zip(ARRAY_TERMS, (float(value) for value in solution))),
-            float(residuals[worst]),
-            cells[worst],
-        )
-    return Family(ARRAY_FAMILY, tuple(cells), nets, fits)
+    fits = {pair: _fit(matrix, np.array([tables[cell].between(*pair) for cell in cells]), cells)
+            for pair in pairs(nets)}
+    fitted: dict[str, Fit] = {}
+    if series is not None:
+        missing = [cell for cell in cells if cell not in series]
+        if missing:
+            raise CharacterisationError(f"{ARRAY_FAMILY}: no series resistance of {', '.join(missing)}")
+        fitted["resistance"] = _fit(matrix, np.array([series[cell].resistance for cell in cells]), cells)
+        fitted["phase"] = _fit(matrix, np.array([series[cell].phase * 1e3 for cell in cells]), cells)
+    return Family(ARRAY_FAMILY, tuple(cells), nets, fits, fitted)
 
 
 def family_text(family: Family) -> str:
@@ -395,6 +440,12 @@ def family_text(family: Family) -> str:
         lines += [f"{term} = {table_number(fit.coefficients[term])}" for term in ARRAY_TERMS]
         lines += [f"worst_residual = {table_number(fit.worst_residual)}", f'worst_cell = "{fit.worst_cell}"',
                   f'unit = "{CAPACITANCE_UNIT}"']
+    for quantity, fit in family.series.items():
+        lines += ["", "[[series]]", f'quantity = "{quantity}"', f"frequency = {table_number(FREQUENCY / 1e6)}",
+                  f'frequency_unit = "{FREQUENCY_UNIT}"']
+        lines += [f"{term} = {table_number(fit.coefficients[term])}" for term in ARRAY_TERMS]
+        lines += [f"worst_residual = {table_number(fit.worst_residual)}", f'worst_cell = "{fit.worst_cell}"',
+                  f'unit = "{SERIES_QUANTITIES[quantity]}"']
     return "\n".join(lines) + "\n"
 
 
@@ -410,12 +461,35 @@ def read_family(path: Path) -> Family:
         raise CharacterisationError(f"{where}: the model {model!r} is not the array model")
     cells = _field(record, "cells", list, where)
     nets = ("P", "N")
-    fits = capacitance_entries(record, where, nets, lambda entry, what: Fit(
+    fits = capacitance_entries(record, where, nets, lambda entry, what: _read_fit(entry, what))
+    series: dict[str, Fit] = {}
+    entries = record.get("series", [])
+    if not isinstance(entries, list):
+        raise CharacterisationError(f"{where}: series must be a list of entries")
+    for index, entry in enumerate(entries):
+        what = f"{where}: series entry {index}"
+        if not isinstance(entry, Mapping):
+            raise CharacterisationError(f"{what} must be a table")
+        quantity = _field(entry, "quantity", str, what)
+        if quantity not in SERIES_QUANTITIES or quantity in series:
+            raise CharacterisationError(f"{what}: quantity {quantity!r} is unknown or given twice")
+        if _field(entry, "unit", str, what) != SERIES_QUANTITIES[quantity]:
+            raise CharacterisationError(f"{what}: {quantity} must be in {SERIES_QUANTITIES[quantity]}")
+        if _field(entry, "frequency_unit", str, what) != FREQUENCY_UNIT \
+                or not math.isclose(_field(entry, "frequency", float, what), FREQUENCY / 1e6):
+            raise CharacterisationError(f"{what}: {quantity} is not given at {FREQUENCY / 1e6:g} {FREQUENCY_UNIT}")
+        series[quantity] = _read_fit(entry, what)
+    if series and set(series) != set(SERIES_QUANTITIES):
+        raise CharacterisationError(f"{where}: the series entries must give {' and '.join(SERIES_QUANTITIES)}")
+    return Family(name, tuple(str(cell) for cell in cells), nets, fits, series)
+
+
+def _read_fit(entry: Mapping[str, Any], what: str) -> Fit:
+    return Fit(
         {term: _field(entry, term, float, what) for term in ARRAY_TERMS},
         _field(entry, "worst_residual", float, what),
         _field(entry, "worst_cell", str, what),
-    ))
-    return Family(name, tuple(str(cell) for cell in cells), nets, fits)
+    )
 
 
 # the step
@@ -453,6 +527,7 @@ def characterise(
     extracted: Path,
     measure: Callable[[str, Path, Sequence[str]], PairFigures] | None = None,
     wiring: Callable[[Mapping[str, Table]], Mapping[Path, str]] | None = None,
+    series: Callable[[str, Path, Sequence[str]], SeriesFigures] | None = None,
 ) -> tuple[list[Path], list[str]]:
     """Tables for every listed cell that the build makes; the cells it doesn't make are returned."""
     listed = listed_cells(configs)
@@ -472,6 +547,7 @@ def characterise(
 
     tables: dict[str, Table] = {}
     points: dict[str, PairFigures] = {}
+    arrays: dict[str, SeriesFigures] = {}
     for entry in chosen:
         path = extracted / f"{entry.cell}.spice"
         if not path.is_file():
@@ -490,9 +566,17 @@ def characterise(
                 points[entry.cell] = measure(entry.cell, path, extraction.ports)
             except SmallSignalError as error:
                 raise CharacterisationError(str(error)) from None
-    family = fit_arrays(tables)
+        if series is not None and array_shape(entry.cell) is not None:
+            if entry.parasitics != "rc":
+                raise CharacterisationError(f"{entry.cell}: the series resistance needs an rc extraction")
+            try:
+                arrays[entry.cell] = series(entry.cell, path, extraction.ports)
+            except SeriesError as error:
+                raise CharacterisationError(str(error)) from None
+    family = fit_arrays(tables, arrays if series is not None else None)
 
-    texts = {out / f"{cell}.toml": table_text(table, points.get(cell)) for cell, table in tables.items()}
+    texts = {out / f"{cell}.toml": table_text(table, points.get(cell), arrays.get(cell))
+             for cell, table in tables.items()}
     texts[out / f"{family.name}.toml"] = family_text(family)
     if wiring is not None:
         texts.update(wiring(tables))
@@ -500,6 +584,12 @@ def characterise(
     for path, text in texts.items():
         path.write_text(text)
     return sorted(texts), unbuilt
+
+
+def array_series(work: Path) -> Callable[[str, Path, Sequence[str]], SeriesFigures]:
+    def measure(cell: str, netlist: Path, ports: Sequence[str]) -> SeriesFigures:
+        return measure_series(cell, netlist, ports, work / cell)
+    return measure
 
 
 def pair_point(work: Path) -> Callable[[str, Path, Sequence[str]], PairFigures]:

@@ -30,7 +30,7 @@ def characterise_main(arguments: Sequence[str]) -> int:
     try:
         written, unbuilt = characterise.characterise(
             options.configs, tiles(), options.out, characterise.signoff_extract, options.extracted,
-            characterise.pair_point(options.work), wiring,
+            characterise.pair_point(options.work), wiring, characterise.array_series(options.work),
         )
     except CharacterisationError as error:
         print(f"characterise: {error}", file=sys.stderr)

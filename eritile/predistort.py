@@ -15,7 +15,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Any, Mapping, Sequence
 
-from eritile.characterise import Family, read_family
+from eritile.characterise import Family, Fit, fitted, layout_shape, read_family
 from eritile.extraction import GROUND, CharacterisationError
 from eritile.kit_models import read_cmim_model, unit_capacitance
 from eritile.pdk import ngspice_models
@@ -70,6 +70,7 @@ class Node:
     routing: tuple[RoutingPart, ...]
     unit: Unit
     row_width: int
+    phase: Fit | None = None
 
     def __post_init__(self) -> None:
         if isinstance(self.row_width, bool) or not isinstance(self.row_width, int) or self.row_width <= 0:
@@ -108,6 +109,13 @@ class Sizing:
     @property
     def error_share(self) -> float:
         return self.error / self.node.requested
+
+    @property
+    def phase(self) -> float:
+        """omega * R * C of the node's array at 10 MHz in millidegrees, from the array table's series fit."""
+        if self.node.phase is None:
+            raise PredistortionError(f"{self.node.name}: the array table gives no series phase")
+        return fitted(self.node.phase, layout_shape(self.units, self.node.row_width))
 
 
 def round_half_up(value: float) -> int:
@@ -220,6 +228,8 @@ def read_nodes(path: Path, family: Family, unit: Farad) -> list[Node]:
     if not entries:
         raise PredistortionError(f"{where}: no node is given")
     parasitic = unit_parasitic(family)
+    if "phase" not in family.series:
+        raise PredistortionError(f"{where}: the array table {family.name} gives no series phase")
     nodes: list[Node] = []
     for index, entry in enumerate(entries):
         what = f"{where}: node {index}"
@@ -241,6 +251,7 @@ def read_nodes(path: Path, family: Family, unit: Farad) -> list[Node]:
             routing=(array_routing(family, row_width),),
             unit=Unit(unit, parasitic),
             row_width=row_width,
+            phase=family.series["phase"],
         ))
     names = [node.name for node in nodes]
     if len(set(names)) != len(names):
@@ -258,7 +269,8 @@ def report(sizings: Sequence[Sizing]) -> str:
     if len(compensated) != 1:
         raise PredistortionError("a report holds one build, predistorted or uncompensated")
     title = "predistorted" if compensated.pop() else "uncompensated"
-    header = ("node", "units", "rows", "requested fF", "parasitic fF", "parasitic %", "realised fF", "error fF", "error %")
+    header = ("node", "units", "rows", "requested fF", "parasitic fF", "parasitic %", "realised fF", "error fF", "error %",
+              "phase mdeg")
     rows = [header]
     for sizing in sizings:
         requested = sizing.node.requested
@@ -272,6 +284,7 @@ def report(sizings: Sequence[Sizing]) -> str:
             f"{sizing.realised * FEMTO:.1f}",
             f"{sizing.error * FEMTO:+.2f}",
             f"{100 * sizing.error_share:+.3f}",
+            f"{sizing.phase:.1f}",
         ))
     widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
     lines = [f"unit-count rule, {title} build, half-circuit values"]

@@ -10,6 +10,7 @@ import numpy as np
 
 from eritile.characterise import (
     CAPACITANCE_UNIT,
+    RESISTANCE_UNIT,
     HEADER,
     Pair,
     Table,
@@ -21,7 +22,7 @@ from eritile.characterise import (
 from eritile.extraction import GROUND, CharacterisationError, read_extraction
 from eritile.records import field
 from eritile.sense import SenseError, SenseFigure, measure_sense
-from eritile.tiles.wrappers import Part, Wrapper
+from eritile.tiles.wrappers import Lines, Part, Wrapper
 
 WIRING_TERMS = ("fixed", "per_column")
 WIRING_MODEL = "fixed + per_column * columns"
@@ -110,8 +111,37 @@ def part_table(wrapper: str, found: Table, part: Part, tables: Mapping[str, Tabl
         value for (first, second), value in found.capacitance.items()
         if (first in inside) != (second in inside) and GROUND not in (first, second)
     )
-    return PartTable(Table(part.table, found.parasitics, found.source, tile_nets, capacitance, {}), part.columns,
-                     elsewhere)
+    resistance = series_resistance(wrapper, found, part) if part.series else {}
+    return PartTable(Table(part.table, found.parasitics, found.source, tile_nets, capacitance, resistance),
+                     part.columns, elsewhere)
+
+
+def series_resistance(wrapper: str, found: Table, part: Part) -> dict[str, float]:
+    """Each tile net's resistance from the pin to the unit, less its reference net's over the same path."""
+    if found.parasitics != "rc":
+        raise CharacterisationError(f"{wrapper}: the series resistance of {part.table} needs an rc extraction")
+    references = [load for load in part.loads if load.cell == wrapper]
+    if len(references) != 1:
+        raise CharacterisationError(f"{wrapper}: the series part {part.table} needs one reference part")
+    reference_of = {wrapped: net for net, wrapped in references[0].nets.items()}
+    resistance: dict[str, float] = {}
+    for wrapped, tile_net in part.nets.items():
+        if wrapped == GROUND:
+            continue
+        if wrapped not in reference_of:
+            raise CharacterisationError(f"{wrapper}: {wrapped} of {part.table} has no reference net")
+        values = []
+        for net in (wrapped, reference_of[wrapped]):
+            if net not in found.resistance:
+                raise CharacterisationError(f"{wrapper}: the extraction gives no resistance of {net}")
+            values.append(found.resistance[net])
+        if values[0] <= values[1]:
+            raise CharacterisationError(
+                f"{wrapper}: {wrapped} shows {values[0]:.4f} ohm and its reference {reference_of[wrapped]}"
+                f" {values[1]:.4f} ohm, so the part adds no resistance"
+            )
+        resistance[tile_net] = values[0] - values[1]
+    return resistance
 
 
 @dataclass(frozen=True)
@@ -134,6 +164,47 @@ def fit_columns(name: str, found: Sequence[PartTable]) -> dict[Pair, WiringFit]:
     return fits
 
 
+@dataclass(frozen=True)
+class LineResistance:
+    resistance: Mapping[str, float]
+    source: str
+
+
+def line_resistance(wrapper: str, found: Table, lines: Lines) -> LineResistance:
+    """Each line's resistance over one tile: the long stack's pin-to-device resistance less the short stack's."""
+    if found.parasitics != "rc":
+        raise CharacterisationError(f"{wrapper}: the line resistance needs an rc extraction, not {found.parasitics}")
+    extra = lines.tiles
+    if extra <= 0:
+        raise CharacterisationError(f"{wrapper}: the long stack must hold more tiles than the short one")
+    resistance: dict[str, float] = {}
+    for net in lines.short:
+        if net not in lines.long:
+            raise CharacterisationError(f"{wrapper}: {net} has no line in the long stack")
+        measured = []
+        for stack in (lines.short, lines.long):
+            if stack[net] not in found.resistance:
+                raise CharacterisationError(f"{wrapper}: the extraction gives no resistance of {stack[net]}")
+            measured.append(found.resistance[stack[net]])
+        difference = (measured[1] - measured[0]) / extra
+        if difference <= 0:
+            raise CharacterisationError(
+                f"{wrapper}: {lines.long[net]} shows {measured[1]:.4f} ohm and {lines.short[net]} {measured[0]:.4f} ohm,"
+                " so the longer line is not the larger"
+            )
+        resistance[net] = difference
+    shorts = ", ".join(sorted(lines.short.values()))
+    longs = ", ".join(sorted(lines.long.values()))
+    return LineResistance(resistance, f"{wrapper}: {longs} less {shorts}, over {extra} tile")
+
+
+def _resistance_lines(values: Mapping[str, float]) -> list[str]:
+    lines: list[str] = []
+    for net, value in values.items():
+        lines += ["", "[[resistance]]", f'net = "{net}"', f"value = {table_number(value)}", f'unit = "{RESISTANCE_UNIT}"']
+    return lines
+
+
 def _sense_lines(figure: SenseFigure | None, netlist: str) -> list[str]:
     if figure is None:
         return []
@@ -141,10 +212,12 @@ def _sense_lines(figure: SenseFigure | None, netlist: str) -> list[str]:
 
 
 def single_text(found: PartTable, loads: str, balanced: Balance | None, figure: SenseFigure | None,
-                netlist: str) -> str:
+                netlist: str, resistance: LineResistance | None = None) -> str:
     table = found.table
     lines = [HEADER, f'tile = "{table.tile}"', f'extraction = "{table.source}"', f'parasitics = "{table.parasitics}"',
              f'less = "{loads}"', f"other_parts = {table_number(found.elsewhere)}"]
+    if resistance is not None:
+        lines.append(f'line_resistance = "{resistance.source}"')
     for (first, second), value in table.capacitance.items():
         lines += ["", "[[capacitance]]", f'nets = ["{first}", "{second}"]', f"value = {table_number(value)}",
                   f'unit = "{CAPACITANCE_UNIT}"']
@@ -152,6 +225,9 @@ def single_text(found: PartTable, loads: str, balanced: Balance | None, figure: 
         lines += ["", "[balance]", f'lines = ["{balanced.first}", "{balanced.second}"]',
                   f'worst_neighbour = "{balanced.neighbour}"', f"imbalance_percent = {balanced.imbalance * 100:.2f}",
                   f"limit_percent = {BALANCE_LIMIT * 100:g}"]
+    if resistance is not None and table.resistance:
+        raise CharacterisationError(f"{table.tile}: both a series part and a line wrapper give its resistance")
+    lines += _resistance_lines(resistance.resistance if resistance is not None else table.resistance)
     lines += _sense_lines(figure, netlist)
     return "\n".join(lines) + "\n"
 
@@ -194,9 +270,12 @@ def derive(
     """Table texts of every wiring tile whose wrapper has a table."""
     grouped: dict[str, list[tuple[str, PartTable, str]]] = {}
     figures: dict[str, tuple[SenseFigure, str]] = {}
+    resistances: dict[str, LineResistance] = {}
     for name, wrapper in wrappers.items():
         if name not in tables:
             continue
+        if wrapper.lines is not None:
+            resistances[wrapper.lines.table] = line_resistance(name, tables[name], wrapper.lines)
         for part in wrapper.parts:
             loads = ", ".join(sorted(
                 f"the reference part of {load.cell} ({', '.join(sorted(load.nets))})" if load.cell == name else load.cell
@@ -218,11 +297,16 @@ def derive(
             figures[check.table] = (figure, f"{netlist} ({name})")
 
     texts: dict[Path, str] = {}
+    orphans = sorted(set(resistances) - set(grouped))
+    if orphans:
+        raise CharacterisationError(f"{', '.join(orphans)}: a line resistance but no wrapper part gives its table")
     for table, found in grouped.items():
         loads = ", ".join(dict.fromkeys(entry for _, _, entry in found))
         recorded, source = figures.get(table, (None, ""))
         tables_found = [entry for _, entry, _ in found]
         if all(entry.columns for entry in tables_found):
+            if table in resistances:
+                raise CharacterisationError(f"{table}: a family table holds no line resistance")
             texts[out / f"{table}.toml"] = family_text(table, tables_found, loads, recorded, source)
             continue
         if len(found) != 1:
@@ -233,5 +317,6 @@ def derive(
         if lines is not None:
             balanced = balance(tables_found[0].table, *lines)
             check_balance(balanced, table)
-        texts[out / f"{table}.toml"] = single_text(tables_found[0], loads, balanced, recorded, source)
+        texts[out / f"{table}.toml"] = single_text(tables_found[0], loads, balanced, recorded, source,
+                                                   resistances.get(table))
     return texts

@@ -18,9 +18,13 @@ from eritile.characterise import (
     pair_lines,
     read_family,
     read_table,
+    fitted,
+    listed_cells,
+    series_lines,
     table_text,
     tabulate,
 )
+from eritile.series_resistance import FREQUENCY, SeriesFigures
 from eritile.extraction import GROUND, CharacterisationError, named_chains, read_extraction
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -289,6 +293,101 @@ def test_family_round_trip(tmp_path: Path) -> None:
         assert again.coefficient("P", "N", term) == pytest.approx(family.coefficient("P", "N", term), abs=5e-5)
 
 
+# series resistance in the array fit
+
+def series_of(cells: Sequence[str], bump: dict[str, float]) -> dict[str, SeriesFigures]:
+    """Resistance of 5 ohm plus 0.1 ohm a row, on capacitance of 10 fF a unit."""
+    found = {}
+    for cell in cells:
+        shape = array_shape(cell)
+        assert shape is not None
+        resistance = 5.0 + 0.1 * shape.rows + bump.get(cell, 0.0)
+        found[cell] = SeriesFigures(cell, f"{cell}.spice", FREQUENCY, resistance,
+                                    10e-15 * (shape.units_p + shape.units_n))
+    return found
+
+
+def test_series_fit() -> None:
+    family = fit_arrays(synthetic(KNOWN, CELLS, {}), series_of(CELLS, {}))
+    resistance = family.series["resistance"].coefficients
+    assert resistance["fixed"] == pytest.approx(5.0, abs=1e-9)
+    assert resistance["per_row"] == pytest.approx(0.1, abs=1e-9)
+    assert abs(family.series["resistance"].worst_residual) < 1e-9
+    (cell,) = [name for name in CELLS if name == "cap_array_n60_w12"]
+    shape = array_shape(cell)
+    assert shape is not None
+    expected = series_of(CELLS, {})[cell].phase * 1e3
+    assert fitted(family.series["phase"], shape) == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [("cap_array_n7_w4", "cap_array_n24_w6"), ("cap_array_n24_w6", "cap_array_n7_w4")])
+def test_series_worst_residual(first: str, second: str) -> None:
+    family = fit_arrays(synthetic(KNOWN, CELLS, {}), series_of(CELLS, {first: 0.4, second: 0.1}))
+    assert family.series["resistance"].worst_cell == first
+
+
+def test_series_fit_missing_cell() -> None:
+    with pytest.raises(CharacterisationError, match="no series resistance of cap_unit_n"):
+        fit_arrays(synthetic(KNOWN, CELLS, {}), series_of([cell for cell in CELLS if cell != "cap_unit_n"], {}))
+
+
+def test_series_entry() -> None:
+    lines = series_lines(SeriesFigures("cap_array_n126_w12", "a.spice", FREQUENCY, 7.3125, 1546.6051e-15))
+    assert "resistance = 7.3125" in lines and 'resistance_unit = "ohm"' in lines
+    assert "capacitance = 1546.6051" in lines and "frequency = 10.0000" in lines
+    # 2 pi 10 MHz * 7.3125 ohm * 1546.6 fF = 0.71060 mrad = 40.714 mdeg
+    (phase,) = [line for line in lines if line.startswith("phase =")]
+    assert float(phase.split("=")[1]) == pytest.approx(40.714, abs=1e-3)
+    assert 'phase_unit = "mdeg"' in lines
+
+
+def test_series_round_trip(tmp_path: Path) -> None:
+    family = fit_arrays(synthetic(KNOWN, CELLS, {}), series_of(CELLS, {"cap_array_n9_w4": 0.3}))
+    path = tmp_path / "cap_array.toml"
+    path.write_text(family_text(family))
+    again = read_family(path)
+    for quantity in ("resistance", "phase"):
+        for term in ARRAY_TERMS:
+            assert again.series[quantity].coefficients[term] == pytest.approx(
+                family.series[quantity].coefficients[term], abs=5e-5)
+
+
+@pytest.mark.parametrize(
+    "change, says",
+    [
+        (('unit = "mdeg"', 'unit = "deg"'), "phase must be in mdeg"),
+        (("frequency = 10.0000", "frequency = 1.0000"), "not given at 10 MHz"),
+        (('quantity = "phase"', 'quantity = "resistance"'), "unknown or given twice"),
+        (('quantity = "phase"', 'quantity = "delay"'), "unknown or given twice"),
+        (("per_site = ", "per_place = "), "per_site is missing"),
+    ],
+)
+def test_series_refused(tmp_path: Path, change: tuple[str, str], says: str) -> None:
+    text = family_text(fit_arrays(synthetic(KNOWN, CELLS, {}), series_of(CELLS, {})))
+    head, series = text.split("[[series]]", 1)
+    series = "[[series]]" + series
+    last = series.rindex("[[series]]")
+    series = series[:last] + series[last:].replace(*change, 1)
+    path = tmp_path / "cap_array.toml"
+    path.write_text(head + series)
+    with pytest.raises(CharacterisationError, match=says):
+        read_family(path)
+
+
+def test_series_needs_both(tmp_path: Path) -> None:
+    text = family_text(fit_arrays(synthetic(KNOWN, CELLS, {}), series_of(CELLS, {})))
+    path = tmp_path / "cap_array.toml"
+    path.write_text(text[:text.rindex("[[series]]")])
+    with pytest.raises(CharacterisationError, match="must give resistance and phase"):
+        read_family(path)
+
+
+def test_every_tile_extracted_rc() -> None:
+    listed = listed_cells([ROOT / "signoff" / "tiles.toml"])
+    assert len(listed) > 20
+    assert {entry.cell for entry in listed if entry.parasitics != "rc"} == {"cap_array_n126_w12_c"}
+
+
 # the step
 
 def fake_extract(writes: dict[str, str], folder: Path) -> Callable[[Path, Sequence[str]], None]:
@@ -380,3 +479,16 @@ def test_step_writes_every_table(tmp_path: Path) -> None:
     assert sorted(path.name for path in written) == sorted([f"{cell}.toml" for cell in CELLS] + ["cap_array.toml"])
     family = read_family(tmp_path / "tables" / "cap_array.toml")
     assert family.coefficient("P", "N", "per_site") == pytest.approx(KNOWN["per_site"], abs=1e-3)
+
+
+def test_step_series_needs_rc(tmp_path: Path) -> None:
+    writes = {"cap_unit_p": unit_text("cap_unit_p")}
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+
+    def series(cell: str, netlist: Path, ports: Sequence[str]) -> SeriesFigures:
+        return SeriesFigures(cell, str(netlist), FREQUENCY, 8.7, 11e-15)
+
+    with pytest.raises(CharacterisationError, match="needs an rc extraction"):
+        characterise([config(tmp_path, ["cap_unit_p"])], tiles(), tmp_path / "tables",
+                     fake_extract(writes, extracted), extracted, series=series)

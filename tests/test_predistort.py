@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from eritile.characterise import read_family
+from eritile.characterise import ARRAY_TERMS, Fit, read_family
 from eritile.predistort import (
     Node,
     PredistortionError,
@@ -180,8 +181,12 @@ def test_node_file_idle_ports(tmp_path: Path, change: tuple[str, str], io: float
 
 # report
 
+# a phase of 2 mdeg a unit
+PER_UNIT_PHASE = Fit({term: 2.0 if term.startswith("per_unit") else 0.0 for term in ARRAY_TERMS}, 0.0, "none")
+
+
 def sizing_with_error(name: str, error: float) -> Sizing:
-    node = plain_node(1000.0, name=name)
+    node = replace(plain_node(1000.0, name=name), phase=PER_UNIT_PHASE)
     return Sizing(node, True, 50, 5, femto(0.0), femto(1000.0 + error), 1)
 
 
@@ -207,9 +212,31 @@ def test_report_table() -> None:
     row = lines[3].split()
     assert row[:4] == ["node_1", "83", "7", "2464.0"]
     assert row[6] == "2459.2"
-    assert float(row[-1]) == pytest.approx(100 * (2459.225 - 2464) / 2464, abs=1e-3)
+    assert float(row[-2]) == pytest.approx(100 * (2459.225 - 2464) / 2464, abs=1e-3)
+    assert lines[1].split()[-2:] == ["phase", "mdeg"]
+
+    # 83 units in 7 rows of 12, 42 P and 41 N: 0.4296 - 7 * 0.3538 - 12 * 0.1215
+    # + 84 * 0.1307 + 42 * 0.2957 + 41 * 0.1538 = 26.20 mdeg
+    assert float(row[-1]) == pytest.approx(26.2, abs=0.05)
     assert lines[-1].startswith("largest error: node_1,")
     assert "uncompensated build" in report([size(node, compensated=False)])
+
+
+def test_report_phase() -> None:
+    sizing = sizing_with_error("node", 1.0)
+    assert sizing.phase == pytest.approx(100.0, abs=1e-9)
+    assert report([sizing]).splitlines()[3].split()[-1] == "100.0"
+    bare = replace(sizing, node=replace(sizing.node, phase=None))
+    with pytest.raises(PredistortionError, match="no series phase"):
+        report([bare])
+
+
+def test_nodes_need_series_phase(tmp_path: Path) -> None:
+    text = FAMILY.read_text()
+    path = tmp_path / "cap_array.toml"
+    path.write_text(text[:text.index("[[series]]")])
+    with pytest.raises(PredistortionError, match="gives no series phase"):
+        read_nodes(NODE_1, read_family(path), model_unit())
 
 
 def test_report_refused() -> None:

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+from dataclasses import replace
 from pathlib import Path
 from typing import Mapping, Sequence
 
@@ -10,7 +11,8 @@ from eritile.extraction import GROUND, CharacterisationError
 from eritile.records import unordered
 from eritile.sense import SenseError, SenseFigure, judged, measure_sense, sense_deck
 from eritile.spice import SpiceError
-from eritile.tiles.wrappers import Load, Part, Sense, Wrapper, wrappers
+from eritile.tiles.wiring import ROUTE_HEIGHT, ROUTE_LINES
+from eritile.tiles.wrappers import Lines, Load, Part, Sense, Wrapper, wrappers
 from eritile.wiring_tables import (
     BALANCE_LIMIT,
     PartTable,
@@ -18,8 +20,10 @@ from eritile.wiring_tables import (
     check_balance,
     derive,
     fit_columns,
+    line_resistance,
     part_table,
     read_wiring,
+    series_resistance,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,9 +31,13 @@ COMMITTED = ROOT / "characterisation"
 CASES = ROOT / "tests" / "cases" / "characterisation"
 
 
-def table(tile: str, values: Mapping[tuple[str, str], float]) -> Table:
+def table(tile: str, values: Mapping[tuple[str, str], float], resistance: Mapping[str, float] | None = None) -> Table:
     nets = tuple(dict.fromkeys(net for pair in values for net in pair if net != GROUND))
-    return Table(tile, "c", "test", nets, dict(values), {})
+    return Table(tile, "c" if resistance is None else "rc", "test", nets, dict(values), dict(resistance or {}))
+
+
+# pin-to-unit resistances of a twist wrapper, in ohm
+TWIST_RESISTANCE = {"P": 51.0, "N": 35.0, "REFERENCE_P": 15.0, "REFERENCE_N": 14.0}
 
 
 def twist_table(p_to_ground: float, n_to_ground: float) -> Table:
@@ -205,7 +213,7 @@ def test_sense_garbled_output(tmp_path: Path) -> None:
 
 def test_derive_fails_without_the_extraction(tmp_path: Path) -> None:
     wrapper = wrappers()["twist_wrapper"]
-    found = {"twist_wrapper": wrapper_table()}
+    found = {"twist_wrapper": replace(wrapper_table(), parasitics="rc", resistance=TWIST_RESISTANCE)}
     with pytest.raises(CharacterisationError, match="wrote no"):
         derive({"twist_wrapper": wrapper}, found, tmp_path, tmp_path, tmp_path)
 
@@ -218,7 +226,7 @@ def test_derive_records_the_sense(tmp_path: Path) -> None:
     found = table("twist_wrapper", {
         ("P", "N"): 2.2, ("REFERENCE_P", "REFERENCE_N"): 1.4,
         ("P", GROUND): 1.68, ("N", GROUND): 1.86, ("REFERENCE_P", GROUND): 1.38, ("REFERENCE_N", GROUND): 1.2,
-    })
+    }, TWIST_RESISTANCE)
 
     def sense(cell: str, netlist: Path, ports: Sequence[str], tile: str, inputs: tuple[str, str],
               outputs: tuple[str, str], expected: int, folder: Path) -> SenseFigure:
@@ -227,6 +235,8 @@ def test_derive_records_the_sense(tmp_path: Path) -> None:
     texts = derive({"twist_wrapper": wrapper}, {"twist_wrapper": found}, tmp_path, tmp_path, tmp_path, sense)
     text = texts[tmp_path / "twist.toml"]
     assert "gain = -1.0000" in text and "imbalance_percent = 0.00" in text
+    (tmp_path / "twist.toml").write_text(text)
+    assert read_table(tmp_path / "twist.toml", ("P", "N")).resistance == {"P": 37.0, "N": 20.0}
 
 
 def test_derive_fails_on_an_unbalanced_twist(tmp_path: Path) -> None:
@@ -234,7 +244,7 @@ def test_derive_fails_on_an_unbalanced_twist(tmp_path: Path) -> None:
     found = table("twist_wrapper", {
         ("P", "N"): 2.2, ("REFERENCE_P", "REFERENCE_N"): 1.4,
         ("P", GROUND): 1.68, ("N", GROUND): 1.92, ("REFERENCE_P", GROUND): 1.38, ("REFERENCE_N", GROUND): 1.2,
-    })
+    }, TWIST_RESISTANCE)
     with pytest.raises(CharacterisationError, match="differ by"):
         derive({"twist_wrapper": wrapper}, {"twist_wrapper": found}, tmp_path, tmp_path, tmp_path)
 
@@ -247,3 +257,158 @@ def test_every_sense_part_expects_a_sign() -> None:
             assert isinstance(check, Sense)
             found[check.table] = check.gain
     assert found == expected
+
+
+# line resistance of the channel
+
+LINES = Lines("dc_route", {"VSS": "SHORT_VSS", "VBN": "SHORT_VBN"}, {"VSS": "LONG_VSS", "VBN": "LONG_VBN"}, 1)
+
+
+def line_table(resistance: Mapping[str, float], parasitics: str = "rc") -> Table:
+    return Table("dc_route_line_wrapper", parasitics, "test", tuple(resistance), {}, dict(resistance))
+
+
+def test_line_resistance() -> None:
+    found = line_resistance("dc_route_line_wrapper", line_table(
+        {"SHORT_VSS": 12.764, "LONG_VSS": 14.348, "SHORT_VBN": 20.1018, "LONG_VBN": 26.4378}), LINES)
+    assert found.resistance["VSS"] == pytest.approx(1.584, abs=1e-9)
+    assert found.resistance["VBN"] == pytest.approx(6.336, abs=1e-9)
+    assert "LONG_VBN, LONG_VSS less SHORT_VBN, SHORT_VSS" in found.source
+
+
+@pytest.mark.parametrize("short, long, passes", [(12.0, 12.001, True), (12.0, 12.0, False), (12.001, 12.0, False)])
+def test_line_resistance_longer_is_larger(short: float, long: float, passes: bool) -> None:
+    values = {"SHORT_VSS": short, "LONG_VSS": long, "SHORT_VBN": 20.0, "LONG_VBN": 26.0}
+    if passes:
+        line_resistance("dc_route_line_wrapper", line_table(values), LINES)
+        return
+    with pytest.raises(CharacterisationError, match="longer line is not the larger"):
+        line_resistance("dc_route_line_wrapper", line_table(values), LINES)
+
+
+def test_line_resistance_refused() -> None:
+    values = {"SHORT_VSS": 12.0, "LONG_VSS": 14.0, "SHORT_VBN": 20.0, "LONG_VBN": 26.0}
+    with pytest.raises(CharacterisationError, match="needs an rc extraction"):
+        line_resistance("dc_route_line_wrapper", line_table(values, "c"), LINES)
+    del values["LONG_VBN"]
+    with pytest.raises(CharacterisationError, match="no resistance of LONG_VBN"):
+        line_resistance("dc_route_line_wrapper", line_table(values), LINES)
+    with pytest.raises(CharacterisationError, match="VBN has no line in the long stack"):
+        line_resistance("dc_route_line_wrapper", line_table(values),
+                        Lines("dc_route", LINES.short, {"VSS": "LONG_VSS"}, 1))
+
+
+def test_line_resistance_without_its_table(tmp_path: Path) -> None:
+    wrapper = wrappers()["dc_route_line_wrapper"]
+    assert wrapper.lines is not None
+    values = {net: 10.0 for net in wrapper.lines.short.values()} | {net: 12.0 for net in wrapper.lines.long.values()}
+    with pytest.raises(CharacterisationError, match="no wrapper part gives its table"):
+        derive({"dc_route_line_wrapper": wrapper}, {"dc_route_line_wrapper": line_table(values)}, tmp_path, tmp_path,
+               tmp_path)
+
+
+# sheet resistance of Metal3 in the kit's Magic extraction deck: 88 mohm/sq
+# typical, which the extraction uses, and 103 mohm/sq at its high-end corner
+METAL3_TYPICAL = 0.088
+METAL3_HIGH = 0.103
+
+
+def test_committed_line_resistance_by_hand() -> None:
+    """Each line of one channel tile against sheet resistance * length / width.
+
+    The former hand figure of 1.85 ohm a tile for the 2.0 um supply lines
+    was taken at the high-end sheet resistance, 0.103 * 36 / 2.0 = 1.854.
+    """
+    found = read_table(COMMITTED / "dc_route.toml", ("VSS", "VBN", "VCM", "VDD"))
+    assert found.parasitics == "rc"
+    assert set(found.resistance) == {"VSS", "VBN", "VCM", "VDD"}
+    widths = {net: width for net, _, width in ROUTE_LINES}
+    for net, width in widths.items():
+        hand = METAL3_TYPICAL * float(ROUTE_HEIGHT) / width
+        assert found.resistance[net] == pytest.approx(hand, rel=0.02), net
+    assert METAL3_HIGH * float(ROUTE_HEIGHT) / widths["VSS"] == pytest.approx(1.85, abs=0.01)
+    assert found.resistance["VSS"] == pytest.approx(1.85 * METAL3_TYPICAL / METAL3_HIGH, rel=0.02)
+    assert not found.resistance["VSS"] == pytest.approx(2 * 1.85, rel=0.25)
+
+
+def test_committed_array_coupling_rc_against_c() -> None:
+    """Node 1's array: the rc extraction's coupling and plate capacitances against the c extraction.
+
+    Magic's extresist can fold a floating coupling into two capacitors to the
+    substrate, which would take P to N down and both plates to VSS up.
+    """
+    rc = read_table(COMMITTED / "cap_array_n126_w12.toml", ("P", "N"))
+    c = read_table(COMMITTED / "cap_array_n126_w12_c.toml", ("P", "N"))
+    assert (rc.parasitics, c.parasitics) == ("rc", "c")
+    assert c.between("P", "N") > 300
+    for pair in (("P", "N"), ("P", GROUND), ("N", GROUND)):
+        assert rc.between(*pair) == pytest.approx(c.between(*pair), abs=0.01), pair
+
+
+def test_line_wrapper_pins_only_at_the_top() -> None:
+    """One pin a net, at the top of its stack, so the extraction measures from there to the foot."""
+    wrapper = wrappers()["dc_route_line_wrapper"]
+    assert wrapper.lines is not None and not wrapper.parts
+    ports = wrapper.tile.ports
+    nets = [port.net for port in ports]
+    assert sorted(nets) == sorted([*wrapper.lines.short.values(), *wrapper.lines.long.values()])
+    assert {port.edge.value for port in ports} == {"top"}
+
+
+# series resistance of the twist
+
+def twist_part() -> Part:
+    (part,) = wrappers()["twist_wrapper"].parts
+    assert part.series
+    return part
+
+
+def series_table(values: Mapping[str, float], parasitics: str = "rc") -> Table:
+    return Table("twist_wrapper", parasitics, "test", tuple(values), {}, dict(values))
+
+
+def test_series_resistance() -> None:
+    found = series_resistance("twist_wrapper", series_table(
+        {"P": 51.2435, "N": 34.8745, "REFERENCE_P": 15.2377, "REFERENCE_N": 13.6066}), twist_part())
+    assert found["P"] == pytest.approx(51.2435 - 13.6066, abs=1e-9)
+    assert found["N"] == pytest.approx(34.8745 - 15.2377, abs=1e-9)
+
+
+@pytest.mark.parametrize("line, reference, passes", [(13.61, 13.6, True), (13.6, 13.6, False), (13.6, 13.61, False)])
+def test_series_resistance_part_adds(line: float, reference: float, passes: bool) -> None:
+    values = {"P": line, "N": 34.0, "REFERENCE_P": 15.0, "REFERENCE_N": reference}
+    if passes:
+        series_resistance("twist_wrapper", series_table(values), twist_part())
+        return
+    with pytest.raises(CharacterisationError, match="adds no resistance"):
+        series_resistance("twist_wrapper", series_table(values), twist_part())
+
+
+def test_series_resistance_refused() -> None:
+    values = {"P": 51.0, "N": 34.0, "REFERENCE_P": 15.0, "REFERENCE_N": 13.0}
+    with pytest.raises(CharacterisationError, match="needs an rc extraction"):
+        series_resistance("twist_wrapper", series_table(values, "c"), twist_part())
+    del values["REFERENCE_N"]
+    with pytest.raises(CharacterisationError, match="no resistance of REFERENCE_N"):
+        series_resistance("twist_wrapper", series_table(values), twist_part())
+    with pytest.raises(CharacterisationError, match="needs one reference part"):
+        series_resistance("other_wrapper", series_table(values), twist_part())
+
+
+def test_twist_pins_once() -> None:
+    """The series part and its reference each have one pin a net, so the difference is the twist's."""
+    nets = [port.net for port in wrappers()["twist_wrapper"].tile.ports]
+    for net in ("P", "N", "REFERENCE_P", "REFERENCE_N"):
+        assert nets.count(net) == 1, net
+
+
+def test_committed_twist_resistance_by_hand() -> None:
+    """Via3 cuts at 9 ohm and Metal3 and Metal4 at 88 mohm/sq (the kit's Magic extraction deck, typical).
+
+    P jogs twice to the N position, through four single cuts and 11.3 um of
+    0.5 um line: 36 + 0.088 * 22.6 = 38.0 ohm. N crosses once, through two
+    cuts and 10.9 um of line: 18 + 0.088 * 21.8 = 19.9 ohm.
+    """
+    found = read_table(COMMITTED / "twist.toml", ("P", "N"))
+    assert found.resistance["P"] == pytest.approx(38.0, rel=0.05)
+    assert found.resistance["N"] == pytest.approx(19.9, rel=0.05)

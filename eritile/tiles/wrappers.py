@@ -39,6 +39,7 @@ from eritile.units import um
 PLACEMENT_STEP = 0.1
 PART_GAP = 15.0
 DC_STUB_LENGTH = 10.0
+EDGE_MARGIN = 6.0
 SENSE_GAP = 2.0
 SENSE_JOG = 1.0
 SENSE_STRIP = (1.0, 10.0, 1)
@@ -64,13 +65,18 @@ class Load:
 
 @dataclass(frozen=True)
 class Part:
-    """One wiring tile inside a wrapper: its table's name, its nets in the wrapper, and its loads."""
+    """One wiring tile inside a wrapper: its table's name, its nets in the wrapper, and its loads.
+
+    A series part and its reference are pinned at the same place, each net
+    once, so the difference of their resistances is the tile's own.
+    """
 
     table: str
     nets: Mapping[str, str]
     loads: tuple[Load, ...]
     columns: int = 0
     balanced: tuple[str, str] | None = None
+    series: bool = False
 
 
 @dataclass(frozen=True)
@@ -85,10 +91,22 @@ class Sense:
 
 
 @dataclass(frozen=True)
+class Lines:
+    """Two stacks of one tile, fed the same way at the foot: the table that records the difference, and each
+    stack's nets in the wrapper by the tile's nets."""
+
+    table: str
+    short: Mapping[str, str]
+    long: Mapping[str, str]
+    tiles: int
+
+
+@dataclass(frozen=True)
 class Wrapper:
     tile: Tile
     parts: tuple[Part, ...]
     senses: tuple[Sense, ...] = field(default=())
+    lines: Lines | None = None
 
 
 def _grid(value: float) -> float:
@@ -262,17 +280,20 @@ def twist_wrapper() -> Wrapper:
     crossed = {"P": "N", "N": "P"}
     reference = {"P": "REFERENCE_P", "N": "REFERENCE_N"}
     height = float(tile.height)
-    beside = _grid(float(tile.width) + PART_GAP)
+    left = EDGE_MARGIN
+    beside = _grid(left + float(tile.width) + PART_GAP)
+
+    # the unit stands clear of the left edge, which would give it a second pin
     pieces = [
-        Piece(tile, "twist", 0.0, 0.0, _identity(tile)),
-        Piece(straight, "extension", 0.0, height, crossed),
-        Piece(unit, "unit", 0.0, height + float(straight.height), crossed),
+        Piece(tile, "twist", left, 0.0, _identity(tile)),
+        Piece(straight, "extension", left, height, crossed),
+        Piece(unit, "unit", left, height + float(straight.height), crossed),
         Piece(straight, "reference_extension", beside, 0.0, reference),
         Piece(unit, "reference_unit", beside, float(straight.height), reference),
     ]
     found, shapes, senses, _, _ = _sense_block(_grid(beside + float(straight.width) + PART_GAP), [(tile, "twist", "")])
     part = Part("twist", {"P": "P", "N": "N"}, (Load("twist_wrapper", {"REFERENCE_P": "N", "REFERENCE_N": "P"}),),
-                balanced=("P", "N"))
+                balanced=("P", "N"), series=True)
     return Wrapper(compose("twist_wrapper", pieces + found, shapes), (part,), tuple(senses))
 
 
@@ -333,6 +354,36 @@ def dc_route_wrapper(load: bool = False) -> Wrapper:
     return Wrapper(compose(name, pieces), (part,))
 
 
+def dc_route_line_wrapper() -> Wrapper:
+    """A channel of one tile beside a channel of two, both fed at the foot and pinned only at the top.
+
+    Magic's rc extraction keeps a resistor only on a path from a pin to a
+    device, so the line of a single tile is never measured end to end. Each
+    net here has one pin, at the top of its stack, and one device, at the
+    foot, so the long stack less the short one is the line of one whole
+    tile. Every piece stands clear of the bottom, left and right edges,
+    because a port there would become a second pin.
+    """
+    route = dc_route()
+    height = float(route.height)
+    short = {net: f"SHORT_{net}" for net in route.nets}
+    long = {net: f"LONG_{net}" for net in route.nets}
+    pieces: list[Piece] = []
+    x = EDGE_MARGIN
+    for nets, suffix, foot, tiles in ((short, "_short", EDGE_MARGIN + height, 1), (long, "_long", EDGE_MARGIN, 2)):
+        feed = _dc_pieces(x, nets, suffix)
+        pieces += [Piece(piece.tile, piece.instance, piece.x, foot + piece.y, piece.nets) for piece in feed]
+        route_x = x + COLUMN + DC_STUB_LENGTH
+        for index in range(tiles):
+            pieces.append(Piece(route, f"route{suffix}_{index}", route_x, foot + index * height,
+                                {net: nets[net] for net in route.nets}))
+        x = _grid(route_x + float(route.width) + PART_GAP)
+    right = _grid(x - PART_GAP + EDGE_MARGIN)
+    lines = Lines(route.name, short, long, 1)
+    return Wrapper(compose("dc_route_line_wrapper", pieces, width=right), (), lines=lines)
+
+
 def wrappers() -> dict[str, Wrapper]:
-    made = [comb_wrapper("in"), comb_wrapper("out"), twist_wrapper(), dc_route_wrapper(), dc_route_wrapper(load=True)]
+    made = [comb_wrapper("in"), comb_wrapper("out"), twist_wrapper(), dc_route_wrapper(), dc_route_wrapper(load=True),
+            dc_route_line_wrapper()]
     return {wrapper.tile.name: wrapper for wrapper in made}

@@ -38,3 +38,31 @@ per_unit_n = 0.1678
 worst_residual = 0.0129
 worst_cell = "cap_unit_n"
 unit = "fF"
+
+[[series]]
+quantity = "resistance"
+frequency = 10.0000
+frequency_unit = "MHz"
+fixed = 8.5146
+per_row = -0.3676
+per_column = -0.4054
+per_site = -0.3915
+per_unit_p = 0.9835
+per_unit_n = -0.0391
+worst_residual = 2.2646
+worst_cell = "cap_array_n4_w4"
+unit = "ohm"
+
+[[series]]
+quantity = "phase"
+frequency = 10.0000
+frequency_unit = "MHz"
+fixed = 0.4296
+per_row = -0.3538
+per_column = -0.1215
+per_site = 0.1307
+per_unit_p = 0.2957
+per_unit_n = 0.1538
+worst_residual = 1.0172
+worst_cell = "cap_array_n40_w8"
+unit = "mdeg"

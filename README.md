@@ -18,10 +18,12 @@ the views can't drift apart. The reference manual is in doc/.
 make              # creates .venv, installs eritile, builds every layout, netlist and LEF into build/,
                   # and prints the unit-count report of the filter's nodes
 make characterise # signoff extract on every listed cell, tables into characterisation/,
-                  # the wiring tiles' tables from their wrappers and the sense runs of twist and combs
+                  # the wiring tiles' tables from their wrappers, the sense runs of twist and combs
+                  # and the arrays' series resistance at 10 MHz
 make devices      # ngspice runs of the candidate MOS sizes at five points, written to doc/devices.rst
 make check-guard-rings  # the project's guard-ring check on every tile that holds a MOS device
 make test         # pytest and mypy --strict
+make describe-time  # time to describe capacitor arrays of 126, 504 and 2,016 units
 ```
 
 `make signoff` runs `signoff run` on signoff/tiles.toml, signoff/bias.toml and
