@@ -1,10 +1,12 @@
 from __future__ import annotations
 
+import errno
 import os
-import stat
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
+from typing import Any
 
 import pytest
 
@@ -13,12 +15,7 @@ from eritile.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
 
-NOT_AS_ROOT = pytest.mark.skipif(
-    os.geteuid() == 0, reason="running as root, which writes into a read-only folder all the same",
-)
-
-
-def refused(capsys: pytest.CaptureFixture[str], out: Path, folder: Path) -> None:
+def refused(capsys: pytest.CaptureFixture[str], out: Path, folder: Path) -> str:
     assert main(["build", "cap_null", "--out", str(out)]) == 2
     printed = capsys.readouterr()
     assert printed.out == ""
@@ -26,6 +23,7 @@ def refused(capsys: pytest.CaptureFixture[str], out: Path, folder: Path) -> None
     assert len(lines) == 1
     assert lines[0].startswith("eritile build: ")
     assert str(folder) in lines[0]
+    return lines[0]
 
 
 # build folders
@@ -57,26 +55,30 @@ def test_build_where_gds_is_a_file(tmp_path: Path, capsys: pytest.CaptureFixture
     refused(capsys, out, out / "gds")
 
 
-@NOT_AS_ROOT
-def test_build_into_a_read_only_folder(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+def refuse_writes_in(monkeypatch: pytest.MonkeyPatch, folder: Path) -> None:
+    """The kernel's answer in a read-only folder, given to root as well, which the mode bits don't stop."""
+    opened = tempfile.TemporaryFile
+
+    def temporary(*arguments: Any, **options: Any) -> Any:
+        if Path(options.get("dir", "")) == folder:
+            raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(folder))
+        return opened(*arguments, **options)
+
+    monkeypatch.setattr(tempfile, "TemporaryFile", temporary)
+
+
+def test_build_into_a_read_only_folder(tmp_path: Path, capsys: pytest.CaptureFixture[str],
+                                       monkeypatch: pytest.MonkeyPatch) -> None:
     out = tmp_path / "build"
-    out.mkdir()
-    out.chmod(stat.S_IRUSR | stat.S_IXUSR)
-    try:
-        refused(capsys, out, out)
-    finally:
-        out.chmod(stat.S_IRWXU)
+    refuse_writes_in(monkeypatch, out / "gds")
+    refused(capsys, out, out / "gds")
 
 
-@NOT_AS_ROOT
-def test_build_into_a_read_only_gds_folder(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    gds = tmp_path / "build" / "gds"
-    gds.mkdir(parents=True)
-    gds.chmod(stat.S_IRUSR | stat.S_IXUSR)
-    try:
-        refused(capsys, tmp_path / "build", gds)
-    finally:
-        gds.chmod(stat.S_IRWXU)
+def test_build_into_a_read_only_netlist_folder(tmp_path: Path, capsys: pytest.CaptureFixture[str],
+                                               monkeypatch: pytest.MonkeyPatch) -> None:
+    out = tmp_path / "build"
+    refuse_writes_in(monkeypatch, out / "netlist")
+    assert "Permission denied" in refused(capsys, out, out / "netlist")
 
 
 def test_build_under_a_file_through_the_module(tmp_path: Path) -> None:

@@ -92,7 +92,7 @@ def test_garbled_netlist(tmp_path: Path) -> None:
         measure_series("garbled", netlist, ("P", "N"), tmp_path / "run")
 
 
-# second estimate: the rib and spine mesh by hand
+# second estimate: a resistor mesh of the ribs, spines and vias
 
 # sheet and via resistances of the kit's Magic extraction deck, typical style
 METAL_SHEET = 0.088
@@ -173,7 +173,7 @@ ARRAYS = [(1, 1, "cap_unit_p"), (4, 4, "cap_array_n4_w4"), (8, 4, "cap_array_n8_
 
 @pytest.mark.parametrize("count, row_width, cell", ARRAYS)
 def test_series_against_mesh(count: int, row_width: int, cell: str) -> None:
-    """The extracted figure within 15 % of the mesh by hand, which a factor of two or a lost net can't meet."""
+    """The extracted figure within 15 % of the mesh estimate, which a factor of two or a lost net can't meet."""
     assert array_shape(cell) is not None
     estimate, extracted = mesh_estimate(count, row_width), committed_series(cell)
     assert extracted == pytest.approx(estimate, rel=0.15)
