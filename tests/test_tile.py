@@ -9,7 +9,6 @@ from eritile.layout import write_gds
 from eritile.netlist import Instance, NetlistError, spice_deck, subcircuit
 from eritile.pdk import METAL3, METAL4, Layer
 from eritile.tile import AbutmentError, Assembly, Device, Edge, Port, Rect, Tile, TileError, _abutting, load_tile
-from eritile.tiles.wiring import dc_route, ota_standin
 from eritile.units import um
 
 CASES = Path(__file__).resolve().parent / "cases" / "tiles"
@@ -184,30 +183,6 @@ def test_overlaps(placements: list[tuple[float, float, float]], overlapping: tup
 
 
 # DC ports
-
-def beside_ota(route: Tile) -> Assembly:
-    assembly = Assembly("row")
-    standin = ota_standin()
-    assembly.place(standin, um(0.0), um(0.0), "ota")
-    assembly.place(route, um(float(standin.width)), um(0.0), "route")
-    return assembly
-
-
-def test_dc_route_meets_the_ota() -> None:
-    tile = beside_ota(dc_route()).build()
-    assert {"VDD", "VSS", "VBN", "VCM"} <= set(tile.nets)
-
-
-@pytest.mark.parametrize("net", ["VBN", "VCM", "VSS", "VDD"])
-def test_dc_port_of_another_net(net: str) -> None:
-    route = dc_route()
-    ports = tuple(dataclasses.replace(port, net="VXX") if port.name == f"{net}_left" else port for port in route.ports)
-    with pytest.raises(AbutmentError) as error:
-        beside_ota(dataclasses.replace(route, ports=ports)).build()
-    message = str(error.value)
-    for part in (f"{net}_right", f"{net}_left", "ota (ota_standin)", "route (dc_route)", f"carries {net}", "carries VXX"):
-        assert part in message, message
-
 
 def test_ac_ports_of_different_nets_join() -> None:
     left = rib()

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -188,6 +189,17 @@ def beside(route: Tile) -> Assembly:
 def test_route_abuts_an_ota() -> None:
     built = beside(dc_route()).build()
     assert {"VDD", "VSS", "VBN", "VCM"} <= set(built.nets)
+
+
+@pytest.mark.parametrize("net", ["VBN", "VCM", "VSS", "VDD"])
+def test_dc_port_of_another_net(net: str) -> None:
+    route = dc_route()
+    ports = tuple(dataclasses.replace(port, net="VXX") if port.name == f"{net}_left" else port for port in route.ports)
+    with pytest.raises(AbutmentError) as error:
+        beside(dataclasses.replace(route, ports=ports)).build()
+    message = str(error.value)
+    for part in (f"{net}_right", f"{net}_left", "ota (ota_standin)", "route (dc_route)", f"carries {net}", "carries VXX"):
+        assert part in message, message
 
 
 def test_route_whose_vbn_misses_its_partner() -> None:
