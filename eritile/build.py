@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 from typing import Sequence
 
-from eritile.catalogue import tiles
+from eritile.catalogue import schematics, tiles
 from eritile.layout import Writer
 from eritile.lef import lef_text
 from eritile.netlist import spice_deck
@@ -32,25 +32,31 @@ def check_writable(folder: Path) -> None:
         raise BuildError(f"can't write into {folder} ({error.strerror or error})") from None
 
 
+def _write(path: Path, text: str) -> None:
+    try:
+        path.write_text(text)
+    except OSError as error:
+        raise BuildError(f"can't write {path} ({error.strerror or error})") from None
+
+
 def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
+    """Every named tile's GDS, netlist and LEF, and the netlist alone of a tile with no layout yet."""
     makers = tiles()
-    chosen = list(names) if names else list(makers)
-    unknown = [name for name in chosen if name not in makers]
+    drafts = schematics()
+    chosen = list(names) if names else [*makers, *drafts]
+    unknown = [name for name in chosen if name not in makers and name not in drafts]
     if unknown:
         raise KeyError(f"no tile is named {', '.join(unknown)}")
     for folder in FOLDERS:
         check_writable(out / folder)
-    built = [makers[name]() for name in chosen]
-    for tile in built:
+    built = []
+    for name in chosen:
+        tile = makers[name]() if name in makers else drafts[name]()
+        built.append(tile.name)
+        _write(out / "netlist" / f"{tile.name}.spice", spice_deck(tile))
+        if name in drafts:
+            continue
         writer = Writer()
         cell = writer.write(tile, out / "gds" / f"{tile.name}.gds")
-        for folder, suffix, text in (
-            ("netlist", "spice", spice_deck(tile)),
-            ("lef", "lef", lef_text(tile, writer.layout, cell)),
-        ):
-            path = out / folder / f"{tile.name}.{suffix}"
-            try:
-                path.write_text(text)
-            except OSError as error:
-                raise BuildError(f"can't write {path} ({error.strerror or error})") from None
-    return [tile.name for tile in built]
+        _write(out / "lef" / f"{tile.name}.lef", lef_text(tile, writer.layout, cell))
+    return built
