@@ -9,7 +9,7 @@ from typing import Callable, Mapping, Sequence
 
 from eritile import characterise, predistort
 from eritile.build import BuildError, build
-from eritile.catalogue import holds_mos, tiles
+from eritile.catalogue import holds_mos, schematics, tiles
 from eritile.checks import guard_rings
 from eritile.extraction import CharacterisationError
 from eritile.tiles.wrappers import wrappers
@@ -67,7 +67,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
     list_command.add_argument("--mos", action="store_true", help="only tiles that hold a MOS device")
     options = parser.parse_args(given)
     if options.command == "build":
-        unknown = [name for name in options.tiles if name not in tiles()]
+        unknown = [name for name in options.tiles if name not in tiles() and name not in schematics()]
         if unknown:
             print(f"eritile build: no tile is named {', '.join(unknown)}", file=sys.stderr)
             return 2

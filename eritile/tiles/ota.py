@@ -50,11 +50,12 @@ class OtaSizes:
     load_filtered: Mos = Mos(132.0, 1.0, 24)
     filter_resistor: Strip = Strip(0.5, 20.0, 8)
     control_diode: Mos = Mos(18.0, 1.0, 6)
-    cascode: Mos | None = Mos(64.0, 0.5, 16)
-    cascode_diode: Mos = Mos(16.0, 0.5, 4)
-    cascode_resistor: Strip = Strip(0.5, 30.0, 3)
+    cascode: Mos | None = Mos(128.0, 0.5, 32)
+    cascode_diode: Mos = Mos(32.0, 0.5, 8)
+    cascode_resistor: Strip = Strip(0.5, 24.25, 4)
     cascode_units: int = 2
-    cross: Mos | None = Mos(3.0, 0.75, 1)
+    cross: Mos | None = Mos(0.8, 2.0, 1)
+    cross_tail: Mos = Mos(4.0, 0.75, 1)
     cross_tail_stack: int = 6
     sense: Mos = Mos(4.0, 1.0, 2)
     sense_units: int = 2
@@ -136,10 +137,9 @@ def ota(sizes: OtaSizes = CHOSEN, name: str = "ota") -> Tile:
     if sizes.cross:
         devices.mos("MXA", NMOS, "OUT_P", "OUT_N", "SX", "VSS", sizes.cross)
         devices.mos("MXB", NMOS, "OUT_N", "OUT_P", "SX", "VSS", sizes.cross)
-        width, length, fingers = TAIL_UNIT
         nets = ["SX"] + [f"SX_{index}" for index in range(1, sizes.cross_tail_stack)] + ["VSS"]
         for index in range(sizes.cross_tail_stack):
-            devices.mos(f"MXT{index}", NMOS, nets[index], "VBN", nets[index + 1], "VSS", Mos(width, length, fingers))
+            devices.mos(f"MXT{index}", NMOS, nets[index], "VBN", nets[index + 1], "VSS", sizes.cross_tail)
 
     for side, output, source in (("A", "OUT_P", "SSA"), ("B", "OUT_N", "SSB")):
         devices.mos(f"MS{side}O", NMOS, "DUM", output, source, "VSS", sizes.sense)
