@@ -183,6 +183,11 @@ def ac_figures(low: Array, middle: Array, high: Array, go_row: Array, reference_
 
 
 def post_ac(folder: Path, typical: Path = TYPICAL) -> Figures:
+    return ac_folder(folder, typical_phase(typical))
+
+
+def ac_folder(folder: Path, typical_phase22: float) -> Figures:
+    """The ac figures of one run folder, the phase change taken from the given typical phase."""
     low, middle, high = (single_row(folder / name, 6) for name in AC_FILES)
     go_row = single_row(folder / GO_FILE, 3)
     log = contents(folder / RUN_LOG)
@@ -190,7 +195,7 @@ def post_ac(folder: Path, typical: Path = TYPICAL) -> Figures:
     # supply_ua is the deck's own figure, checked here only for being printed once
     logged_value(log, "supply_ua")
     reference_ohm = logged_value(log, "reference_ohm")
-    return ac_figures(low, middle, high, go_row, reference_ohm, typical_phase(typical))
+    return ac_figures(low, middle, high, go_row, reference_ohm, typical_phase22)
 
 
 # ota_cm_step
