@@ -14,7 +14,10 @@ first pass (findings 1 to 9) and a second pass on the revised OTA and bias
 Their figures come from the short runs on the kit's models and on a nodal
 model of the ladder recorded there. Finding 15 comes from a second review of
 the plan in which nothing was simulated, and its figures are estimates worked
-from the plan's own numbers.
+from the plan's own numbers. Findings 16 to 20 come from a third pass on the
+first OTA and bias candidates, worked by reading and by arithmetic on a nodal
+model of the ladder. The fourth and fifth passes (findings 21 to 30) are not
+entered here yet.
 
 First pass
 ----------
@@ -227,17 +230,87 @@ folded-cascode candidate.
        Part of a floating array can be split into two grounded arrays to
        load the common mode.
 
+Third pass
+----------
+
+The candidates of release 2 were probed on the kit's models before the OTA
+study, and the revised plan then gained a binding mismatch row for f3db and a
+fault on node L. The figures below are the plan's and the probes'. Where the
+OTA study has measured the same quantity again, the coverage table names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 42 8 46
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+   * - 16
+     - **The first OTA candidate breaks the supply row.** It drew 136 µA at
+       typical against a budget of 90 µA. Seven of them and the bias's 78 µA
+       come to 1.03 mA at typical, and at the bias probe's hot fast ratio of
+       1.54 each OTA takes 209 µA at ff, bcs, 125 °C, 1.32 V, so the filter
+       would draw 1.58 mA against the specification's 1.5 mA.
+     - high
+     - The OTA is sized for about 34 µA a tail with x near 4, and it must
+       draw at most 90 µA at typical and 150 µA at the hot fast point, CMFB
+       included. The bias issue measures the current again with the real
+       bias.
+   * - 17
+     - **No budget term for the phase of G.** A lead of 1° at 22 MHz lowers
+       f−3dB by about 1 %. The candidate went from +0.83° at typical to
+       +4.67° at the slow corner, which alone takes the slow f−3dB from
+       7.81 to 7.49 MHz, and the ripple limit would let 1.6° to 3.1°
+       through.
+     - high
+     - The change of the phase of G at 22 MHz from its typical value must
+       stay within ±0.5° at every corner and crossing, and it is a term of
+       the f−3dB budget. The compiler centres the design with the typical
+       G(f).
+   * - 18
+     - **Rounding and mismatch understated.** Half a unit is 0.40 % of nodes
+       1 and 3, 0.47 % of node L and 2.1 % of a 24-unit zero array, so with
+       the sensitivities the worst rounding is 0.60 %, not 0.26 %. The
+       largest of 8 mismatch samples sits at 1.4 σ only at the median, and
+       2.5 σ covers it with 90 % confidence.
+     - medium
+     - Floor or ceiling is chosen jointly for every array (under ±0.07 %),
+       σ(G·R) is held to 0.28 %, and the worst-case sum is stated as
+       overrunning the slack, so the rows decide.
+   * - 19
+     - **The node-L fault does not halve L2.** Node L's array is only 87 to
+       90 % of the node, so halving its units leaves L2 at 0.55 to 0.565 and
+       ripple at 0.90 to 1.10 dB, not the 1.18 dB of halving the whole node.
+     - medium
+     - The expected ripple is computed on the reference with the realised
+       counts at every corner before the entry is written. A miss is listed,
+       and the filter is not changed to catch it.
+   * - 20
+     - **bias_mirror_doubled barely caught with degeneration.** With x = 6.1,
+       doubling every OTA's current raises G by only 4.3 to 7.6 %, so only
+       the fast corner at −40 °C, 1.32 V would fail, and a healthy fast
+       corner 1.2 % low would let it pass.
+     - medium
+     - The fault doubles the mirror that feeds the K× device inside the
+       constant-gm core, in the direction that lowers the reference gm, so
+       G falls 25 to 30 %. Doubling the output mirror is kept as a second
+       entry, bias_output_doubled, listed as a miss if it passes.
+
 Coverage
 --------
 
-Five of the covering checks run now. ``.ci/run`` times every step against its
-budget below on every run, cap_null is signed off inside the cap_array cells
-that contain it, ``make`` prints the build report of the unit-count rule,
-pytest compares the array table's site entry with an estimate from the tile's
-geometry, and the Devices page holds the device study. Every other test or run belongs to a later part. Until
-it exists, its open row stays on the pending list (signoff/pending), which CI
-prints, and no release is cut while its configuration holds a row. Stretch
-rows are measured and printed and gate nothing.
+Several of the covering checks run now. ``.ci/run`` times every step against
+its budget below on every run, cap_null is signed off inside the cap_array
+cells that contain it, ``make`` prints the build report of the unit-count
+rule, pytest compares the array table's site entry with an estimate from the
+tile's geometry, and the Devices page holds the device study. The OTA study
+tables are made by ``make ota-study`` outside CI, and the OTA's rows in
+signoff/bias.toml run on its schematic in every CI run. Every other test or
+run belongs to a later part. Until it exists, its open row stays on the
+pending list (signoff/pending), which CI prints, and no release is cut while
+its configuration holds a row. Stretch rows are measured and printed and gate
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -336,25 +409,25 @@ rows are measured and printed and gate nothing.
      - none
    * - 10
      - OTA study tables, with the phase of G at 10 and 22 MHz
-     - release 2
-     - ``bias:lvs:*`` (ota)
+     - now
+     - none
    * -
      - ac bench ripple row
      - release 3
      - ``ellip3:spec:ripple``
    * - 11
-     - OTA study tables at every crossing
-     - release 2
-     - ``bias:lvs:*`` (ota)
+     - OTA study tables at every crossing, with the least saturation margin
+     - now
+     - none
    * - 12
      - device study of the active primitives (Devices page of this manual)
      - now
      - none
    * -
-     - OTA study, with gm/Id, current and input capacitance of the chosen
-       device
-     - release 2
-     - ``bias:lvs:*`` (ota)
+     - OTA study, with the current and input capacitance of the chosen
+       device (OTA page)
+     - now
+     - none
    * - 13
      - bias study tables
      - release 2
@@ -376,13 +449,66 @@ rows are measured and printed and gate nothing.
      - release 3
      - ``ellip3:faults:bias_mirror_doubled``
    * - 15
-     - OTA study, CMFB phase margin with a node's OTAs and load
-     - release 2
-     - ``bias:lvs:*`` (ota)
+     - OTA study, common-mode step with a node's three OTAs and its load
+     - now
+     - none
    * -
      - cm_step row of signoff/ellip3.toml at every corner and crossing
      - release 3
      - ``ellip3:spec:cm_step``
+   * -
+     - ota_cm_step row of signoff/bias.toml, three OTAs on one node with
+       0.25 pF a side, at every corner and combination (7.5 to 11.3 %
+       overshoot on the schematic)
+     - release 2, on the schematic now
+     - ``bias:spec:ota_cm_step`` (the OTA has no layout yet)
+   * - 16
+     - ota_supply_typical and ota_supply rows of signoff/bias.toml, and the
+       supply column of the OTA study tables (78.3 µA at typical and at most
+       134.2 µA on the bench bias)
+     - release 2, on the schematic now
+     - ``bias:spec:ota_supply_typical``, ``bias:spec:ota_supply`` (the OTA
+       has no layout yet)
+   * -
+     - the supply rows again with the real bias, and supply_current of
+       signoff/ellip3.toml
+     - release 2 and 3
+     - ``bias:spec:gm_tracking``, ``ellip3:spec:supply_current``
+   * - 17
+     - ota_phase22_change row of signoff/bias.toml at every corner and
+       combination, and the phase columns of the OTA study tables (within
+       −0.38° and +0.29° on the schematic)
+     - release 2, on the schematic now
+     - ``bias:spec:ota_phase22_change`` (the OTA has no layout yet)
+   * -
+     - f3db and f3db_mismatch rows, with the design centred on the typical
+       G(f)
+     - release 3
+     - ``ellip3:spec:f3db``, ``ellip3:spec:f3db_mismatch``
+   * - 18
+     - joint floor or ceiling of every array in the build report, and the
+       f3db_mismatch row
+     - release 3
+     - ``ellip3:spec:f3db``, ``ellip3:spec:f3db_mismatch``
+   * -
+     - σ(G·R) over 20 fixed-seed samples, a stretch row of the bias
+     - release 2
+     - none (stretch)
+   * - 19
+     - [[fault]] shunt_units_halved_node_l with its expected ripple from the
+       reference at every corner
+     - release 3
+     - ``ellip3:spec:ripple`` (the filter and the entry are not built)
+   * - 20
+     - [[fault]] bias_mirror_doubled in the constant-gm core, and
+       bias_output_doubled
+     - release 3
+     - ``ellip3:faults:bias_mirror_doubled``, ``ellip3:spec:f3db``
+   * -
+     - dG/G for +20 % of every bias current, a column of the OTA study tables
+       (+3.6 to +5.2 % at x near 4.3)
+     - release 2, now
+     - none
 
 .. list-table:: CI step budgets on 2 cores
    :header-rows: 1

@@ -21,6 +21,8 @@ make characterise # signoff extract on every listed cell, tables into characteri
                   # the wiring tiles' tables from their wrappers, the sense runs of twist and combs
                   # and the arrays' series resistance at 10 MHz
 make devices      # ngspice runs of the candidate MOS sizes at five points, written to doc/devices.rst
+make ota-study    # both OTA candidates through the OTA benches at 21 points, written to doc/ota_study.rst,
+                  # and the chosen OTA's typical phase of G into benches/ota_typical.toml
 make check-guard-rings  # the project's guard-ring check on every tile that holds a MOS device
 make test         # pytest and mypy --strict
 make describe-time  # time to describe capacitor arrays of 126, 504 and 2,016 units
