@@ -155,10 +155,8 @@ def test_finger_sizes(sizes: OtaSizes, refused: bool) -> None:
         ota(sizes)
 
 
-@pytest.mark.xfail(strict=True, reason="Mos.fingers = 0 raises ZeroDivisionError, because the finger width is "
-                                       "divided out before the count is checked")
 def test_no_fingers() -> None:
-    with pytest.raises(TileError):
+    with pytest.raises(TileError, match="0 fingers"):
         ota(dataclasses.replace(CHOSEN, pair=Mos(24.0, 0.75, 0)))
 
 

@@ -78,8 +78,10 @@ class _Devices:
         self.nets: dict[str, None] = {}
 
     def mos(self, name: str, model: str, drain: str, gate: str, source: str, bulk: str, size: Mos) -> None:
+        if size.fingers < 1:
+            raise TileError(f"{name}: {size.fingers} fingers")
         finger = size.width / size.fingers
-        if size.fingers < 1 or finger < 0.3 - 1e-9 or abs(round(finger * 100) - finger * 100) > 1e-6:
+        if finger < 0.3 - 1e-9 or abs(round(finger * 100) - finger * 100) > 1e-6:
             raise TileError(f"{name}: {size.width:g} um in {size.fingers} fingers is no finger on the 10 nm grid")
         parameters = (("w", _micrometres(size.width)), ("l", _micrometres(size.length)), ("ng", str(size.fingers)))
         self._add(Device(name, model, (drain, gate, source, bulk), parameters, model.split("_")[-1], parameters,
