@@ -8,14 +8,12 @@ small-signal figures and parasitics are characterised once. Every ladder node
 is both an OTA input and an OTA output, so inputs and outputs sit at the same
 common mode.
 
-The OTA is not built yet. It arrives with release 2, and its topology is left
-to a schematic study at the start of that release, together with the bias
-scheme. The study is held to the requirements below and keeps its tables in
-this manual with the runs that made them. The requirements come from
-*eritile architecture* (section OTA) and from finding 15 of the design review
-page of this manual. Figures given as reasons are that plan's estimates or
-come from the short runs on the kit's models recorded in *Design review of
-the architecture*. The study replaces them with its own.
+The OTA is a source-degenerated NMOS pair with cascoded PMOS loads, a
+cross-coupled NMOS pair that cancels most of its output conductance, and a
+CMFB of two sense pairs against VCM. It was chosen by the schematic study
+below, and eritile/tiles/ota.py describes it and writes its netlist. Its
+layout, and with it the characterisation table that the compiler reads,
+follow with the OTA tile.
 
 Connections
 -----------
@@ -40,6 +38,104 @@ The compiler takes G, the output conductance go, the phase of G at 10 and
 (ngspice AC runs on the extracted netlist at its operating point). It sizes
 the arrays from the typical column, and the other corners feed the f−3dB
 budget.
+
+Circuit
+-------
+
+Each input drives one pair device (24/0.75 µm), and the pair's split sources
+are joined by an rppd strip of four 15.5 µm segments (16.2 kΩ) of the
+rppd_strip geometry. Each source has its own tail of 16 units of 4/2 µm at
+VBN, 32.4 µA at typical. The gate on IN_P drives OUT_N, so a rise of IN_P raises
+OUT_P and G is positive from one input side to the output of the same side.
+With gm·R/2 at 4.65 the pair's large-signal range covers the 200 mVpp of the
+HD3 row with room to spare.
+
+Each output is loaded by a PMOS of 18/1 µm on the CMFB control CMC and a PMOS
+of 132/1 µm on CMF, a copy of CMC behind an rppd low-pass of about 83 kΩ, and
+both feed the output through a 128/0.5 µm cascode. At high frequency only the
+direct part carries the common-mode loop gain, so the three CMFB loops that
+share a node stay stable together. The cascode gate VCP is one diode of the
+cascode's current density below an rppd drop of Ib·R (two tail units, 4.8 µA,
+through 50 kΩ). That drop sets the loads' VSD near 0.22 V at typical, and because Ib
+follows 1/R of the bias it holds over the resistor corners.
+
+The NMOS side alone has a G/go equal to the pair device's intrinsic gain
+(about 21 at typical), whatever the degeneration, so the cross-coupled pair
+(0.8/2 µm, its gates on the opposite outputs) cancels the rest. Its tail is a
+chain of six 4/0.75 µm devices at VBN. A chain of short devices carries a
+current that rises with temperature faster than a tail unit's, and that
+follows the process corner in the same sense as go, so the residual loss
+stays within 1 % of G over the grid (Study below). In the scratch probes made
+while sizing, which are not kept, a chain of eight such devices rose 1.6 times
+against a tail unit between −40 and 125 °C at typical, while a chain of tail
+units tracked the process but stayed flat in temperature and left \|G/go\| at
+about 55 to 88 at the ends of the temperature range.
+
+The sense pairs (4/1 µm, two tail units each) compare each output with VCM.
+The VCM-side devices work into the control diode (18/1 µm PMOS) on CMC, and
+the output-side devices into a dummy diode of the same size, so both sense
+devices of a pair see the same drain voltage.
+
+.. list-table:: Devices of the chosen OTA (eritile/tiles/ota.py, CHOSEN), currents from the typical operating point of ``make ota-study``
+   :header-rows: 1
+   :widths: 28 26 14 32
+
+   * - Device
+     - W/L (µm)
+     - Count
+     - Current (typical)
+   * - pair, MA and MB
+     - 24/0.75, 8 fingers
+     - 2
+     - 32.4 µA each
+   * - degeneration, RD0 to RD3
+     - rppd 1 × 15.5
+     - 4 in series
+     - none at rest
+   * - tail units, MTA and MTB
+     - 4/2
+     - 2 × 16
+     - 2.03 µA each
+   * - loads on CMC, MPA and MPB
+     - 18/1 PMOS
+     - 2
+     - 4.1 µA, and 28.6 µA in the filtered part
+   * - loads on CMF, MFA and MFB
+     - 132/1 PMOS
+     - 2
+     -
+   * - low-pass, RF0 to RF7
+     - rppd 0.5 × 20
+     - 8 in series
+     - none
+   * - cascodes, MCA and MCB
+     - 128/0.5 PMOS
+     - 2
+     - 32.6 µA each
+   * - cascode bias, RB0 to RB3, MCD and MCN0, MCN1
+     - rppd 0.5 × 24.25, 32/0.5 PMOS diode, two tail units
+     - 4, 1, 2
+     - 4.8 µA
+   * - cross pair, MXA and MXB
+     - 0.8/2
+     - 2
+     - 0.24 µA each
+   * - cancelling tail, MXT0 to MXT5
+     - 4/0.75
+     - 6 in series
+     - 0.49 µA
+   * - sense pairs, MSAO, MSAR, MSBO, MSBR
+     - 4/1
+     - 4
+     - 2.08 µA each
+   * - sense tails, MSTA and MSTB
+     - 4/2
+     - 2 × 2
+     - 4.2 µA a pair
+   * - control and dummy diodes, MDC and MDD
+     - 18/1 PMOS
+     - 2
+     - 4.2 µA each
 
 Requirements
 ------------
@@ -135,3 +231,276 @@ can be moved to ground to load the common mode. A floating part Cf is replaced
 by a grounded array of 2·Cf on each side, which keeps the node's differential
 capacitance and adds 2·Cf to each side's common-mode load. That part takes
 four times the MIM area.
+
+On the benches the same loop is tested on one node: a termination OTA (its
+outputs fed back to its inputs crossed) and two OTAs with their inputs at
+0.6 V drive a node with node 1's 1.232 pF floating array and 0.25 pF from
+each side to ground, and the CMFB reference of all three steps by 10 mV. The
+project's row ota_cm_step holds the overshoot of the node's common mode at or
+under 25 % on every corner and combination, as a stand-in for the filter's
+cm_step row until the filter exists.
+
+Benches
+-------
+
+Three benches in benches/ run the OTA, each on the sign-off tool's corners.
+They take the OTA's bias from benches/ota_bias.inc, a bench stand-in for
+cgm_bias: a beta multiplier with K = 4 and one rppd unit of the bias core's
+geometry (1 × 10 µm, 2.64 kΩ) in the source of the 4× device, whose two
+branches are forced to equal currents by an ideal current-controlled source.
+Its current therefore follows process, temperature and the resistor corner
+much as the bias cell's will. A second ideal source copies 0.242 of it into
+a diode of four tail units, which sets VBN, so each tail carries 32.4 µA at
+typical. The ideal sources belong to the bench, and the OTA holds none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Bench
+     - What it does
+   * - ota_ac.sp
+     - Drives 0.5 V on each input side in opposite phase with the outputs held
+       at VCM, and writes the output and input currents at 1, 10 and 22 MHz.
+       A second AC run drives the outputs instead. It prints the supply
+       current and the resistance of a bias-geometry rppd unit.
+   * - ota_cm_step.sp
+     - The node of three OTAs above, a 10 mV step of VCM at 100 ns, the
+       node's common mode written out to 3 µs.
+   * - ota_hd3.sp
+     - 50 mV peak on each input side at 1 MHz, outputs held at VCM, the
+       differential output current on a 1 ns grid to 7 µs.
+
+``python -m eritile.bench_post`` turns the written data into the figures:
+G (the output current for the voltage on one input side, at 1 MHz), the
+phase of G at 10 and 22 MHz (a lead is positive), its change at 22 MHz from
+the typical value committed in benches/ota_typical.toml, go and go/G in
+percent, the input capacitance per port at 10 MHz, G·R, the overshoot and
+final level of the common-mode step, and HD3 and HD2 over the five whole
+periods after 2 µs. Any missing file, garbled line or short window stops it
+with an error.
+
+Study
+-----
+
+Two candidates were sized and run through the benches at 21 points: typical,
+and each pairing of MOS and passive corner (tt and typ, ss and wcs, ff and
+bcs, ff and wcs, ss and bcs) at −40 and 125 °C with 1.08 and 1.32 V. That grid
+holds the slow and fast corners, the hot fast points at both supplies, the
+slow cold point at low supply and the crossings of transistors against
+passives. Both candidates share the pair, the degeneration, the tails and the
+CMFB. The plain candidate is the plan's starting candidate resized to about
+33 µA a tail, with plain PMOS loads and no cancellation, and the chosen one
+adds the cascodes and the cancelling pair. Every point's figures, the least
+saturation margin and G for a bias 20 % higher are tabled on the OTA study
+tables page, written by ``make ota-study`` (eritile/ota_study.py) with
+ngspice-45. The summary below comes from that run.
+
+.. list-table:: Over the 21 points of ``make ota-study``
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Plain
+     - Chosen
+     - Requirement
+   * - G at typical
+     - 101.9 µS
+     - 101.9 µS
+     - about 100 µS
+   * - G·R change from typical, on the bench bias
+     - −2.31 % to +1.81 %
+     - −2.29 % to +1.83 %
+     - ±2 % with the real bias
+   * - least \|G/go\|
+     - 11
+     - 119
+     - 100
+   * - phase of G at 22 MHz, typical
+     - +0.42°
+     - +0.42°
+     - ripple at most 0.6 dB
+   * - change of that phase from typical
+     - −0.38° to +0.29°
+     - −0.38° to +0.29°
+     - within ±0.5°
+   * - supply current, typical and greatest
+     - 76.7 and 129.8 µA
+     - 78.3 and 134.2 µA
+     - 90 and 150 µA
+   * - input capacitance per port
+     - 44.3 to 51.8 fF
+     - 44.3 to 51.8 fF
+     - at most 100 fF
+   * - least saturation margin
+     - 53 mV
+     - 41 mV (MCA at ff, bcs, 125 °C, 1.08 V)
+     - at least 50 mV
+   * - dG/G for +20 % of the bias
+     - +3.6 % to +5.2 %
+     - +3.6 % to +5.2 %
+     -
+   * - common-mode step overshoot
+     - 0.2 to 0.3 %
+     - 7.5 to 11.3 %
+     - at most 25 %
+   * - node common mode after the step
+     - 0.612 to 0.620 V
+     - 0.607 to 0.614 V
+     - 0.600 V ± 20 mV
+   * - HD3 at typical
+     - −72.2 dBc
+     - −72.2 dBc
+     - at most −40 dBc
+
+The plain candidate fails G/go by a factor of nine, as the plan foresaw:
+degeneration divides G and the NMOS side's go alike, so G/go stays at the
+pair device's intrinsic gain. The chosen candidate meets every requirement at
+every point except one saturation margin. At ff, bcs, 125 °C, 1.08 V the
+cascode MCA sits 41 mV above VDS,sat. The loads and the cascodes share
+VDD − VCM = 0.48 V at 1.08 V. The loads' VSD rises with temperature, so the
+loads are tightest when cold (52 mV at ss, wcs, −40 °C, 1.08 V) and the
+cascodes when hot, and no value of the bias resistor gave both 50 mV. A
+resistor of rhigh, whose negative temperature coefficient slows the rise,
+lost more across its own ±25 % corners. G, its phase and the input
+capacitance are the same for both candidates to within 0.1 %, because the
+output current is the NMOS side's.
+
+Where these figures differ from the plan's probe of a similar candidate:
+the phase lead at 22 MHz is smaller (+0.05° to +0.72° against +0.90° to
++1.37°), the input capacitance larger (44 to 52 fF against 22 to 24 fF, from
+the longer 24/0.75 µm pair), the hot fast current higher (134.2 µA against
+124.8 µA, on the bench bias), the least margin lower (41 mV against 54 mV),
+and the common-mode overshoot lower (7.5 to 11.3 % against 13.5 to 21.6 %).
+G·R moves −2.29 % to +1.83 % on the bench bias against the plan's −1.22 % to
++0.57 % with its regulated bias, which the bias issue must measure again.
+
+In the scratch probes one device more or less in the cancelling chain moved
+go by about 1 µS, and the chosen chain leaves go within −0.85 and +0.76 µS over
+the grid. Its mismatch has not
+been simulated yet. The bias issue adds the 20-sample mismatch figure of
+G·R, and G/go under mismatch belongs beside it.
+
+Ripple with the measured figures
+--------------------------------
+
+``python -m eritile.nodal`` solves the gm-C ladder of ellip3 on the half
+circuit with every OTA's G turned by its phase, taken proportional to
+frequency from the value at 22 MHz, and every OTA's go on the node its output
+lands on. Ripple is read from 0.01 to the prototype's ripple-band edge
+(0.817 of f−3dB, found on the ideal model), moved with the f−3dB found. With
+the ideal OTA it gives 0.250 dB and an f−3dB 0.05 % below 1, which checks the
+model against the prototype.
+
+.. list-table:: Ladder ripple from the study's figures (``python -m eritile.nodal``)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - Ripple
+     - f−3dB shift
+     - Stopband
+   * - typical: +0.42°, go/G −0.06 %
+     - 0.29 dB
+     - −0.39 %
+     - 35.1 dB
+   * - greatest lead and go/G: +0.72°, +0.84 %
+     - 0.48 dB
+     - −1.39 %
+     -
+   * - greatest lead, least go/G: +0.72°, −0.73 %
+     - 0.40 dB
+     - −0.69 %
+     -
+   * - least lead, greatest go/G: +0.05°, +0.84 %
+     - 0.29 dB
+     - −0.18 %
+     -
+   * - least lead and go/G: +0.05°, −0.73 %
+     - 0.36 dB
+     - +0.49 %
+     -
+
+Every combination of the grid's extremes keeps ripple under 0.6 dB. The same
+model reproduces the plan's figures for the loss and the phase (f−3dB −0.77 %
+at G/go = 100, −1.03 % for a 1° lead), and two of its ripple figures come out
+a little higher (a rise of 0.175 dB at G/go = 100 against 0.17 dB, and
+1.96 dB at 11° of lag against 1.9 dB), which tests/test_nodal.py keeps as
+listed misses. Ripple reaches 0.6 dB at a lead of 3.05° or a lag of 3.30° at
+22 MHz with no loss.
+
+Sign-off rows
+-------------
+
+signoff/bias.toml lists the OTA with ``layout = ""`` until its tile is drawn,
+so the tool holds each row's schematic item to it (ROW/schematic) and keeps
+the row itself open on signoff/pending. Every row runs at the typical, slow
+and fast corners at −40 and 125 °C with 1.08 and 1.32 V, the typical supply
+row at typical alone. The figures are those of ``signoff run
+signoff/bias.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 22 22
+
+   * - Row
+     - Figure
+     - Limit
+     - Schematic, over 12 runs
+   * - ota_g_over_go
+     - go/G
+     - within ±1 %
+     - −0.73 % to +0.84 %
+   * - ota_phase22_change
+     - phase of G at 22 MHz less typical
+     - within ±0.5°
+     - −0.38° to +0.29°
+   * - ota_supply_typical
+     - supply current at typical
+     - at most 90 µA
+     - 78.3 µA
+   * - ota_supply
+     - supply current
+     - at most 150 µA
+     - 45.7 to 134.2 µA
+   * - ota_input_capacitance
+     - capacitance per input port
+     - at most 100 fF
+     - 44.3 to 51.8 fF
+   * - ota_cm_step
+     - overshoot of the node's common mode
+     - at most 25 %
+     - 7.5 to 11.3 %
+   * - ota_hd3 (stretch)
+     - HD3 at 200 mVpp, 1 MHz, typical
+     - at most −40 dBc
+     - −72.2 dBc
+
+G has no row of its own, because the bias sets G·R. The saturation margin is
+a study figure, tabled at every point of the study.
+
+Cross-checks
+------------
+
+tests/test_ota.py holds two figures of the benches against a second
+calculation at typical. G from the bench (101.88 µS) equals the hand figure
+gm/(1 + (gm + gmb + gds)·R/2), with the tails' output conductance in parallel
+with R/2, from the pair device's operating point (gm 574.0 µS, gmb 66.3 µS,
+gds 27.1 µS, tails 20.6 µS) and the strip's 16.21 kΩ, within 3 %. go from the
+bench equals go found by injecting a current into the outputs, with each
+output tied to VCM through 100 kΩ: 7.28 against 7.14 µS on the plain
+candidate (within 2 %, the difference coming from the 4.8 mV by which the
+free outputs sit above VCM) and −0.060 against −0.059 µS on the chosen one.
+
+Still open
+----------
+
+- The OTA tile's layout, its extraction and its characterisation table
+  (``eritile:characterisation:ota``). Until then the rows hold on the
+  schematic only, and the bias:spec:ota_* rows stay on signoff/pending.
+- The real bias. Every figure above is on the bench bias, and the bias issue
+  runs the grid again with cgm_bias, including the tails' saturation margins
+  at ss, 125 °C, and the supply rows.
+- The one saturation margin under 50 mV (cascode MCA, 41 mV at ff, bcs,
+  125 °C, 1.08 V).
+- G/go under mismatch of the cancelling pair and its tail.

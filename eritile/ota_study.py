@@ -200,7 +200,10 @@ PRINTED = re.compile(r"^\s*(@\S+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 def operating_values(output: str) -> dict[str, float]:
     values = {}
     for key, text in PRINTED.findall(output):
-        values[key.lower()] = float(text)
+        try:
+            values[key.lower()] = float(text)
+        except ValueError:
+            raise StudyError(f"{key} = {text!r} is not a number") from None
     return values
 
 
@@ -363,7 +366,7 @@ def document(results: Mapping[str, Sequence[Result]], distortions: Mapping[str, 
             "",
             f"HD3 at typical, 200 mVpp differential at 1 MHz: {signed(distortions[candidate.name], 1)} dBc.",
             f"Over the grid, G·R moves {signed(values['gr_low'], 2)} % to {signed(values['gr_high'], 2)} % from",
-            f"typical, |G/go| is at least {values['least_ratio']:.0f}, the phase at 22 MHz changes",
+            f"typical, \\|G/go\\| is at least {values['least_ratio']:.0f}, the phase at 22 MHz changes",
             f"{signed(values['change_low'], 2)}° to {signed(values['change_high'], 2)}° from typical, and the",
             f"node's common mode settles at {values['common_mode_low']:.3f} to {values['common_mode_high']:.3f} V.",
             "",
