@@ -458,14 +458,14 @@ nothing.
      - ``ellip3:spec:cm_step``
    * -
      - ota_cm_step row of signoff/bias.toml, three OTAs on one node with
-       0.25 pF a side, at every corner and combination (7.5 to 11.3 %
+       0.25 pF a side, at every corner and combination (6.9 to 10.4 %
        overshoot on the schematic)
      - release 2, on the schematic now
      - ``bias:spec:ota_cm_step`` (the OTA has no layout yet)
    * - 16
      - ota_supply_typical and ota_supply rows of signoff/bias.toml, and the
-       supply column of the OTA study tables (78.3 µA at typical and at most
-       134.2 µA on the bench bias)
+       supply column of the OTA study tables (78.7 µA at typical and at most
+       134.4 µA on the bench bias)
      - release 2, on the schematic now
      - ``bias:spec:ota_supply_typical``, ``bias:spec:ota_supply`` (the OTA
        has no layout yet)

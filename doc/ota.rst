@@ -50,13 +50,13 @@ OUT_P and G is positive from one input side to the output of the same side.
 With gm·R/2 at 4.65 the pair's large-signal range covers the 200 mVpp of the
 HD3 row with room to spare.
 
-Each output is loaded by a PMOS of 18/1 µm on the CMFB control CMC and a PMOS
-of 132/1 µm on CMF, a copy of CMC behind an rppd low-pass of about 83 kΩ, and
-both feed the output through a 128/0.5 µm cascode. At high frequency only the
+Each output is loaded by a PMOS of 36/1 µm on the CMFB control CMC and a PMOS
+of 264/1 µm on CMF, a copy of CMC behind an rppd low-pass of about 83 kΩ, and
+both feed the output through a 192/0.5 µm cascode. At high frequency only the
 direct part carries the common-mode loop gain, so the three CMFB loops that
 share a node stay stable together. The cascode gate VCP is one diode of the
 cascode's current density below an rppd drop of Ib·R (two tail units, 4.8 µA,
-through 50 kΩ). That drop sets the loads' VSD near 0.22 V at typical, and because Ib
+through 48 kΩ). That drop sets the loads' VSD near 0.21 V at typical, and because Ib
 follows 1/R of the bias it holds over the resistor corners.
 
 The NMOS side alone has a G/go equal to the pair device's intrinsic gain
@@ -72,7 +72,7 @@ units tracked the process but stayed flat in temperature and left \|G/go\| at
 about 55 to 88 at the ends of the temperature range.
 
 The sense pairs (4/1 µm, two tail units each) compare each output with VCM.
-The VCM-side devices work into the control diode (18/1 µm PMOS) on CMC, and
+The VCM-side devices work into the control diode (36/1 µm PMOS) on CMC, and
 the output-side devices into a dummy diode of the same size, so both sense
 devices of a pair see the same drain voltage.
 
@@ -97,11 +97,11 @@ devices of a pair see the same drain voltage.
      - 2 × 16
      - 2.03 µA each
    * - loads on CMC, MPA and MPB
-     - 18/1 PMOS
+     - 36/1 PMOS
      - 2
-     - 4.1 µA, and 28.6 µA in the filtered part
+     - 4.1 µA, and 28.7 µA in the filtered part
    * - loads on CMF, MFA and MFB
-     - 132/1 PMOS
+     - 264/1 PMOS
      - 2
      -
    * - low-pass, RF0 to RF7
@@ -109,11 +109,11 @@ devices of a pair see the same drain voltage.
      - 8 in series
      - none
    * - cascodes, MCA and MCB
-     - 128/0.5 PMOS
+     - 192/0.5 PMOS
      - 2
-     - 32.6 µA each
+     - 32.8 µA each
    * - cascode bias, RB0 to RB3, MCD and MCN0, MCN1
-     - rppd 0.5 × 24.25, 32/0.5 PMOS diode, two tail units
+     - rppd 0.5 × 23, 48/0.5 PMOS diode, two tail units
      - 4, 1, 2
      - 4.8 µA
    * - cross pair, MXA and MXB
@@ -133,7 +133,7 @@ devices of a pair see the same drain voltage.
      - 2 × 2
      - 4.2 µA a pair
    * - control and dummy diodes, MDC and MDD
-     - 18/1 PMOS
+     - 36/1 PMOS
      - 2
      - 4.2 µA each
 
@@ -314,7 +314,7 @@ ngspice-45. The summary below comes from that run.
      - ±2 % with the real bias
    * - least \|G/go\|
      - 11
-     - 119
+     - 123
      - 100
    * - phase of G at 22 MHz, typical
      - +0.42°
@@ -325,8 +325,8 @@ ngspice-45. The summary below comes from that run.
      - −0.38° to +0.29°
      - within ±0.5°
    * - supply current, typical and greatest
-     - 76.7 and 129.8 µA
-     - 78.3 and 134.2 µA
+     - 76.6 and 129.7 µA
+     - 78.7 and 134.4 µA
      - 90 and 150 µA
    * - input capacitance per port
      - 44.3 to 51.8 fF
@@ -334,19 +334,19 @@ ngspice-45. The summary below comes from that run.
      - at most 100 fF
    * - least saturation margin
      - 53 mV
-     - 41 mV (MCA at ff, bcs, 125 °C, 1.08 V)
+     - 53 mV
      - at least 50 mV
    * - dG/G for +20 % of the bias
      - +3.6 % to +5.2 %
      - +3.6 % to +5.2 %
      -
    * - common-mode step overshoot
-     - 0.2 to 0.3 %
-     - 7.5 to 11.3 %
+     - under 0.1 %
+     - 6.9 to 10.4 %
      - at most 25 %
    * - node common mode after the step
      - 0.612 to 0.620 V
-     - 0.607 to 0.614 V
+     - 0.608 to 0.615 V
      - 0.600 V ± 20 mV
    * - HD3 at typical
      - −72.2 dBc
@@ -356,27 +356,32 @@ ngspice-45. The summary below comes from that run.
 The plain candidate fails G/go by a factor of nine, as the plan foresaw:
 degeneration divides G and the NMOS side's go alike, so G/go stays at the
 pair device's intrinsic gain. The chosen candidate meets every requirement at
-every point except one saturation margin. At ff, bcs, 125 °C, 1.08 V the
-cascode MCA sits 41 mV above VDS,sat. The loads and the cascodes share
-VDD − VCM = 0.48 V at 1.08 V. The loads' VSD rises with temperature, so the
-loads are tightest when cold (52 mV at ss, wcs, −40 °C, 1.08 V) and the
-cascodes when hot, and no value of the bias resistor gave both 50 mV. A
-resistor of rhigh, whose negative temperature coefficient slows the rise,
-lost more across its own ±25 % corners. G, its phase and the input
-capacitance are the same for both candidates to within 0.1 %, because the
-output current is the NMOS side's.
+every point. Its tightest saturation margins are 53 mV in a tail unit
+(ss, bcs, 125 °C, 1.32 V) and in a load (ss, wcs, −40 °C, 1.08 V). The loads
+and the cascodes share VDD − VCM = 0.48 V at 1.08 V, and the loads' VSD rises
+with temperature, so the loads are tightest when cold and the cascodes when
+hot. A first sizing with 150 µm loads and 128/0.5 µm cascodes, whose study
+run was committed before this one, left a cascode only 41 mV above VDS,sat at
+ff, bcs, 125 °C, 1.08 V. The loads were doubled,
+which lowers their VDS,sat, and the bias resistor trimmed from 24.25 to 23 µm
+a segment, which moves about 10 mV from the loads to the cascodes. A
+resistor of rhigh, whose negative temperature coefficient slows the rise of
+the loads' VSD, was tried as well and lost more across its own ±25 % corners.
+G, its phase and the input capacitance are the same for both candidates to
+within 0.1 %, because the output current is the NMOS side's.
 
 Where these figures differ from the plan's probe of a similar candidate:
 the phase lead at 22 MHz is smaller (+0.05° to +0.72° against +0.90° to
 +1.37°), the input capacitance larger (44 to 52 fF against 22 to 24 fF, from
-the longer 24/0.75 µm pair), the hot fast current higher (134.2 µA against
-124.8 µA, on the bench bias), the least margin lower (41 mV against 54 mV),
-and the common-mode overshoot lower (7.5 to 11.3 % against 13.5 to 21.6 %).
+the longer 24/0.75 µm pair), the hot fast current higher (134.4 µA against
+124.8 µA, on the bench bias), the least margin about the same (53 mV
+against 54 mV), and the common-mode overshoot lower (6.9 to 10.4 % against
+13.5 to 21.6 %).
 G·R moves −2.29 % to +1.83 % on the bench bias against the plan's −1.22 % to
 +0.57 % with its regulated bias, which the bias issue must measure again.
 
 In the scratch probes one device more or less in the cancelling chain moved
-go by about 1 µS, and the chosen chain leaves go within −0.85 and +0.76 µS over
+go by about 1 µS, and the chosen chain leaves go/G within −0.74 % and +0.81 % over
 the grid. Its mismatch has not
 been simulated yet. The bias issue adds the 20-sample mismatch figure of
 G·R, and G/go under mismatch belongs beside it.
@@ -400,26 +405,26 @@ model against the prototype.
      - Ripple
      - f−3dB shift
      - Stopband
-   * - typical: +0.42°, go/G −0.06 %
+   * - typical: +0.42°, go/G −0.07 %
      - 0.29 dB
-     - −0.39 %
+     - −0.38 %
      - 35.1 dB
-   * - greatest lead and go/G: +0.72°, +0.84 %
+   * - greatest lead and go/G: +0.72°, +0.81 %
      - 0.48 dB
-     - −1.39 %
-     -
-   * - greatest lead, least go/G: +0.72°, −0.73 %
-     - 0.40 dB
-     - −0.69 %
-     -
-   * - least lead, greatest go/G: +0.05°, +0.84 %
-     - 0.29 dB
+     - −1.37 %
+     - 34.8 dB
+   * - greatest lead, least go/G: +0.72°, −0.74 %
+     - 0.30 dB
      - −0.18 %
-     -
-   * - least lead and go/G: +0.05°, −0.73 %
+     - 35.3 dB
+   * - least lead, greatest go/G: +0.05°, +0.81 %
+     - 0.40 dB
+     - −0.67 %
+     - 34.8 dB
+   * - least lead and go/G: +0.05°, −0.74 %
      - 0.36 dB
-     - +0.49 %
-     -
+     - +0.50 %
+     - 35.3 dB
 
 Every combination of the grid's extremes keeps ripple under 0.6 dB. The same
 model reproduces the plan's figures for the loss and the phase (f−3dB −0.77 %
@@ -450,7 +455,7 @@ signoff/bias.toml`` on the schematic.
    * - ota_g_over_go
      - go/G
      - within ±1 %
-     - −0.73 % to +0.84 %
+     - −0.74 % to +0.81 %
    * - ota_phase22_change
      - phase of G at 22 MHz less typical
      - within ±0.5°
@@ -458,11 +463,11 @@ signoff/bias.toml`` on the schematic.
    * - ota_supply_typical
      - supply current at typical
      - at most 90 µA
-     - 78.3 µA
+     - 78.7 µA
    * - ota_supply
      - supply current
      - at most 150 µA
-     - 45.7 to 134.2 µA
+     - 46.1 to 134.4 µA
    * - ota_input_capacitance
      - capacitance per input port
      - at most 100 fF
@@ -470,7 +475,7 @@ signoff/bias.toml`` on the schematic.
    * - ota_cm_step
      - overshoot of the node's common mode
      - at most 25 %
-     - 7.5 to 11.3 %
+     - 6.9 to 10.4 %
    * - ota_hd3 (stretch)
      - HD3 at 200 mVpp, 1 MHz, typical
      - at most −40 dBc
@@ -487,10 +492,10 @@ calculation at typical. G from the bench (101.88 µS) equals the hand figure
 gm/(1 + (gm + gmb + gds)·R/2), with the tails' output conductance in parallel
 with R/2, from the pair device's operating point (gm 574.0 µS, gmb 66.3 µS,
 gds 27.1 µS, tails 20.6 µS) and the strip's 16.21 kΩ, within 3 %. go from the
-bench equals go found by injecting a current into the outputs, with each
-output tied to VCM through 100 kΩ: 7.28 against 7.14 µS on the plain
-candidate (within 2 %, the difference coming from the 4.8 mV by which the
-free outputs sit above VCM) and −0.060 against −0.059 µS on the chosen one.
+bench equals go found by injecting a current into the outputs, each held at
+VCM for the operating point by a 1 H inductor that adds only a susceptance at
+1 MHz: 6.947 µS on the plain candidate and −0.075 µS on the chosen one, equal
+to the bench's figures within 1 % and 0.01 µS.
 
 Still open
 ----------
@@ -501,6 +506,4 @@ Still open
 - The real bias. Every figure above is on the bench bias, and the bias issue
   runs the grid again with cgm_bias, including the tails' saturation margins
   at ss, 125 °C, and the supply rows.
-- The one saturation margin under 50 mV (cascode MCA, 41 mV at ff, bcs,
-  125 °C, 1.08 V).
 - G/go under mismatch of the cancelling pair and its tail.

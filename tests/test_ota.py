@@ -36,7 +36,7 @@ UNIT = (("w", f"{UNIT_WIDTH:g}u"), ("l", f"{UNIT_LENGTH:g}u"), ("ng", str(UNIT_F
 CHOSEN_UNITS = {"SP": 16, "SN": 16, "SSA": 2, "SSB": 2, "VCP": 2}
 PLAIN_UNITS = {"SP": 16, "SN": 16, "SSA": 2, "SSB": 2}
 
-LOAD_OHM = 100e3
+HOLD_HENRY = 1.0
 INJECTED = 1e-6
 STRIP_VOLTS = 0.1
 
@@ -284,8 +284,8 @@ def injection_deck(netlist: Path) -> str:
             "Vsupply vdd 0 {vdd}",
             "Vcm vcm 0 {vcm}",
             "Xdut vcm vcm out_p out_n 0 vdd vbn vcm ota",
-            f"Rload_p out_p vcm {LOAD_OHM:g}",
-            f"Rload_n out_n vcm {LOAD_OHM:g}",
+            f"Lhold_p out_p vcm {HOLD_HENRY:g}",
+            f"Lhold_n out_n vcm {HOLD_HENRY:g}",
             f"Iout_p 0 out_p dc 0 ac {INJECTED:g}",
             f"Iout_n 0 out_n dc 0 ac {INJECTED:g} 180",
             ".control",
@@ -299,7 +299,7 @@ def injection_deck(netlist: Path) -> str:
     ) + "\n"
 
 
-@pytest.mark.parametrize("name, relative, absolute", [("plain", 0.02, None), ("chosen", None, 0.05)],
+@pytest.mark.parametrize("name, relative, absolute", [("plain", 0.01, None), ("chosen", None, 0.01)],
                          ids=["plain", "chosen"])
 def test_output_conductance_by_injection(bench: dict[str, dict[str, float]], tmp_path: Path, name: str,
                                          relative: float | None, absolute: float | None) -> None:
@@ -309,10 +309,9 @@ def test_output_conductance_by_injection(bench: dict[str, dict[str, float]], tmp
     positive, negative = bench_post.phasors(row, bench_post.GO_FREQUENCY, 2, "the injection row")
     assert negative == pytest.approx(-positive, rel=1e-6)
 
-    # The outputs are free here, so the CMFB sets their level. The plain
-    # candidate's settles about 5 mV above VCM, where its go is some 2 % below
-    # the bench's figure at held outputs, so that case has little to spare.
-    injected = (INJECTED / positive).real - 1 / LOAD_OHM
+    # an inductor holds each output at VCM for the operating point, as the
+    # bench's sources do, and adds only a susceptance at 1 MHz
+    injected = (INJECTED / positive).real
     level = printed_value(output, "v(out_p)")
     print(f"{name}: go by injection {injected * 1e6:.4f} uS with the outputs at {level:.4f} V, "
           f"from the bench {bench[name]['go_us']:.4f} uS")
