@@ -481,6 +481,11 @@ nothing.
      - release 2, on the schematic now
      - ``bias:spec:ota_phase22_change`` (the OTA has no layout yet)
    * -
+     - ladder ripple from the study's phase and go extremes on the nodal
+       model (``python -m eritile.nodal``, OTA page), at most 0.48 dB
+     - now
+     - none
+   * -
      - f3db and f3db_mismatch rows, with the design centred on the typical
        G(f)
      - release 3
