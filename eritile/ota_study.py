@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures
-import dataclasses
 import math
 import os
 import re
@@ -13,7 +12,6 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
-import numpy as np
 
 from eritile import bench_post, devices
 from eritile.netlist import spice_deck
@@ -106,19 +104,22 @@ def bench_text(name: str) -> str:
     return INCLUDE.sub(lambda match: (ROOT / match[1]).read_text().rstrip("\n"), text)
 
 
-def study_deck(bench: str, point: Point, netlist: Path, parameters: Mapping[str, float] = {}) -> str:
-    """The bench with the corner's models, temperature and supply in front and overrides before .end."""
+def corner_lines(point: Point) -> list[str]:
+    """The point's MOS, resistor and MIM libraries, temperature and supply, as the sign-off tool writes them."""
     models = ngspice_models()
-    title, body = bench_text(bench).split("\n", 1)
-    lines = [
-        title,
+    return [
         f".lib {models / 'cornerMOSlv.lib'} mos_{point.process}",
         f".lib {models / 'cornerRES.lib'} res_{point.passive}",
         f".lib {models / 'cornerCAP.lib'} cap_{point.passive}",
         f".temp {point.temperature:g}",
         f".param vdd={point.supply:g}",
-        f".include {netlist}",
     ]
+
+
+def study_deck(bench: str, point: Point, netlist: Path, parameters: Mapping[str, float] = {}) -> str:
+    """The bench with the corner's models, temperature and supply in front and overrides before .end."""
+    title, body = bench_text(bench).split("\n", 1)
+    lines = [title, *corner_lines(point), f".include {netlist}"]
     body = body.rstrip()
     if not body.lower().endswith(".end"):
         raise StudyError(f"{bench} does not end with .end")
@@ -279,7 +280,7 @@ def signed(value: float, digits: int) -> str:
     return text.replace("-", "−")
 
 
-def point_table(candidate: Candidate, results: Sequence[Result]) -> list[str]:
+def point_table(results: Sequence[Result]) -> list[str]:
     typical = results[0].figures["phase22_deg"]
     rows = [
         ".. list-table::",
@@ -361,7 +362,7 @@ def document(results: Mapping[str, Sequence[Result]], distortions: Mapping[str, 
         values = summary(results[candidate.name])
         title = f"{candidate.name.capitalize()}: {candidate.title}"
         lines += [title, "-" * len(title), ""]
-        lines += point_table(candidate, results[candidate.name])
+        lines += point_table(results[candidate.name])
         lines += [
             "",
             f"HD3 at typical, 200 mVpp differential at 1 MHz: {signed(distortions[candidate.name], 1)} dBc.",

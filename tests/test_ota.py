@@ -10,8 +10,8 @@ from eritile import bench_post, ota_study
 from eritile.build import build
 from eritile.cli import main
 from eritile.netlist import Instance, spice_deck, subcircuit
-from eritile.ota_study import TYPICAL, Point, bench_text, ngspice_runner, operating_values, study_deck
-from eritile.pdk import kit_root, ngspice_models
+from eritile.ota_study import TYPICAL, bench_text, corner_lines, ngspice_runner, operating_values, study_deck
+from eritile.pdk import kit_root
 from eritile.spice import printed_value, run_ngspice
 from eritile.tile import Device, Edge, Tile, TileError
 from eritile.tiles.ota import CHOSEN, NMOS, PLAIN, PMOS, RPPD, TAIL_UNIT, Mos, OtaSizes, ota
@@ -176,17 +176,6 @@ def test_build_command(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> No
 
 
 # simulations at typical
-
-def corner_lines(point: Point) -> list[str]:
-    models = ngspice_models()
-    return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{point.process}",
-        f".lib {models / 'cornerRES.lib'} res_{point.passive}",
-        f".lib {models / 'cornerCAP.lib'} cap_{point.passive}",
-        f".temp {point.temperature:g}",
-        f".param vdd={point.supply:g}",
-    ]
-
 
 def write_netlist(sizes: OtaSizes, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
