@@ -1,9 +1,10 @@
-"""Figures that the sign-off tool takes from the OTA benches' data files, printed as name = number."""
+"""Figures that the sign-off tool takes from the OTA and bias benches' data files, printed as name = number."""
 
 from __future__ import annotations
 
 import argparse
 import cmath
+import itertools
 import math
 import os
 import re
@@ -22,6 +23,7 @@ Array = npt.NDArray[np.float64]
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "benches" / "ota_typical.toml"
+BIAS_TYPICAL = ROOT / "benches" / "bias_typical.toml"
 RUN_LOG = "run.log"
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
@@ -51,6 +53,22 @@ GRID_TOLERANCE = 1e-3
 FUNDAMENTAL = 1e6
 HD_WINDOW = (2e-6, 7e-6)
 WINDOW_SAMPLES = 5000
+
+# bias_track
+TRACK_FILE = "bias_track.txt"
+TRACK_TEMPERATURES = (-40.0, 27.0, 125.0)
+TRACK_SUPPLIES = (1.08, 1.2, 1.32)
+TRACK_POINTS = tuple(itertools.product(TRACK_TEMPERATURES, TRACK_SUPPLIES))
+TRACK_REFERENCE = (27.0, 1.2)
+SWEEP_TOLERANCE = 1e-6
+
+# bias_startup
+STARTUP_FILE = "bias_startup.txt"
+SETTLE_DELAY = 20e-6
+SETTLE_BAND = 0.05
+SWING_WINDOW = 5e-6
+END_TOLERANCE = 1e-6
+SMALLEST_OPERATING_UA = 0.1
 
 
 class PostError(RuntimeError):
@@ -115,21 +133,25 @@ def logged_value(log: str, name: str) -> float:
         raise PostError(f"{RUN_LOG}: {error}") from None
 
 
-def typical_phase(path: Path = TYPICAL) -> float:
-    """phase22_deg of the typical corner, from the table that another module writes."""
+def typical_value(path: Path, table: str, key: str) -> float:
+    """One figure of the typical corner, from a table that another module writes."""
     try:
         record = tomllib.loads(contents(path))
     except tomllib.TOMLDecodeError as error:
         raise PostError(f"{path} can't be read: {error}") from None
-    table = record.get("ota_ac")
-    if not isinstance(table, dict):
-        raise PostError(f"{path} has no table [ota_ac]")
-    if "phase22_deg" not in table:
-        raise PostError(f"{path}: [ota_ac] has no phase22_deg")
-    value = table["phase22_deg"]
+    entries = record.get(table)
+    if not isinstance(entries, dict):
+        raise PostError(f"{path} has no table [{table}]")
+    if key not in entries:
+        raise PostError(f"{path}: [{table}] has no {key}")
+    value = entries[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PostError(f"{path}: [ota_ac] phase22_deg = {value!r} is not a finite number")
+        raise PostError(f"{path}: [{table}] {key} = {value!r} is not a finite number")
     return float(value)
+
+
+def typical_phase(path: Path = TYPICAL) -> float:
+    return typical_value(path, "ota_ac", "phase22_deg")
 
 
 # ota_ac
@@ -295,19 +317,160 @@ def post_hd3(folder: Path) -> Figures:
     return hd_figures(rows[:, 0], rows[:, 1])
 
 
+# bias_track
+
+def sweep_index(temperature: float, supply: float) -> int | None:
+    for index, (nominal_temperature, nominal_supply) in enumerate(TRACK_POINTS):
+        if (math.isclose(temperature, nominal_temperature, rel_tol=SWEEP_TOLERANCE)
+                and math.isclose(supply, nominal_supply, rel_tol=SWEEP_TOLERANCE)):
+            return index
+    return None
+
+
+def track_figures(rows: Array, design_g_r: float) -> Figures:
+    """Drift of G R over the sweep and the bias voltages' extremes, from one row per sweep point."""
+    if len(rows) == 0 or rows.shape[1] != 7:
+        raise PostError("the tracking sweep needs rows of seven columns")
+    if not design_g_r > 0:
+        raise PostError(f"the design G R of {design_g_r:.4g} is not positive")
+
+    # rows may come in any order; they are placed in sweep order
+    placed: dict[int, int] = {}
+    for line, row in enumerate(rows, start=1):
+        temperature, supply, gain, resistance = (float(value) for value in row[:4])
+        where = f"line {line} ({temperature:g} C, {supply:g} V)"
+        index = sweep_index(temperature, supply)
+        if index is None:
+            raise PostError(f"{where} is not a point of the sweep")
+        if index in placed:
+            raise PostError(f"{where} repeats line {placed[index]}")
+        if not gain > 0:
+            raise PostError(f"{where}: G = {gain:.4g} S, so the bias gives no transconductance")
+        if not resistance > 0:
+            raise PostError(f"{where}: R = {resistance:.4g} ohm is not a resistance")
+        placed[index] = line
+    missing = [f"{temperature:g} C, {supply:g} V" for index, (temperature, supply) in enumerate(TRACK_POINTS)
+               if index not in placed]
+    if missing:
+        raise PostError(f"the tracking sweep has no line for {'; '.join(missing)}")
+
+    ordered = rows[[placed[index] - 1 for index in range(len(TRACK_POINTS))]]
+    products = ordered[:, 2] * ordered[:, 3]
+    reference = TRACK_POINTS.index(TRACK_REFERENCE)
+    ratios = products / design_g_r
+    worst = int(np.argmax(np.abs(ratios - 1)))
+    return finished({
+        "g_r_drift_pct": 100 * float(np.max(np.abs(products / products[reference] - 1))),
+        "gr_product": float(ratios[worst]),
+        "g_us": float(ordered[reference, 2]) * 1e6,
+        "g_r": float(products[reference]),
+        "tail_vds_min_v": float(np.min(ordered[:, 4])),
+        "vbn_headroom_min_v": float(np.min(ordered[:, 5])),
+        "vcm_min_v": float(np.min(ordered[:, 6])),
+        "vcm_max_v": float(np.max(ordered[:, 6])),
+    })
+
+
+def post_track(folder: Path, typical: Path = BIAS_TYPICAL) -> Figures:
+    design = typical_value(typical, "track", "g_r")
+    return track_figures(read_rows(folder / TRACK_FILE, 7), design)
+
+
+# bias_startup
+
+def settle_time(time: Array, current: Array, ramp: float, end: float, final: float) -> float:
+    """Time after the ramp at which the current last lies outside the band around its final value."""
+    inside = (time > ramp) & (time < end)
+    times = np.concatenate(([ramp], time[inside], [end]))
+    values = np.concatenate(([np.interp(ramp, time, current)], current[inside], [final]))
+    band = SETTLE_BAND * abs(final)
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if len(outside) == 0:
+        return 0.0
+
+    # the final point lies inside the band, so the last point outside always has a successor
+    last = int(outside[-1])
+    edge = final + math.copysign(band, float(values[last] - final))
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + fraction * (times[last + 1] - times[last])) - ramp
+
+
+def startup_figures(rows: Array, operating_ua: float, ramp: float) -> Figures:
+    """Supply current and bias voltages 20 us after the supply ramp, against the preset operating point."""
+    if len(rows) < 2 or rows.shape[1] != 10:
+        raise PostError("the startup waveforms need two rows or more of ten columns")
+    if not operating_ua > SMALLEST_OPERATING_UA:
+        raise PostError(
+            f"idd_op_ua = {operating_ua:.4g} uA, not above {SMALLEST_OPERATING_UA:g} uA,"
+            " so the preset operating point is not biased"
+        )
+    if not ramp > 0:
+        raise PostError(f"ramp_s = {ramp:.4g} is not a ramp length")
+
+    time = rows[:, 0]
+    disagreeing = np.flatnonzero(np.any(rows[:, 2::2] != time[:, np.newaxis], axis=1))
+    if len(disagreeing):
+        raise PostError(f"line {disagreeing[0] + 1}: the time columns disagree")
+    falling = np.flatnonzero(np.diff(time) <= 0)
+    if len(falling):
+        raise PostError(f"line {falling[0] + 2}: the time column does not rise")
+    current, supply, bias, reference, node = (rows[:, column] for column in (1, 3, 5, 7, 9))
+
+    # the deck stops at ramp_s + 20 us, which its printed time column can round a little short of
+    end = ramp + SETTLE_DELAY
+    if time[0] > ramp:
+        raise PostError(f"the transient starts at {time[0] * 1e6:g} us, after the ramp ends")
+    if time[-1] < end * (1 - END_TOLERANCE):
+        raise PostError(f"the transient stops at {time[-1] * 1e6:g} us, short of {end * 1e6:g} us")
+    end = min(end, float(time[-1]))
+
+    def at_end(values: Array) -> float:
+        return float(np.interp(end, time, values))
+
+    final = at_end(current)
+    start = end - SWING_WINDOW
+    inside = (time > start) & (time < end)
+    window = np.concatenate(([np.interp(start, time, node)], node[inside], [at_end(node)]))
+    return finished({
+        "idd_ratio": final / (operating_ua * 1e-6),
+        "idd_end_ua": final * 1e6,
+        "settle_us": settle_time(time, current, ramp, end, final) * 1e6,
+        "vbn_headroom_v": at_end(supply) - at_end(bias),
+        "vcm_v": at_end(reference),
+        "cm_offset_mv": (at_end(node) - at_end(reference)) * 1e3,
+        "cm_swing_mv": float(np.max(window) - np.min(window)) * 1e3,
+    })
+
+
+def post_startup(folder: Path) -> Figures:
+    rows = read_rows(folder / STARTUP_FILE, 10)
+    log = contents(folder / RUN_LOG)
+    return startup_figures(rows, logged_value(log, "idd_op_ua"), logged_value(log, "ramp_s"))
+
+
 # command line
 
 BENCHES: Mapping[str, Callable[[Path], Figures]] = {
     "ota_ac": post_ac,
     "ota_cm_step": post_cm_step,
     "ota_hd3": post_hd3,
+    "bias_track": post_track,
+    "bias_startup": post_startup,
+}
+COMPARED: Mapping[str, Callable[[Path, Path], Figures]] = {
+    "ota_ac": post_ac,
+    "bias_track": post_track,
 }
 
 
 def main(arguments: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m eritile.bench_post")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--typical", type=Path,
+                        help=f"typical figures in place of the committed file ({', '.join(sorted(COMPARED))})")
     options = parser.parse_args(arguments)
+    if options.typical is not None and options.bench not in COMPARED:
+        parser.error(f"{options.bench} compares with no typical figures")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     label = f"{options.bench} at {corner}" if corner else options.bench
 
@@ -316,7 +479,10 @@ def main(arguments: Sequence[str] | None = None) -> int:
         print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = BENCHES[options.bench](Path(folder))
+        if options.typical is None:
+            figures = BENCHES[options.bench](Path(folder))
+        else:
+            figures = COMPARED[options.bench](Path(folder), options.typical)
     except PostError as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
