@@ -1,16 +1,13 @@
 * OTA small-signal bench: G and its phase at 1, 10 and 22 MHz, go, input admittance and supply current
 .include $ROOT/benches/ota_bias.inc
-XMbias_diode0 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XMbias_diode1 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XMbias_diode2 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XMbias_diode3 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
 Vsupply vdd 0 {vdd}
-Vcm vcm 0 {vcm}
+Vcm vcm vcm_cell 0
 * differential drive of 1 V, 0.5 V on each input side; the outputs held at VCM
-Vin_p in_p 0 dc {vcm} ac 0.5
-Vin_n in_n 0 dc {vcm} ac 0.5 180
-Vout_p out_p 0 dc {vcm} ac 0
-Vout_n out_n 0 dc {vcm} ac 0
+Ecm cm_in 0 vcm 0 1
+Vin_p in_p cm_in dc 0 ac 0.5
+Vin_n in_n cm_in dc 0 ac 0.5 180
+Vout_p out_p cm_in dc 0 ac 0
+Vout_n out_n cm_in dc 0 ac 0
 Xdut in_p in_n out_p out_n 0 vdd vbn vcm ota
 * an rppd unit of the bias core's geometry, for G R
 XRreference r_top 0 0 rppd w=1u l=10u b=0 ps=0.18u

@@ -3,16 +3,13 @@
 * output current is written on a uniform 1 ns grid from 0 to 7 us; the post
 * script takes the last five whole periods, after 2 us of settling.
 .include $ROOT/benches/ota_bias.inc
-XMbias_diode0 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XMbias_diode1 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XMbias_diode2 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XMbias_diode3 vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
 Vsupply vdd 0 {vdd}
-Vcm vcm 0 {vcm}
-Vin_p in_p 0 sin({vcm} 0.05 1e6 0 0 0)
-Vin_n in_n 0 sin({vcm} 0.05 1e6 0 0 180)
-Vout_p out_p 0 {vcm}
-Vout_n out_n 0 {vcm}
+Vcm vcm vcm_cell 0
+Ecm cm_in 0 vcm 0 1
+Vin_p in_p cm_in sin(0 0.05 1e6 0 0 0)
+Vin_n in_n cm_in sin(0 0.05 1e6 0 0 180)
+Vout_p out_p cm_in 0
+Vout_n out_n cm_in 0
 Xdut in_p in_n out_p out_n 0 vdd vbn vcm ota
 .control
 tran 1n 7u 0 1n

@@ -14,7 +14,9 @@ from eritile.ota_study import TYPICAL, bench_text, corner_lines, ngspice_runner,
 from eritile.pdk import kit_root
 from eritile.spice import printed_value, run_ngspice
 from eritile.tile import Device, Edge, Tile, TileError
-from eritile.tiles.ota import CHOSEN, NMOS, PLAIN, PMOS, RPPD, TAIL_UNIT, Mos, OtaSizes, ota
+from eritile.tiles.cgm_bias import CHOSEN as BIAS
+from eritile.tiles.ota import CHOSEN, PLAIN, OtaSizes, ota
+from eritile.tiles.schematic import NMOS, PMOS, RPPD, TAIL_UNIT, Mos
 from eritile.tiles.wiring import ota_standin
 
 PORT_ORDER = ("IN_P", "IN_N", "OUT_P", "OUT_N", "VSS", "VDD", "VBN", "VCM")
@@ -39,6 +41,7 @@ PLAIN_UNITS = {"SP": 16, "SN": 16, "SSA": 2, "SSB": 2}
 HOLD_HENRY = 1.0
 INJECTED = 1e-6
 STRIP_VOLTS = 0.1
+REFERENCE_CURRENT = "@n.xbias.xmn1.nsg13_lv_nmos[ids]"
 
 
 def mos_key(device: Device, quantity: str) -> str:
@@ -177,11 +180,9 @@ def test_build_command(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> No
 
 # simulations at typical
 
-def write_netlist(sizes: OtaSizes, folder: Path) -> Path:
+def write_netlist(sizes: OtaSizes, folder: Path) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "ota.spice"
-    netlist.write_text(spice_deck(ota(sizes)))
-    return netlist
+    return ota_study.write_cells(folder, ota(sizes))
 
 
 @pytest.fixture(scope="module")
@@ -204,13 +205,13 @@ def operating_point(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float
     deck = study_deck("ota_ac.sp", TYPICAL, write_netlist(CHOSEN, folder))
     circuit = deck[: deck.lower().index(".control")]
     probed = [named(tile, "MA")] + tails(tile, "SP") + tails(tile, "SN")
-    probes = ["print i(vbias_sense)"] + [
+    probes = [f"print {REFERENCE_CURRENT}"] + [
         f"print {mos_key(item, quantity)}" for item in probed for quantity in ("gm", "gmb", "gds", "ids")
     ]
     output = run_ngspice(circuit + ".control\nop\n" + "\n".join(probes) + "\n.endc\n.end\n", folder / "op",
                          kit_root()).output
     values = operating_values(output)
-    values["i(vbias_sense)"] = printed_value(output, "i(vbias_sense)")
+    values[REFERENCE_CURRENT] = printed_value(output, REFERENCE_CURRENT)
     return values
 
 
@@ -261,20 +262,19 @@ def test_transconductance_by_hand(bench: dict[str, dict[str, float]], operating_
     assert whole_strip * 1e6 != pytest.approx(bench["chosen"]["g_us"], rel=0.03)
 
 
-def injection_deck(netlist: Path) -> str:
-    diodes = [line for line in bench_text("ota_ac.sp").splitlines() if line.startswith("XMbias_diode")]
-    assert diodes
+def injection_deck(netlists: list[Path]) -> str:
     return "\n".join(
         ["* go of the OTA from a current driven into each output"]
         + corner_lines(TYPICAL)
-        + [f".include {netlist}", f".include {ota_study.BENCHES / 'ota_bias.inc'}"]
-        + diodes
+        + [f".include {netlist}" for netlist in netlists]
+        + [f".include {ota_study.BENCHES / 'ota_bias.inc'}"]
         + [
             "Vsupply vdd 0 {vdd}",
-            "Vcm vcm 0 {vcm}",
+            "Vcm vcm vcm_cell 0",
+            "Ehold hold 0 vcm 0 1",
             "Xdut vcm vcm out_p out_n 0 vdd vbn vcm ota",
-            f"Lhold_p out_p vcm {HOLD_HENRY:g}",
-            f"Lhold_n out_n vcm {HOLD_HENRY:g}",
+            f"Lhold_p out_p hold {HOLD_HENRY:g}",
+            f"Lhold_n out_n hold {HOLD_HENRY:g}",
             f"Iout_p 0 out_p dc 0 ac {INJECTED:g}",
             f"Iout_n 0 out_n dc 0 ac {INJECTED:g} 180",
             ".control",
@@ -307,13 +307,15 @@ def test_output_conductance_by_injection(bench: dict[str, dict[str, float]], tmp
     assert injected * 1e6 == pytest.approx(bench[name]["go_us"], rel=relative, abs=absolute)
 
 
-def test_bench_bias_currents(operating_point: dict[str, float]) -> None:
+def test_tails_copy_the_bias_core(operating_point: dict[str, float]) -> None:
     tile = ota(CHOSEN)
-    reference = operating_point["i(vbias_sense)"]
+    reference = operating_point[REFERENCE_CURRENT]
     sides = [sum(operating_point[mos_key(item, "ids")] for item in tails(tile, source)) for source in ("SP", "SN")]
     print(f"reference {reference * 1e6:.2f} uA, tails {sides[0] * 1e6:.2f} and {sides[1] * 1e6:.2f} uA")
 
-    assert reference == pytest.approx(34e-6, rel=0.03)
+    # three output units of eight into a diode of four tail units, copied by sixteen
+    ratio = BIAS.output_units / BIAS.mirror_units * CHOSEN.tail_units / BIAS.diode_units
+    assert ratio == 1.5
     for current in sides:
-        assert current == pytest.approx(33e-6, rel=0.03)
+        assert current == pytest.approx(ratio * reference, rel=0.03)
     assert operating_point[mos_key(named(tile, "MA"), "ids")] == pytest.approx(sides[0], rel=1e-3)

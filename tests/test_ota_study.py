@@ -69,7 +69,7 @@ def test_garbled_operating_point_fails() -> None:
 
 def test_deck_carries_the_point(tmp_path: Path) -> None:
     point = ota_study.Point("ff", "bcs", 125.0, 1.08)
-    deck = study_deck("ota_ac.sp", point, tmp_path / "ota.spice", {"bias_ratio": 0.29})
+    deck = study_deck("ota_ac.sp", point, [tmp_path / "ota.spice", tmp_path / "cgm_bias.spice"], {"bias_ratio": 0.29})
     lines = deck.splitlines()
     assert lines[0].startswith("* OTA small-signal bench")
     assert any(line.endswith("cornerMOSlv.lib mos_ff") for line in lines)
@@ -83,7 +83,7 @@ def test_deck_without_end_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch)
     (tmp_path / "cut.sp").write_text("* a cut deck\nV1 a 0 1\n")
     monkeypatch.setattr(ota_study, "BENCHES", tmp_path)
     with pytest.raises(StudyError, match="does not end with .end"):
-        study_deck("cut.sp", ota_study.TYPICAL, tmp_path / "ota.spice")
+        study_deck("cut.sp", ota_study.TYPICAL, [tmp_path / "ota.spice"])
 
 
 def test_grid_holds_every_crossing() -> None:

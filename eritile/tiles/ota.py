@@ -11,32 +11,9 @@ from __future__ import annotations
 import dataclasses
 from dataclasses import dataclass
 
-from eritile.tile import Device, Tile, TileError
+from eritile.tile import Tile
+from eritile.tiles.schematic import Devices, Mos, NMOS, PMOS, Strip
 from eritile.tiles.wiring import ota_standin
-from eritile.units import um
-
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
-RPPD = "rppd"
-
-# the tail unit: every current of the OTA is a whole number of these at VBN
-TAIL_UNIT = (4.0, 2.0, 2)
-
-
-@dataclass(frozen=True)
-class Mos:
-    width: float
-    length: float
-    fingers: int
-
-
-@dataclass(frozen=True)
-class Strip:
-    """An rppd resistor of equal segments in series, as rppd_strip draws it."""
-
-    width: float
-    length: float
-    segments: int
 
 
 @dataclass(frozen=True)
@@ -68,43 +45,6 @@ CHOSEN = OtaSizes()
 PLAIN = dataclasses.replace(CHOSEN, cascode=None, cross=None)
 
 
-def _micrometres(value: float) -> str:
-    return f"{value:g}u"
-
-
-class _Devices:
-    def __init__(self) -> None:
-        self.devices: list[Device] = []
-        self.nets: dict[str, None] = {}
-
-    def mos(self, name: str, model: str, drain: str, gate: str, source: str, bulk: str, size: Mos) -> None:
-        if size.fingers < 1:
-            raise TileError(f"{name}: {size.fingers} fingers")
-        finger = size.width / size.fingers
-        if finger < 0.3 - 1e-9 or abs(round(finger * 100) - finger * 100) > 1e-6:
-            raise TileError(f"{name}: {size.width:g} um in {size.fingers} fingers is no finger on the 10 nm grid")
-        parameters = (("w", _micrometres(size.width)), ("l", _micrometres(size.length)), ("ng", str(size.fingers)))
-        self._add(Device(name, model, (drain, gate, source, bulk), parameters, model.split("_")[-1], parameters,
-                         um(0.0), um(0.0)))
-
-    def units(self, prefix: str, drain: str, count: int) -> None:
-        width, length, fingers = TAIL_UNIT
-        for index in range(count):
-            self.mos(f"{prefix}{index}", NMOS, drain, "VBN", "VSS", "VSS", Mos(width, length, fingers))
-
-    def strip(self, prefix: str, first: str, last: str, strip: Strip) -> None:
-        parameters = (("w", _micrometres(strip.width)), ("l", _micrometres(strip.length)), ("b", "0"), ("ps", "0.18u"))
-        nets = [first] + [f"{prefix}_{index}" for index in range(1, strip.segments)] + [last]
-        for index in range(strip.segments):
-            self._add(Device(f"{prefix}{index}", RPPD, (nets[index], nets[index + 1], "VSS"), parameters, RPPD,
-                             parameters, um(0.0), um(0.0)))
-
-    def _add(self, device: Device) -> None:
-        self.devices.append(device)
-        for node in device.nodes:
-            self.nets.setdefault(node, None)
-
-
 def ota(sizes: OtaSizes = CHOSEN, name: str = "ota") -> Tile:
     """The OTA's ports on the plan's edges and its devices, unplaced.
 
@@ -117,7 +57,7 @@ def ota(sizes: OtaSizes = CHOSEN, name: str = "ota") -> Tile:
     control diode and the output side into a dummy diode of the same size,
     so both sense devices see the same drain voltage.
     """
-    devices = _Devices()
+    devices = Devices()
     for side, gate, drain, source in (("A", "IN_P", "OUT_N", "SP"), ("B", "IN_N", "OUT_P", "SN")):
         devices.mos(f"M{side}", NMOS, drain, gate, source, "VSS", sizes.pair)
         devices.units(f"MT{side}", source, sizes.tail_units)
