@@ -305,8 +305,9 @@ its budget below on every run, cap_null is signed off inside the cap_array
 cells that contain it, ``make`` prints the build report of the unit-count
 rule, pytest compares the array table's site entry with an estimate from the
 tile's geometry, and the Devices page holds the device study. The OTA study
-tables are made by ``make ota-study`` outside CI, and the OTA's rows in
-signoff/bias.toml run on its schematic in every CI run. Every other test or
+and bias study tables are made by ``make ota-study`` and ``make bias-study``
+outside CI, and the rows of the OTA and of cgm_bias in signoff/bias.toml run
+on their schematics in every CI run. Every other test or
 run belongs to a later part. Until it exists, its open row stays on the
 pending list (signoff/pending), which CI prints, and no release is cut while
 its configuration holds a row. Stretch rows are measured and printed and gate
@@ -343,9 +344,11 @@ nothing.
      - release 3
      - ``ellip3:faults:shunt_units_halved_f3db``
    * - 3
-     - gm_tracking row of signoff/bias.toml at every corner
-     - release 2
-     - ``bias:spec:gm_tracking``
+     - gm_tracking and gr_product rows of signoff/bias.toml at every corner
+       (0.50 % to 1.21 % and 0.9845 to 1.0030 on the schematic)
+     - release 2, on the schematic now
+     - ``bias:spec:gm_tracking``, ``bias:spec:gr_product`` (cgm_bias has no
+       layout yet)
    * -
      - f3db_spread, 40 fixed-seed mismatch samples. It is a stretch row, so
        the offset error of the finding is measured and gates nothing.
@@ -370,19 +373,24 @@ nothing.
      - release 3
      - none (stretch)
    * - 6
-     - startup and track benches printing VDD − VBN and every tail's VDS at
-       every crossing
-     - release 2
-     - ``bias:spec:startup``, ``bias:spec:gm_tracking``
+     - startup and track benches printing VDD − VBN and the tails' least VDS,
+       and VCM from the cell, at every corner and combination
+     - release 2, on the schematic now
+     - ``bias:spec:startup``, ``bias:spec:gm_tracking`` (cgm_bias has no
+       layout yet)
    * -
      - crossing runs outside CI (slow and cold, fast and hot at low supply,
-       passives against transistors)
+       passives against transistors); ``make bias-study`` runs them for the
+       bias
      - every release
      - ``eritile:study:crossings``
    * - 7
-     - gm_tracking and startup rows of signoff/bias.toml
-     - release 2
-     - ``bias:spec:gm_tracking``, ``bias:spec:startup``
+     - gm_tracking and startup rows of signoff/bias.toml, and the preset
+       point of the start-up bench against the design values
+       (tests/test_cgm_bias.py)
+     - release 2, on the schematic now
+     - ``bias:spec:gm_tracking``, ``bias:spec:startup`` (cgm_bias has no
+       layout yet)
    * - 8
      - step times printed by ``.ci/run``, which fails a step over its
        budget
@@ -429,9 +437,9 @@ nothing.
      - now
      - none
    * - 13
-     - bias study tables
-     - release 2
-     - ``bias:lvs:*`` (cgm_bias)
+     - bias study tables (``make bias-study``, bias study tables page)
+     - now
+     - none
    * -
      - gm_tracking row
      - release 2
@@ -458,31 +466,30 @@ nothing.
      - ``ellip3:spec:cm_step``
    * -
      - ota_cm_step row of signoff/bias.toml, three OTAs on one node with
-       0.25 pF a side, at every corner and combination (6.9 to 10.4 %
+       0.25 pF a side, at every corner and combination (7.1 to 10.5 %
        overshoot on the schematic)
      - release 2, on the schematic now
      - ``bias:spec:ota_cm_step`` (the OTA has no layout yet)
    * - 16
      - ota_supply_typical and ota_supply rows of signoff/bias.toml, and the
-       supply column of the OTA study tables (78.7 µA at typical and at most
-       134.4 µA on the bench bias)
+       supply column of the OTA study tables (74.7 µA at typical and at most
+       128.7 µA, biased by cgm_bias)
      - release 2, on the schematic now
      - ``bias:spec:ota_supply_typical``, ``bias:spec:ota_supply`` (the OTA
        has no layout yet)
    * -
-     - the supply rows again with the real bias, and supply_current of
-       signoff/ellip3.toml
-     - release 2 and 3
-     - ``bias:spec:gm_tracking``, ``ellip3:spec:supply_current``
+     - supply_current of signoff/ellip3.toml
+     - release 3
+     - ``ellip3:spec:supply_current``
    * - 17
      - ota_phase22_change row of signoff/bias.toml at every corner and
        combination, and the phase columns of the OTA study tables (within
-       −0.38° and +0.29° on the schematic)
+       −0.35° and +0.28° on the schematic)
      - release 2, on the schematic now
      - ``bias:spec:ota_phase22_change`` (the OTA has no layout yet)
    * -
      - ladder ripple from the study's phase and go extremes on the nodal
-       model (``python -m eritile.nodal``, OTA page), at most 0.48 dB
+       model (``python -m eritile.nodal``, OTA page), at most 0.45 dB
      - now
      - none
    * -
@@ -496,8 +503,9 @@ nothing.
      - release 3
      - ``ellip3:spec:f3db``, ``ellip3:spec:f3db_mismatch``
    * -
-     - σ(G·R) over 20 fixed-seed samples, a stretch row of the bias
-     - release 2
+     - σ(G·R) over 20 fixed-seed samples, the stretch row gr_mismatch of
+       signoff/bias.toml (0.34 % on the schematic, missed)
+     - now, on the schematic
      - none (stretch)
    * - 19
      - [[fault]] shunt_units_halved_node_l with its expected ripple from the

@@ -45,7 +45,7 @@ Circuit
 Each input drives one pair device (24/0.75 µm), and the pair's split sources
 are joined by an rppd strip of four 15.5 µm segments (16.2 kΩ) of the
 rppd_strip geometry. Each source has its own tail of 16 units of 4/2 µm at
-VBN, 32.4 µA at typical. The gate on IN_P drives OUT_N, so a rise of IN_P raises
+VBN, 30.8 µA at typical. The gate on IN_P drives OUT_N, so a rise of IN_P raises
 OUT_P and G is positive from one input side to the output of the same side.
 With gm·R/2 at 4.65 the pair's large-signal range covers the 200 mVpp of the
 HD3 row with room to spare.
@@ -55,7 +55,7 @@ of 264/1 µm on CMF, a copy of CMC behind an rppd low-pass of about 83 kΩ, and
 both feed the output through a 192/0.5 µm cascode. At high frequency only the
 direct part carries the common-mode loop gain, so the three CMFB loops that
 share a node stay stable together. The cascode gate VCP is one diode of the
-cascode's current density below an rppd drop of Ib·R (two tail units, 4.8 µA,
+cascode's current density below an rppd drop of Ib·R (two tail units, 4.6 µA,
 through 48 kΩ). That drop sets the loads' VSD near 0.21 V at typical, and because Ib
 follows 1/R of the bias it holds over the resistor corners.
 
@@ -87,7 +87,7 @@ devices of a pair see the same drain voltage.
    * - pair, MA and MB
      - 24/0.75, 8 fingers
      - 2
-     - 32.4 µA each
+     - 30.8 µA each
    * - degeneration, RD0 to RD3
      - rppd 1 × 15.5
      - 4 in series
@@ -95,11 +95,11 @@ devices of a pair see the same drain voltage.
    * - tail units, MTA and MTB
      - 4/2
      - 2 × 16
-     - 2.03 µA each
+     - 1.92 µA each
    * - loads on CMC, MPA and MPB
      - 36/1 PMOS
      - 2
-     - 4.1 µA, and 28.7 µA in the filtered part
+     - 3.9 µA, and 27.2 µA in the filtered part
    * - loads on CMF, MFA and MFB
      - 264/1 PMOS
      - 2
@@ -111,31 +111,31 @@ devices of a pair see the same drain voltage.
    * - cascodes, MCA and MCB
      - 192/0.5 PMOS
      - 2
-     - 32.8 µA each
+     - 31.1 µA each
    * - cascode bias, RB0 to RB3, MCD and MCN0, MCN1
      - rppd 0.5 × 23, 48/0.5 PMOS diode, two tail units
      - 4, 1, 2
-     - 4.8 µA
+     - 4.6 µA
    * - cross pair, MXA and MXB
      - 0.8/2
      - 2
-     - 0.24 µA each
+     - 0.23 µA each
    * - cancelling tail, MXT0 to MXT5
      - 4/0.75
      - 6 in series
-     - 0.49 µA
+     - 0.46 µA
    * - sense pairs, MSAO, MSAR, MSBO, MSBR
      - 4/1
      - 4
-     - 2.08 µA each
+     - 1.98 µA each
    * - sense tails, MSTA and MSTB
      - 4/2
      - 2 × 2
-     - 4.2 µA a pair
+     - 4.0 µA a pair
    * - control and dummy diodes, MDC and MDD
      - 36/1 PMOS
      - 2
-     - 4.2 µA each
+     - 4.0 µA each
 
 Requirements
 ------------
@@ -244,14 +244,12 @@ Benches
 -------
 
 Three benches in benches/ run the OTA, each on the sign-off tool's corners.
-They take the OTA's bias from benches/ota_bias.inc, a bench stand-in for
-cgm_bias: a beta multiplier with K = 4 and one rppd unit of the bias core's
-geometry (1 × 10 µm, 2.64 kΩ) in the source of the 4× device, whose two
-branches are forced to equal currents by an ideal current-controlled source.
-Its current therefore follows process, temperature and the resistor corner
-much as the bias cell's will. A second ideal source copies 0.242 of it into
-a diode of four tail units, which sets VBN, so each tail carries 32.4 µA at
-typical. The ideal sources belong to the bench, and the OTA holds none.
+They take the OTA's bias from benches/ota_bias.inc, which places the cgm_bias
+cell (doc/bias.rst) on a supply source of its own, so that the supply figure
+is the OTA's alone. VBN is the cell's own diode of four tail units, so each
+tail carries 30.8 µA at typical, and VCM is the cell's. Where a bench holds
+the OTA's inputs or outputs at VCM, it does so through a voltage-controlled
+copy of the cell's VCM, so that no bench current loads the cell's divider.
 
 .. list-table::
    :header-rows: 1
@@ -305,59 +303,60 @@ ngspice-45. The summary below comes from that run.
      - Chosen
      - Requirement
    * - G at typical
-     - 101.9 µS
-     - 101.9 µS
+     - 100.9 µS
+     - 100.9 µS
      - about 100 µS
-   * - G·R change from typical, on the bench bias
-     - −2.31 % to +1.81 %
-     - −2.29 % to +1.83 %
-     - ±2 % with the real bias
+   * - G·R change from typical
+     - −1.61 % to +0.48 %
+     - −1.61 % to +0.48 %
+     - ±2 %
    * - least \|G/go\|
      - 11
-     - 123
+     - 153
      - 100
    * - phase of G at 22 MHz, typical
-     - +0.42°
-     - +0.42°
+     - +0.40°
+     - +0.40°
      - ripple at most 0.6 dB
    * - change of that phase from typical
-     - −0.38° to +0.29°
-     - −0.38° to +0.29°
+     - −0.35° to +0.28°
+     - −0.35° to +0.28°
      - within ±0.5°
    * - supply current, typical and greatest
-     - 76.6 and 129.7 µA
-     - 78.7 and 134.4 µA
+     - 72.8 and 124.2 µA
+     - 74.7 and 128.7 µA
      - 90 and 150 µA
    * - input capacitance per port
-     - 44.3 to 51.8 fF
-     - 44.3 to 51.8 fF
+     - 44.5 to 51.9 fF
+     - 44.5 to 51.9 fF
      - at most 100 fF
    * - least saturation margin
-     - 53 mV
+     - 56 mV
      - 53 mV
      - at least 50 mV
    * - dG/G for +20 % of the bias
-     - +3.6 % to +5.2 %
-     - +3.6 % to +5.2 %
+     - +3.7 % to +5.0 %
+     - +3.7 % to +5.0 %
      -
    * - common-mode step overshoot
-     - under 0.1 %
-     - 6.9 to 10.4 %
+     - under 1 %
+     - 7.1 to 10.5 %
      - at most 25 %
    * - node common mode after the step
-     - 0.612 to 0.620 V
-     - 0.608 to 0.615 V
-     - 0.600 V ± 20 mV
+     - 0.584 to 0.625 V
+     - 0.580 to 0.620 V
+     - VCM, held near 0.60 V
    * - HD3 at typical
-     - −72.2 dBc
-     - −72.2 dBc
+     - −71.4 dBc
+     - −71.4 dBc
      - at most −40 dBc
 
 The plain candidate fails G/go by a factor of nine, as the plan foresaw:
 degeneration divides G and the NMOS side's go alike, so G/go stays at the
 pair device's intrinsic gain. The chosen candidate meets every requirement at
-every point. Its tightest saturation margins are 53 mV in a tail unit
-(ss, bcs, 125 °C, 1.32 V) and in a load (ss, wcs, −40 °C, 1.08 V). The loads
+every point. Its tightest saturation margins are 53 mV in a load
+(ss, wcs, −40 °C, 1.08 V) and 55 mV in a cross-pair device (ff, wcs, 125 °C)
+and in the load at ss, bcs, −40 °C, 1.08 V. The loads
 and the cascodes share VDD − VCM = 0.48 V at 1.08 V, and the loads' VSD rises
 with temperature, so the loads are tightest when cold and the cascodes when
 hot. A first sizing with 150 µm loads and 128/0.5 µm cascodes, whose study
@@ -371,17 +370,19 @@ G, its phase and the input capacitance are the same for both candidates to
 within 0.1 %, because the output current is the NMOS side's.
 
 Where these figures differ from the plan's probe of a similar candidate:
-the phase lead at 22 MHz is smaller (+0.05° to +0.72° against +0.90° to
+the phase lead at 22 MHz is smaller (+0.05° to +0.68° against +0.90° to
 +1.37°), the input capacitance larger (44 to 52 fF against 22 to 24 fF, from
-the longer 24/0.75 µm pair), the hot fast current higher (134.4 µA against
-124.8 µA, on the bench bias), the least margin about the same (53 mV
-against 54 mV), and the common-mode overshoot lower (6.9 to 10.4 % against
-13.5 to 21.6 %).
-G·R moves −2.29 % to +1.83 % on the bench bias against the plan's −1.22 % to
-+0.57 % with its regulated bias, which the bias issue must measure again.
+the longer 24/0.75 µm pair), the hot fast current about the same (128.7 µA against
+124.8 µA), the least margin about the same (53 mV
+against 54 mV), and the common-mode overshoot lower (7.1 to 10.5 % against
+13.5 to 21.6 %). G·R moves −1.61 % to +0.48 % with cgm_bias against the
+plan's −1.22 % to +0.57 % with its regulated bias. An earlier run of the same
+OTA on a bench stand-in for the bias (ideal mirrors, the 4× device's drain at
+VDD and an ideal VCM of 0.600 V), committed before this one, gave −2.29 % to
++1.83 %, |G/go| of at least 123 and 134.4 µA at the hot fast point.
 
 In the scratch probes one device more or less in the cancelling chain moved
-go by about 1 µS, and the chosen chain leaves go/G within −0.74 % and +0.81 % over
+go by about 1 µS, and the chosen chain leaves go/G within −0.35 % and +0.65 % over
 the grid. Its mismatch has not
 been simulated yet. The bias issue adds the 20-sample mismatch figure of
 G·R, and G/go under mismatch belongs beside it.
@@ -405,26 +406,26 @@ model against the prototype.
      - Ripple
      - f−3dB shift
      - Stopband
-   * - typical: +0.42°, go/G −0.07 %
-     - 0.29 dB
-     - −0.38 %
-     - 35.1 dB
-   * - greatest lead and go/G: +0.72°, +0.81 %
-     - 0.48 dB
-     - −1.37 %
+   * - typical: +0.40°, go/G +0.07 %
+     - 0.31 dB
+     - −0.46 %
+     - 35.0 dB
+   * - greatest lead and go/G: +0.68°, +0.65 %
+     - 0.45 dB
+     - −1.21 %
+     - 34.9 dB
+   * - greatest lead, least go/G: +0.68°, −0.35 %
+     - 0.27 dB
+     - −0.43 %
+     - 35.2 dB
+   * - least lead, greatest go/G: +0.05°, +0.65 %
+     - 0.37 dB
+     - −0.55 %
      - 34.8 dB
-   * - greatest lead, least go/G: +0.72°, −0.74 %
+   * - least lead and go/G: +0.05°, −0.35 %
      - 0.30 dB
-     - −0.18 %
-     - 35.3 dB
-   * - least lead, greatest go/G: +0.05°, +0.81 %
-     - 0.40 dB
-     - −0.67 %
-     - 34.8 dB
-   * - least lead and go/G: +0.05°, −0.74 %
-     - 0.36 dB
-     - +0.50 %
-     - 35.3 dB
+     - +0.21 %
+     - 35.2 dB
 
 Every combination of the grid's extremes keeps ripple under 0.6 dB. The same
 model reproduces the plan's figures for the loss and the phase (f−3dB −0.77 %
@@ -455,31 +456,31 @@ signoff/bias.toml`` on the schematic.
    * - ota_g_over_go
      - go/G
      - within ±1 %
-     - −0.74 % to +0.81 %
+     - −0.35 % to +0.65 %
    * - ota_phase22_change
      - phase of G at 22 MHz less typical
      - within ±0.5°
-     - −0.38° to +0.29°
+     - −0.35° to +0.28°
    * - ota_supply_typical
      - supply current at typical
      - at most 90 µA
-     - 78.7 µA
+     - 74.7 µA
    * - ota_supply
      - supply current
      - at most 150 µA
-     - 46.1 to 134.4 µA
+     - 45.0 to 128.7 µA
    * - ota_input_capacitance
      - capacitance per input port
      - at most 100 fF
-     - 44.3 to 51.8 fF
+     - 44.5 to 51.9 fF
    * - ota_cm_step
      - overshoot of the node's common mode
      - at most 25 %
-     - 6.9 to 10.4 %
+     - 7.1 to 10.5 %
    * - ota_hd3 (stretch)
      - HD3 at 200 mVpp, 1 MHz, typical
      - at most −40 dBc
-     - −72.2 dBc
+     - −71.4 dBc
 
 G has no row of its own, because the bias sets G·R. The saturation margin is
 a study figure, tabled at every point of the study.
@@ -488,14 +489,16 @@ Cross-checks
 ------------
 
 tests/test_ota.py holds two figures of the benches against a second
-calculation at typical. G from the bench (101.88 µS) equals the hand figure
+calculation at typical. G from the bench (100.88 µS) equals the hand figure
 gm/(1 + (gm + gmb + gds)·R/2), with the tails' output conductance in parallel
-with R/2, from the pair device's operating point (gm 574.0 µS, gmb 66.3 µS,
-gds 27.1 µS, tails 20.6 µS) and the strip's 16.21 kΩ, within 3 %. go from the
+with R/2, from the pair device's operating point (gm 553.3 µS, gmb 64.3 µS,
+gds 26.2 µS, tails 20.2 µS) and the strip's 16.21 kΩ, to the fourth digit
+(the test allows 3 %). go from the
 bench equals go found by injecting a current into the outputs, each held at
-VCM for the operating point by a 1 H inductor that adds only a susceptance at
-1 MHz: 6.947 µS on the plain candidate and −0.075 µS on the chosen one, equal
-to the bench's figures within 1 % and 0.01 µS.
+VCM for the operating point by a 1 H inductor to a copy of the cell's VCM
+that adds only a susceptance at 1 MHz: 6.707 µS on the plain candidate and
++0.074 µS on the chosen one, equal to the bench's figures within 1 % and
+0.01 µS.
 
 Still open
 ----------
@@ -503,7 +506,4 @@ Still open
 - The OTA tile's layout, its extraction and its characterisation table
   (``eritile:characterisation:ota``). Until then the rows hold on the
   schematic only, and the bias:spec:ota_* rows stay on signoff/pending.
-- The real bias. Every figure above is on the bench bias, and the bias issue
-  runs the grid again with cgm_bias, including the tails' saturation margins
-  at ss, 125 °C, and the supply rows.
 - G/go under mismatch of the cancelling pair and its tail.
