@@ -11,7 +11,7 @@ import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Mapping, Sequence
+from typing import Callable, Collection, Mapping, Sequence
 
 
 from eritile import bench_post, devices
@@ -130,12 +130,13 @@ def study_deck(bench: str, point: Point, netlists: Sequence[Path], parameters: M
     return "\n".join(lines + [body[: -len(".end")].rstrip()] + overrides + [".end"]) + "\n"
 
 
-def margin_deck(point: Point, netlists: Sequence[Path], tile: Tile) -> str:
-    """The ac bench's circuit with an operating point that prints every MOS device's vds and vdss."""
-    deck = study_deck("ota_ac.sp", point, netlists)
+def margin_deck(point: Point, netlists: Sequence[Path], tile: Tile, bench: str = "ota_ac.sp",
+                instance: str = "xdut") -> str:
+    """The bench's circuit with an operating point that prints vds and vdss of every MOS device of the instance."""
+    deck = study_deck(bench, point, netlists)
     circuit = deck[: deck.lower().index(".control")]
     probes = [
-        f"print @n.xdut.x{device.name.lower()}.n{device.model}[{quantity}]"
+        f"print @n.{instance}.x{device.name.lower()}.n{device.model}[{quantity}]"
         for device in tile.all_devices()
         if device.model in MOS_MODELS
         for quantity in ("vds", "vdss")
@@ -175,21 +176,29 @@ def stacks(tile: Tile) -> list[list[str]]:
     return chains
 
 
-def least_margin(values: Mapping[str, float], tile: Tile) -> Margin:
-    """VDS - VDS,sat of every device or chain, diode-connected devices left out, the least of them."""
+def least_margin(values: Mapping[str, float], tile: Tile, instance: str = "xdut",
+                 left_out: Collection[str] = ()) -> Margin:
+    """VDS - VDS,sat of every device or chain of the instance, the least of them.
+
+    Diode-connected devices are never judged, and neither is a chain that
+    holds a device named in left_out.
+    """
     models = {device.name: device for device in tile.all_devices()}
+    unknown = sorted(set(left_out) - set(models))
+    if unknown:
+        raise StudyError(f"{tile.name} has no device {', '.join(unknown)} to leave out")
     margins = []
     for chain in stacks(tile):
         top = models[chain[0]]
-        if top.nodes[0] == top.nodes[1]:
+        if top.nodes[0] == top.nodes[1] or any(name in left_out for name in chain):
             continue
         total = 0.0
         for name in chain:
-            key = f"@n.xdut.x{name.lower()}.n{models[name].model}[vds]"
+            key = f"@n.{instance}.x{name.lower()}.n{models[name].model}[vds]"
             if key not in values:
                 raise StudyError(f"the operating point has no {key}")
             total += abs(values[key])
-        saturation = f"@n.xdut.x{top.name.lower()}.n{top.model}[vdss]"
+        saturation = f"@n.{instance}.x{top.name.lower()}.n{top.model}[vdss]"
         if saturation not in values:
             raise StudyError(f"the operating point has no {saturation}")
         margins.append(Margin(" + ".join(chain) if len(chain) > 1 else top.name, total - abs(values[saturation])))

@@ -23,6 +23,8 @@ make characterise # signoff extract on every listed cell, tables into characteri
 make devices      # ngspice runs of the candidate MOS sizes at five points, written to doc/devices.rst
 make ota-study    # both OTA candidates through the OTA benches at 21 points, written to doc/ota_study.rst,
                   # and the chosen OTA's typical phase of G into benches/ota_typical.toml
+make bias-study   # the bias cell's tracking, start-up and operating points over the same grid, written to
+                  # doc/bias_study.rst, and the typical G·R into benches/bias_typical.toml
 make check-guard-rings  # the project's guard-ring check on every tile that holds a MOS device
 make test         # pytest and mypy --strict
 make describe-time  # time to describe capacitor arrays of 126, 504 and 2,016 units
