@@ -66,8 +66,8 @@ of sixteen units carries 1.5 times the core current (30.8 µA at typical).
 VCM is a share of the VBE of the kit's npn13G2, taken across an rppd divider
 (R1, 100 µm, and R2, 147 µm, both 0.5 µm wide), plus two mirror units of the
 core current driven into the divider's tap. The VBE share falls with
-temperature and the current term rises, so VCM stays within 0.572 and
-0.604 V over the grid and moves under 2 mV with VDD. A 20 × 20 µm MIM
+temperature and the current term rises, so VCM stays within 0.570 and
+0.605 V over the grid and moves about 2 mV with VDD. A 20 × 20 µm MIM
 capacitor holds VCM to VSS against the CMFB sense gates.
 
 .. list-table:: Devices of cgm_bias (eritile/tiles/cgm_bias.py, CHOSEN)
@@ -146,7 +146,7 @@ the start-up bench's preset point.
    * - OTA tail current
      - 30.8 µA a side
    * - cell supply current
-     - BIAS_SUPPLY_TYPICAL
+     - 70.4 µA (47.6 to 114.5 µA over the grid)
 
 How it was sized
 ----------------
@@ -172,8 +172,8 @@ through rppd either followed the threshold by ±45 mV or, scaled to 0.58 V,
 drifted by 215 mV over temperature, because the constant-gm current rises
 about 0.4 % a kelvin. The HBT's VBE is set by the kit's single HBT corner
 and falls about 1.3 mV a kelvin, and a share of it plus the rising current
-term leaves VCM flat to ±16 mV over the grid, a little higher at bcs, which
-is the direction the tails need.
+term leaves VCM within 0.570 and 0.605 V over the grid, a little higher at
+bcs, which is the direction the tails need.
 
 The first loop had 46 to 50 dB of loop gain and up to 14 dB of peaking in VBN
 for a current injected into ND, a phase margin near 15°. A Miller capacitor
@@ -247,7 +247,24 @@ with −40 and 125 °C, 1.08 and 1.32 V and both ramps, and an operating point
 of the cell at each of the 21 grid points for its saturation margins and
 its own supply current. Its tables are on the bias study tables page.
 
-BIAS_STUDY_SUMMARY
+Over the five pairings G·R stays between 0.9839 (ss, bcs) and 1.0062
+(ff, wcs) of its design value of 0.26625, and over the 21 grid points it moves
+−1.61 % to +0.48 %. The largest drift within one pairing's sweep is 1.21 %
+(ss, wcs), so the crossings meet the bounds of gr_product and gm_tracking as
+the corners do. All 40 start-up runs end within 4·10⁻⁷ of the preset
+point's current. VCM lies between 0.570 and 0.605 V, the tails keep at least
+183 mV of VDS and VDD − VBN is at least 0.726 V.
+
+Leaving out the diode-connected devices, the start-up inverter and the four
+MN2 copies, every device of the cell is at least 147 mV above VDS,sat (MP4 at
+ff, wcs, 125 °C, 1.32 V). MN2 works at VDS = VGS, because the amplifier holds
+its drain at NG, so it is saturated as a diode is. The PSP model's VDS,sat
+lies above that VGS by up to 34 mV at ff, wcs, 125 °C, where the core runs in
+weak inversion, as the study run committed with eritile/bias_study.py, which
+still judged MN2, tabled. The cell draws 70.4 µA at typical and at most
+114.5 µA (ss, bcs, 125 °C, 1.32 V), above the plan's 100 µA at the hot
+points. With seven OTAs at 128.7 µA the hot fast point (ff, bcs, 125 °C,
+1.32 V) comes to about 1.01 mA against the specification's 1.5 mA.
 
 Cross-checks
 ------------
@@ -275,3 +292,6 @@ Still open
   its own.
 - The zero-current state was not shown to hold without the start-up device,
   so the start-up is tested only by the cell starting at every point.
+- The cell draws up to 114.5 µA at the hot points against the plan's 100 µA.
+- No layout-level figure yet: the loop's phase margin was only estimated from
+  the peaking of the scratch runs, and the bias tile's issue measures it.

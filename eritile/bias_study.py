@@ -35,7 +35,7 @@ from eritile.ota_study import (
 )
 from eritile.pdk import kit_root
 from eritile.spice import SpiceError, printed_value
-from eritile.tiles.cgm_bias import cgm_bias
+from eritile.tiles.cgm_bias import CHOSEN as BIAS, cgm_bias
 from eritile.tiles.ota import CHOSEN, ota
 
 COMMAND = "make bias-study"
@@ -50,6 +50,8 @@ STARTUP_BENCH = "bias_startup.sp"
 TRACK_COLUMNS = 7
 INSTANCE = "xbias"
 START_UP = ("MS", "MSN", "MSP")
+# the amplifier holds their drains at NG, so their VDS is their own VGS, as a diode's is
+HELD = tuple(f"MN2_{index}" for index in range(BIAS.multiplier))
 RAMPS = (1e-6, 1e-4)
 RAMP_TOLERANCE = 1e-6
 CROSSINGS = tuple(point for point in POINTS if point != TYPICAL)
@@ -172,7 +174,7 @@ def cell_run(point: Point, work: Path, run: Runner) -> Cell:
     cells = write_cells(folder, ota(CHOSEN))
 
     output = run(margin_deck(point, cells, tile, TRACK_BENCH, INSTANCE), folder / "margins")
-    margin = least_margin(operating_values(output), tile, INSTANCE, START_UP)
+    margin = least_margin(operating_values(output), tile, INSTANCE, START_UP + HELD)
 
     output = run(supply_deck(point, cells[1]), folder / "supply")
     supply = printed_value(output, "cell_supply_ua")
@@ -373,7 +375,9 @@ def document(study: Study, version: str) -> str:
         "",
         "The least margin is VDS − VDS,sat over the cell's MOS devices in the",
         "tracking bench's circuit, solved at the point's own temperature and supply.",
-        "Diode-connected devices are not judged, and neither is the start-up circuit.",
+        "Diode-connected devices are not judged, and neither are the four MN2 copies,",
+        "whose drain the amplifier holds at NG, so that their VDS is their own VGS as",
+        "a diode's is, nor the start-up circuit.",
         "MS is off in operation, MSN is on and holds SU near ground in triode, and",
         "MSP is the weak load of that inverter. The cell supply is the current drawn",
         "by the cell alone on the supply, VBN and VCM unloaded, because the",
@@ -384,8 +388,7 @@ def document(study: Study, version: str) -> str:
     lines += [
         "",
         f"The least margin is {least.margin.value * 1e3:.0f} mV ({least.margin.device} at {least.point.label}),",
-        f"and the cell draws {min(supplies):.1f} to {max(supplies):.1f} µA over the grid. Note that the amplifier",
-        "holds the drain of every MN2 copy at NG, so the VDS of MN2 is its own VGS.",
+        f"and the cell draws {min(supplies):.1f} to {max(supplies):.1f} µA over the grid.",
     ]
     return "\n".join(lines) + "\n"
 
