@@ -67,8 +67,23 @@ STARTUP_FILE = "bias_startup.txt"
 SETTLE_DELAY = 20e-6
 SETTLE_BAND = 0.05
 SWING_WINDOW = 5e-6
+SUPPLY_WINDOW = 1e-6
 END_TOLERANCE = 1e-6
 SMALLEST_OPERATING_UA = 0.1
+
+# bias_start
+START_FILE = "bias_start.txt"
+START_DELAY = 10e-6
+
+# bias_kick
+KICK_FILE = "bias_kick.txt"
+KICK_TIME = 200e-9
+KICK_END = 2e-6
+QUIET_WINDOW = (100e-9, 199e-9)
+FINAL_SPAN = 100e-9
+RING_FLOOR = 0.01
+RING_RATIOS = 4
+SMALLEST_KICK = 1e-6
 
 
 class PostError(RuntimeError):
@@ -395,8 +410,12 @@ def settle_time(time: Array, current: Array, ramp: float, end: float, final: flo
     return float(times[last] + fraction * (times[last + 1] - times[last])) - ramp
 
 
-def startup_figures(rows: Array, operating_ua: float, ramp: float) -> Figures:
-    """Supply current and bias voltages 20 us after the supply ramp, against the preset operating point."""
+def startup_figures(rows: Array, operating_ua: float, ramp: float, delay: float = SETTLE_DELAY,
+                    released: bool = False) -> Figures:
+    """Supply current and bias voltages a delay after the supply ramp, against the preset operating point.
+
+    released allows a ramp of zero, the supply already up when the cell is let go.
+    """
     if len(rows) < 2 or rows.shape[1] != 10:
         raise PostError("the startup waveforms need two rows or more of ten columns")
     if not operating_ua > SMALLEST_OPERATING_UA:
@@ -404,7 +423,7 @@ def startup_figures(rows: Array, operating_ua: float, ramp: float) -> Figures:
             f"idd_op_ua = {operating_ua:.4g} uA, not above {SMALLEST_OPERATING_UA:g} uA,"
             " so the preset operating point is not biased"
         )
-    if not ramp > 0:
+    if not (ramp >= 0 if released else ramp > 0):
         raise PostError(f"ramp_s = {ramp:.4g} is not a ramp length")
 
     time = rows[:, 0]
@@ -416,8 +435,8 @@ def startup_figures(rows: Array, operating_ua: float, ramp: float) -> Figures:
         raise PostError(f"line {falling[0] + 2}: the time column does not rise")
     current, supply, bias, reference, node = (rows[:, column] for column in (1, 3, 5, 7, 9))
 
-    # the deck stops at ramp_s + 20 us, which its printed time column can round a little short of
-    end = ramp + SETTLE_DELAY
+    # the deck stops at ramp_s plus the delay, which its printed time column can round a little short of
+    end = ramp + delay
     if time[0] > ramp:
         raise PostError(f"the transient starts at {time[0] * 1e6:g} us, after the ramp ends")
     if time[-1] < end * (1 - END_TOLERANCE):
@@ -427,18 +446,23 @@ def startup_figures(rows: Array, operating_ua: float, ramp: float) -> Figures:
     def at_end(values: Array) -> float:
         return float(np.interp(end, time, values))
 
+    def window(values: Array, span: float) -> Array:
+        start = end - span
+        inside = (time > start) & (time < end)
+        return np.concatenate(([np.interp(start, time, values)], values[inside], [at_end(values)]))
+
     final = at_end(current)
-    start = end - SWING_WINDOW
-    inside = (time > start) & (time < end)
-    window = np.concatenate(([np.interp(start, time, node)], node[inside], [at_end(node)]))
+    common = window(node, SWING_WINDOW)
+    drawn = window(current, SUPPLY_WINDOW)
     return finished({
         "idd_ratio": final / (operating_ua * 1e-6),
         "idd_end_ua": final * 1e6,
+        "idd_swing_pct": 100 * float(np.max(drawn) - np.min(drawn)) / (operating_ua * 1e-6),
         "settle_us": settle_time(time, current, ramp, end, final) * 1e6,
         "vbn_headroom_v": at_end(supply) - at_end(bias),
         "vcm_v": at_end(reference),
         "cm_offset_mv": (at_end(node) - at_end(reference)) * 1e3,
-        "cm_swing_mv": float(np.max(window) - np.min(window)) * 1e3,
+        "cm_swing_mv": float(np.max(common) - np.min(common)) * 1e3,
     })
 
 
@@ -446,6 +470,93 @@ def post_startup(folder: Path) -> Figures:
     rows = read_rows(folder / STARTUP_FILE, 10)
     log = contents(folder / RUN_LOG)
     return startup_figures(rows, logged_value(log, "idd_op_ua"), logged_value(log, "ramp_s"))
+
+
+def post_start(folder: Path) -> Figures:
+    rows = read_rows(folder / START_FILE, 10)
+    log = contents(folder / RUN_LOG)
+    return startup_figures(rows, logged_value(log, "idd_op_ua"), logged_value(log, "ramp_s"), START_DELAY,
+                           released=True)
+
+
+# bias_kick
+
+def turning_points(value: Array, threshold: float) -> list[int]:
+    """Indices of the extrema of a waveform, a reversal counted only once it retreats by more than threshold."""
+    points: list[int] = []
+    extreme, direction = 0, 0
+    for index in range(1, len(value)):
+        change = float(value[index] - value[extreme])
+        if direction == 0:
+            if abs(change) > threshold:
+                extreme, direction = index, 1 if change > 0 else -1
+        elif change * direction >= 0:
+            extreme = index
+        elif abs(change) > threshold:
+            points.append(extreme)
+            extreme, direction = index, -direction
+    return points
+
+
+def margin_of_damping(damping: float) -> float:
+    """Phase margin of the loop s(s + 2 zeta wn) over wn squared that has this damping."""
+    square = damping * damping
+    return math.degrees(math.atan2(2 * damping, math.sqrt(math.sqrt(1 + 4 * square * square) - 2 * square)))
+
+
+def kick_figures(time: Array, value: Array) -> Figures:
+    """Overshoot, the decay of the ringing each half period, and the phase margin that the decay implies.
+
+    The first swing is the kick itself. Each later swing between turning
+    points is a half period of the ringing, so the geometric mean of the
+    ratios of successive swings is exp(-pi zeta / sqrt(1 - zeta^2)) of the
+    dominant pair of poles, whatever zeros the path to VBP adds.
+    """
+    if len(time) != len(value) or len(time) < 2:
+        raise PostError("the kick waveform needs matching time and value columns of two points or more")
+    if not np.all(np.diff(time) > 0):
+        raise PostError("the kick waveform's time column does not rise at every row")
+    if time[0] > QUIET_WINDOW[0]:
+        raise PostError(f"the kick waveform starts at {time[0] * 1e9:g} ns, after the quiet window opens")
+    if time[-1] < KICK_END * (1 - END_TOLERANCE):
+        raise PostError(f"the kick waveform stops at {time[-1] * 1e6:g} us, short of {KICK_END * 1e6:g} us")
+
+    initial = window_mean(time, value, QUIET_WINDOW)
+    final = window_mean(time, value, (float(time[-1]) - FINAL_SPAN, float(time[-1])))
+    response = np.concatenate(([initial], value[time > KICK_TIME]))
+    span = float(np.max(response) - np.min(response))
+    if span < SMALLEST_KICK:
+        raise PostError(f"VBP moves {span * 1e6:.3g} uV after the kick, less than {SMALLEST_KICK * 1e6:g} uV")
+
+    points = [0] + turning_points(response, RING_FLOOR * span) + [len(response) - 1]
+    swings = np.abs(np.diff(response[points]))
+    ringing = swings[1:-1]
+    notes = []
+    if len(ringing) >= 2:
+        ratios = ringing[1:RING_RATIOS + 1] / ringing[:RING_RATIOS]
+        decay = float(np.exp(np.mean(np.log(ratios))))
+        decrement = -math.log(decay)
+        damping = decrement / math.sqrt(math.pi**2 + decrement**2)
+    else:
+        decay, damping = 0.0, 1.0
+        notes.append(f"no ringing above {RING_FLOOR:g} of the kick's swing, so the damping is taken as 1,"
+                     " that of a critically damped loop")
+
+    step = final - initial
+    peak = float(np.max(response)) if step >= 0 else float(np.min(response))
+    overshoot = 100 * (peak - final) / step if step != 0 else math.inf
+    return finished({
+        "kick_swing_uv": span * 1e6,
+        "overshoot_pct": overshoot,
+        "ring_decay": decay,
+        "damping": damping,
+        "implied_margin_deg": margin_of_damping(damping),
+    }, notes)
+
+
+def post_kick(folder: Path) -> Figures:
+    rows = read_rows(folder / KICK_FILE, 2)
+    return kick_figures(rows[:, 0], rows[:, 1])
 
 
 # command line
@@ -456,6 +567,8 @@ BENCHES: Mapping[str, Callable[[Path], Figures]] = {
     "ota_hd3": post_hd3,
     "bias_track": post_track,
     "bias_startup": post_startup,
+    "bias_start": post_start,
+    "bias_kick": post_kick,
 }
 COMPARED: Mapping[str, Callable[[Path, Path], Figures]] = {
     "ota_ac": post_ac,

@@ -26,8 +26,10 @@ class BiasSizes:
     source_resistor: Strip = Strip(1.0, 10.0, 1)
     mirror: Mos = Mos(10.0, 2.0, 4)
     mirror_units: int = 8
-    amplifier: Mos = Mos(5.0, 2.0, 1)
+    amplifier: Mos = Mos(1.0, 5.0, 1)
+    amplifier_load: Mos = Mos(0.8, 2.0, 1)
     compensation_side: float = 30.0
+    miller_side: float = 18.0
     start_load: Mos = Mos(0.5, 20.0, 1)
     start_sense: Mos = Mos(10.0, 2.0, 2)
     start_pull: Mos = Mos(2.0, 0.5, 1)
@@ -49,7 +51,9 @@ def cgm_bias(sizes: BiasSizes = CHOSEN, name: str = "cgm_bias") -> Tile:
     MN1 and the four copies MN2 in the source of the rppd unit R form the
     beta multiplier. Its two PMOS mirrors share VBP, which the amplifier MA1,
     MA2 with its PMOS mirror MP3, MP4 drives so that ND sits at NG and both
-    mirrors work at the same VSD. The start-up inverter MSP, MSN pulls VBP
+    mirrors work at the same VSD. The amplifier runs on a hundredth of the
+    core current, and CM from ND to VBP splits the poles of VBP and ND, so
+    the loop crosses unity near 1 MHz. The start-up inverter MSP, MSN pulls VBP
     low through MS while NG is near ground and lets go once the core
     carries current. VBN is a diode of tail units fed from VBP, and VCM is
     a share of an HBT's VBE across the divider R1, R2 plus a bias current
@@ -68,9 +72,10 @@ def cgm_bias(sizes: BiasSizes = CHOSEN, name: str = "cgm_bias") -> Tile:
     # amplifier holding ND at NG
     devices.mos("MA1", NMOS, "AD", "ND", "VSS", "VSS", sizes.amplifier)
     devices.mos("MA2", NMOS, "VBP", "NG", "VSS", "VSS", sizes.amplifier)
-    devices.mos("MP3", PMOS, "AD", "AD", "VDD", "VDD", sizes.mirror)
-    devices.mos("MP4", PMOS, "VBP", "AD", "VDD", "VDD", sizes.mirror)
+    devices.mos("MP3", PMOS, "AD", "AD", "VDD", "VDD", sizes.amplifier_load)
+    devices.mos("MP4", PMOS, "VBP", "AD", "VDD", "VDD", sizes.amplifier_load)
     devices.capacitor("CC", "VDD", "VBP", sizes.compensation_side)
+    devices.capacitor("CM", "ND", "VBP", sizes.miller_side)
 
     # start-up
     devices.mos("MSP", PMOS, "SU", "VSS", "VDD", "VDD", sizes.start_load)
