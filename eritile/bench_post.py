@@ -81,7 +81,7 @@ KICK_TIME = 200e-9
 KICK_END = 2e-6
 QUIET_WINDOW = (100e-9, 199e-9)
 FINAL_SPAN = 100e-9
-RING_FLOOR = 0.01
+RING_FLOOR = 1e-3
 RING_RATIOS = 4
 SMALLEST_KICK = 1e-6
 
@@ -482,7 +482,10 @@ def post_start(folder: Path) -> Figures:
 # bias_kick
 
 def turning_points(value: Array, threshold: float) -> list[int]:
-    """Indices of the extrema of a waveform, a reversal counted only once it retreats by more than threshold."""
+    """Indices of the extrema of a waveform, a reversal counted only once it retreats by more than threshold.
+
+    The last extremum is kept without that retreat, so a waveform that only rises ends with its highest point.
+    """
     points: list[int] = []
     extreme, direction = 0, 0
     for index in range(1, len(value)):
@@ -495,6 +498,11 @@ def turning_points(value: Array, threshold: float) -> list[int]:
         elif abs(change) > threshold:
             points.append(extreme)
             extreme, direction = index, -direction
+
+    # the last excursion counts once it has left the previous extremum by the threshold
+    anchor = value[points[-1]] if points else value[0]
+    if direction != 0 and abs(float(value[extreme] - anchor)) > threshold:
+        points.append(extreme)
     return points
 
 
@@ -533,7 +541,8 @@ def kick_figures(time: Array, value: Array) -> Figures:
     ringing = swings[1:-1]
     notes = []
     if len(ringing) >= 2:
-        ratios = ringing[1:RING_RATIOS + 1] / ringing[:RING_RATIOS]
+        used = ringing[:RING_RATIOS + 1]
+        ratios = used[1:] / used[:-1]
         decay = float(np.exp(np.mean(np.log(ratios))))
         decrement = -math.log(decay)
         damping = decrement / math.sqrt(math.pi**2 + decrement**2)

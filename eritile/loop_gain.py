@@ -148,7 +148,7 @@ def margin_figures(frequency: Array, gain: Array) -> Figures:
                         " so the loop feeds back positively there")
     if magnitude[0] <= 1:
         raise PostError(f"the loop gain at {frequency[0]:g} Hz is {20 * math.log10(magnitude[0]):.2f} dB,"
-                        " so it never reaches unity")
+                        " not above unity, so the loop does not hold its operating point")
     if magnitude[-1] >= 1:
         raise PostError(f"the loop gain is still {20 * math.log10(magnitude[-1]):.2f} dB at {frequency[-1]:g} Hz,"
                         " so the sweep does not reach its crossing")

@@ -11,11 +11,14 @@ import pytest
 
 from eritile.bench_post import (
     RUN_LOG,
+    START_DELAY,
+    START_FILE,
     STARTUP_FILE,
     TRACK_FILE,
     Array,
     PostError,
     main,
+    post_start,
     post_startup,
     post_track,
     startup_figures,
@@ -326,8 +329,8 @@ def startup_folder(folder: Path, rows: Array | None = None, log: str | None = No
 @pytest.mark.parametrize("ramp", [1e-6, 1e-4])
 def test_startup_figures(ramp: float) -> None:
     found = startup(startup_rows(ramp), ramp=ramp)
-    assert list(found) == ["idd_ratio", "idd_end_ua", "settle_us", "vbn_headroom_v", "vcm_v", "cm_offset_mv",
-                           "cm_swing_mv"]
+    assert list(found) == ["idd_ratio", "idd_end_ua", "idd_swing_pct", "settle_us", "vbn_headroom_v", "vcm_v",
+                           "cm_offset_mv", "cm_swing_mv"]
     assert found["idd_ratio"] == pytest.approx(1, rel=1e-9)
     assert found["idd_end_ua"] == pytest.approx(80, rel=1e-9)
     assert found["settle_us"] == pytest.approx(3.6, rel=1e-6)
@@ -488,8 +491,8 @@ def test_startup_command_line(tmp_path: Path) -> None:
     result = run_post(tmp_path, "bias_startup")
     assert result.returncode == 0, result.stderr
     found = printed(result.stdout)
-    assert list(found) == ["idd_ratio", "idd_end_ua", "settle_us", "vbn_headroom_v", "vcm_v", "cm_offset_mv",
-                           "cm_swing_mv"]
+    assert list(found) == ["idd_ratio", "idd_end_ua", "idd_swing_pct", "settle_us", "vbn_headroom_v", "vcm_v",
+                           "cm_offset_mv", "cm_swing_mv"]
     assert found["settle_us"] == pytest.approx(3.6, rel=1e-5)
 
 
@@ -531,3 +534,100 @@ def test_typical_for_a_bench_without_one(tmp_path: Path) -> None:
         main(["bias_startup", "--typical", str(tmp_path / "bias_typical.toml")])
     assert stopped.value.code != 0
 
+
+
+# supply swing over the last microsecond
+
+def rippled(ripple_pct: float, start: float = 19.5e-6, ramp: float = RAMP, stop: float | None = None) -> Array:
+    """Settled at the operating point, with a triangle of the given peak to peak from start after the ramp."""
+    level = OPERATING_UA * 1e-6
+    swing = ripple_pct / 100 * level
+    end = 20e-6 if stop is None else stop - ramp
+    knots = [(0.0, level), (start, level)]
+    time = start
+    while time + 100e-9 < end:
+        knots += [(time + 50e-9, level + swing), (time + 100e-9, level)]
+        time += 100e-9
+    return startup_rows(ramp, current=tuple(knots), stop=stop)
+
+
+@pytest.mark.parametrize("ripple, outside", [(0.99, False), (1.01, True)])
+def test_swing_bound(ripple: float, outside: bool) -> None:
+    found = startup(rippled(ripple))
+    assert found["idd_swing_pct"] == pytest.approx(ripple, rel=1e-6)
+    assert (found["idd_swing_pct"] > 1) == outside
+
+
+def test_swing_before_the_last_microsecond_is_left_out() -> None:
+    found = startup(startup_rows(current=((0, 80e-6), (18e-6, 80e-6), (18.5e-6, 90e-6), (18.9e-6, 80e-6))))
+    assert found["idd_swing_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_swing_inside_the_window_is_taken() -> None:
+    found = startup(startup_rows(current=((0, 80e-6), (19.2e-6, 80e-6), (19.5e-6, 84e-6), (19.8e-6, 80e-6))))
+    assert found["idd_swing_pct"] == pytest.approx(5, rel=1e-6)
+
+
+# bias_start, released with the supply up or on a 100 ns ramp
+
+def start_rows(ramp: float, current: Knots) -> Array:
+    """The start bench's ten columns, 10 us after the ramp, on a 5 ns grid."""
+    time = np.round(np.arange(0, ramp + START_DELAY + 1e-12, 5e-9) * 1e12) / 1e12
+    knots, values = zip(*((ramp + knot, value) for knot, value in current))
+    columns = [time, np.interp(time, knots, values)]
+    for level in (1.2, 0.75, 0.6, 0.6):
+        columns += [time, np.full_like(time, level)]
+    return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("ramp", [0.0, 1e-7])
+def test_start_figures(ramp: float, tmp_path: Path) -> None:
+    write_rows(tmp_path / START_FILE, start_rows(ramp, ((0, 300e-6), (2e-6, 80e-6))))
+    (tmp_path / RUN_LOG).write_text(startup_log(ramp=ramp))
+    found = post_start(tmp_path).values
+    assert found["idd_ratio"] == pytest.approx(1, rel=1e-9)
+    assert found["settle_us"] == pytest.approx(2e-6 * (1 - 4 / 220) * 1e6, rel=1e-3)
+    assert found["idd_swing_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_start_relaxing_cell() -> None:
+    """A current that toggles to the end, as the relaxation of the landed start-up did."""
+    knots = [(0.0, 100e-6)]
+    time = 0.0
+    while time < START_DELAY:
+        knots += [(time + 19e-9, 500e-6), (time + 38.5e-9, 120e-6)]
+        time += 38.5e-9
+    found = startup_figures(start_rows(0.0, knots), OPERATING_UA, 0.0, START_DELAY, released=True).values
+    assert found["idd_swing_pct"] > 400
+
+
+@pytest.mark.parametrize("ramp", [-1e-9, 0.0])
+def test_startup_refuses_a_ramp_of_zero(ramp: float) -> None:
+    with pytest.raises(PostError, match="not a ramp length"):
+        startup_figures(start_rows(0.0, ((0, 80e-6),)), OPERATING_UA, ramp, START_DELAY)
+
+
+def test_start_refuses_a_negative_ramp() -> None:
+    with pytest.raises(PostError, match="not a ramp length"):
+        startup_figures(start_rows(0.0, ((0, 80e-6),)), OPERATING_UA, -1e-9, START_DELAY, released=True)
+
+
+def test_start_stops_early(tmp_path: Path) -> None:
+    write_rows(tmp_path / START_FILE, start_rows(0.0, ((0, 80e-6),))[:-400])
+    (tmp_path / RUN_LOG).write_text(startup_log(ramp=0.0))
+    with pytest.raises(PostError, match="short of 10 us"):
+        post_start(tmp_path)
+
+
+def test_start_file_missing(tmp_path: Path) -> None:
+    (tmp_path / RUN_LOG).write_text(startup_log(ramp=0.0))
+    with pytest.raises(PostError, match="missing"):
+        post_start(tmp_path)
+
+
+def test_start_command_line(tmp_path: Path) -> None:
+    write_rows(tmp_path / START_FILE, start_rows(0.0, ((0, 80e-6),)))
+    (tmp_path / RUN_LOG).write_text(startup_log(ramp=0.0))
+    result = run_post(tmp_path, "bias_start")
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["idd_ratio"] == pytest.approx(1, rel=1e-5)

@@ -6,13 +6,16 @@ from typing import Mapping
 import numpy as np
 import pytest
 
-from eritile import bench_post, bias_study
-from eritile.bench_post import Array, PostError
+from eritile import bench_post, bias_study, loop_gain
+from eritile.bench_post import Array, Figures, PostError
 from eritile.bias_study import (
     CROSSINGS,
     INSTANCE,
+    START_RAMPS,
     START_UP,
     Cell,
+    Loop,
+    Start,
     Startup,
     Study,
     cell_run,
@@ -20,11 +23,15 @@ from eritile.bias_study import (
     document,
     extremes,
     least_cell,
+    least_loop,
+    loop_run,
     product_at,
+    start_run,
     startup_run,
     supply_deck,
     track_run,
     typical_text,
+    widest_swing,
 )
 from eritile.ota_study import (
     PAIRINGS,
@@ -53,10 +60,21 @@ def sweep(changes: Mapping[tuple[float, float], float] = {}, g_r: float = DESIGN
     return np.array(rows, dtype=np.float64)
 
 
-def startup(ratio: float, point: Point = CROSSINGS[0], ramp: float = 1e-6) -> Startup:
-    figures = {"idd_ratio": ratio, "idd_end_ua": 70.0, "settle_us": 0.5, "vbn_headroom_v": 0.8, "vcm_v": 0.58,
-               "cm_offset_mv": -1.5, "cm_swing_mv": 0.0}
+def startup(ratio: float, point: Point = CROSSINGS[0], ramp: float = 1e-6, swing: float = 0.01) -> Startup:
+    figures = {"idd_ratio": ratio, "idd_end_ua": 70.0, "idd_swing_pct": swing, "settle_us": 0.5,
+               "vbn_headroom_v": 0.8, "vcm_v": 0.58, "cm_offset_mv": -1.5, "cm_swing_mv": 0.0}
     return Startup(point, ramp, figures)
+
+
+def start(ratio: float, point: Point = TYPICAL, ramp: float = 0.0, swing: float = 0.01) -> Start:
+    figures = {"idd_ratio": ratio, "idd_end_ua": 70.0, "idd_swing_pct": swing, "settle_us": 0.8}
+    return Start(point, ramp, figures)
+
+
+def loop(margin: float, point: Point = TYPICAL, crossings: float = 1.0) -> Loop:
+    figures = {"margin_deg": margin, "crossing_mhz": 0.82, "crossings": crossings, "low_gain_db": 59.2,
+               "supply_ua": 139.0}
+    return Loop(point, figures)
 
 
 def cell(margin: float, point: Point = TYPICAL, device: str = "MN2_0", supply: float = 70.0) -> Cell:
@@ -176,6 +194,152 @@ def test_no_startup_run_fails() -> None:
         extremes([])
 
 
+# start from zero
+
+def start_rows(current: float, ramp: float) -> str:
+    """bias_start.sp data, the supply current held at one value from before the ramp's end to 10 µs after it."""
+    lines = []
+    for time in np.linspace(0.0, ramp + bench_post.START_DELAY, 201):
+        lines.append(" ".join(f"{time:.9e} {value:.9e}" for value in (current, 1.2, 0.3, 0.58, 0.58)))
+    return "\n".join(lines) + "\n"
+
+
+def start_runner(printed: float, current: float = 70e-6) -> Runner:
+    def run(deck: str, folder: Path) -> str:
+        assert deck.startswith("* Constant-gm bias start from the zero state")
+        output = f"idd_op_ua = 7.000000e+01\nramp_s = {printed:.9e}\n"
+        (folder / bench_post.RUN_LOG).write_text(output)
+        (folder / bench_post.START_FILE).write_text(start_rows(current, printed))
+        return output
+    return run
+
+
+@pytest.mark.parametrize("ramp, label", [(0.0, "released"), (1e-7, "100 ns ramp")])
+def test_start_run_reads_its_folder(tmp_path: Path, ramp: float, label: str) -> None:
+    result = start_run(TYPICAL, ramp, tmp_path, start_runner(ramp, 70.7e-6))
+    assert result.figures["idd_ratio"] == pytest.approx(1.01)
+    assert result.figures["idd_swing_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result.label == f"{TYPICAL.label}, {label}"
+    folders = sorted(path.name for path in (tmp_path / "start" / TYPICAL.folder).iterdir())
+    assert folders == ["released" if ramp == 0 else "ramp_100ns"]
+
+
+def test_start_override_follows_the_bench_ramp(tmp_path: Path) -> None:
+    decks = []
+
+    def run(deck: str, folder: Path) -> str:
+        decks.append(deck)
+        return "ramp_s = 1.000000e-07\n"
+
+    with pytest.raises(PostError, match="bias_start.txt is missing"):
+        start_run(TYPICAL, 1e-7, tmp_path, run)
+    lines = decks[0].splitlines()
+    assert lines.index(".param ramp=0") < lines.index(".param ramp=1e-07") == len(lines) - 2
+
+
+@pytest.mark.parametrize("ramp, printed, taken", [
+    (1e-7, 1e-7 * (1 + 0.5e-6), True),
+    (1e-7, 1e-7 * (1 + 2e-6), False),
+    (1e-7, 1e-7 * (1 - 2e-6), False),
+    (0.0, 0.0, True),
+    (0.0, 1e-15, False),
+])
+def test_start_ramp_just_past_the_tolerance(tmp_path: Path, ramp: float, printed: float, taken: bool) -> None:
+    run = start_runner(printed)
+    if taken:
+        assert start_run(TYPICAL, ramp, tmp_path, run).ramp == ramp
+    else:
+        with pytest.raises(StudyError, match=f"over {printed:g} s, not {ramp:g} s"):
+            start_run(TYPICAL, ramp, tmp_path, run)
+
+
+@pytest.mark.parametrize("output, message", [("", "no printed value of ramp_s"),
+                                             ("ramp_s = 1.0e-0x7\n", "is not a number")])
+def test_start_without_a_readable_ramp_fails(tmp_path: Path, output: str, message: str) -> None:
+    with pytest.raises(PostError, match=message):
+        start_run(TYPICAL, 0.0, tmp_path, lambda deck, folder: output)
+
+
+def test_garbled_start_file_fails(tmp_path: Path) -> None:
+    def run(deck: str, folder: Path) -> str:
+        output = start_runner(0.0)(deck, folder)
+        with open(folder / bench_post.START_FILE, "a") as file:
+            file.write("1.1e-05 7.0e-05 1.1e-05 1.2\n")
+        return output
+
+    with pytest.raises(PostError, match="expected 10 columns, found 4"):
+        start_run(TYPICAL, 0.0, tmp_path, run)
+
+
+@pytest.mark.parametrize("first, second", [(0.96, 1.03), (1.03, 0.96)])
+def test_start_extremes_in_both_orders(first: float, second: float) -> None:
+    runs = [start(1.0, POINTS[0]), start(first, POINTS[1], 1e-7), start(second, POINTS[2])]
+    low, high = extremes(runs)
+    assert low.label == (f"{POINTS[1].label}, 100 ns ramp" if first < second else f"{POINTS[2].label}, released")
+    assert high.label == (f"{POINTS[2].label}, released" if first < second else f"{POINTS[1].label}, 100 ns ramp")
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.7), (0.7, 0.2)])
+def test_widest_swing_in_both_orders(first: float, second: float) -> None:
+    runs = [start(1.0, POINTS[0], swing=0.1), start(1.0, POINTS[1], swing=first), start(1.0, POINTS[2], swing=second)]
+    widest = widest_swing(runs)
+    assert widest.figures["idd_swing_pct"] == 0.7
+    assert widest.point == (POINTS[2] if first < second else POINTS[1])
+
+
+def test_no_start_run_to_widen_fails() -> None:
+    with pytest.raises(StudyError, match="no start-up run"):
+        widest_swing([])
+
+
+# loop gain
+
+def test_loop_run_hands_over_the_corner_and_both_cells(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    point = Point("ss", "wcs", -40.0, 1.32)
+    seen: list[Path] = []
+
+    def run(header: Path, netlist: Path, folder: Path) -> Figures:
+        seen.append(folder)
+        lines = header.read_text().splitlines()
+        assert ".temp -40" in lines and ".param vdd=1.32" in lines
+        assert any(line.startswith(".lib ") and line.endswith(" mos_ss") for line in lines)
+        assert any(line.endswith(" res_wcs") for line in lines)
+        text = netlist.read_text().lower()
+        assert ".subckt ota " in text and ".subckt cgm_bias " in text
+        assert loop_gain.RETURN_NODE in loop_gain.open_loop(netlist.read_text())
+        return Figures(dict(loop(63.5, point).figures), ("the loop gain crosses unity twice",))
+
+    monkeypatch.setattr(bias_study, "run_loop", run)
+    result = loop_run(point, tmp_path)
+    assert seen == [tmp_path / "loop" / point.folder]
+    assert result.point == point and result.figures["margin_deg"] == 63.5
+    assert result.notes == ("the loop gain crosses unity twice",)
+
+
+def test_garbled_loop_run_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    def run(header: Path, netlist: Path, folder: Path) -> Figures:
+        (folder / loop_gain.VOLTAGE_FILE).write_text("1e1 1 0 1e1 -1000 0x\n")
+        (folder / loop_gain.CURRENT_FILE).write_text("1e1 0.999 0\n")
+        return loop_gain.loop_folder(folder)
+
+    monkeypatch.setattr(bias_study, "run_loop", run)
+    with pytest.raises(PostError, match="not a finite number"):
+        loop_run(TYPICAL, tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(52.5, 61.0), (61.0, 52.5)])
+def test_least_loop_in_both_orders(first: float, second: float) -> None:
+    loops = [loop(77.0, POINTS[0]), loop(first, POINTS[1]), loop(second, POINTS[2])]
+    least = least_loop(loops)
+    assert least.figures["margin_deg"] == 52.5
+    assert least.point == (POINTS[1] if first < second else POINTS[2])
+
+
+def test_no_loop_run_fails() -> None:
+    with pytest.raises(StudyError, match="no loop-gain run"):
+        least_loop([])
+
+
 # cell operating point
 
 def cell_runner(margins: Mapping[str, float], supply: str) -> Runner:
@@ -277,7 +441,13 @@ def made_up_study() -> Study:
     startups[12] = startup(1.0004, startups[12].point, startups[12].ramp)
     cells = [cell(0.1, point, supply=60.0 + index) for index, point in enumerate(POINTS)]
     cells[7] = cell(-0.034, POINTS[7], "MN2_0", 84.0)
-    return Study("0.26625", tracks, startups, cells)
+    loops = [loop(70.0 + index, point) for index, point in enumerate(POINTS)]
+    loops[9] = loop(48.25, POINTS[9], 2.0)
+    starts = [start(1.0, point, ramp, 0.001) for point in POINTS for ramp in START_RAMPS]
+    starts[4] = start(0.9987, POINTS[2], 0.0, 0.001)
+    starts[17] = start(1.0021, POINTS[8], 1e-7, 0.001)
+    starts[30] = start(1.0, POINTS[15], 0.0, 0.42)
+    return Study("0.26625", tracks, startups, cells, loops, starts)
 
 
 def test_document_from_made_up_results() -> None:
@@ -297,6 +467,38 @@ def test_document_from_made_up_results() -> None:
     assert "the cell draws 60.0 to 84.0 µA" in text
     assert "MS is off in operation" in text
 
+    section = lines[lines.index("Start-up"):lines.index("Start from zero")]
+    index = section.index("     - Swing (%)")
+    assert section[index - 1] == "     - IDD ratio" and section[index + 1] == "     - Settling (µs)"
+    index = section.index(f"   * - {CROSSINGS[0].label}")
+    assert section[index + 2:index + 5] == ["     - 1.0000000", "     - 0.01", "     - 0.50"]
+
+
+def test_document_gives_the_loop_table() -> None:
+    text = document(made_up_study(), "ngspice-45")
+    lines = text.splitlines()
+    assert lines.index("Tracking") < lines.index("Loop gain") < lines.index("Start-up")
+    assert "Middlebrook's method" in text and "one\nOTA attached" in text
+    section = lines[lines.index("Loop gain"):lines.index("Start-up")]
+    index = section.index("     - Phase margin (°)")
+    assert section[index + 1:index + 4] == ["     - Crossing (MHz)", "     - Low-frequency gain (dB)", "     - Crossings"]
+    index = section.index(f"   * - {POINTS[9].label}")
+    assert section[index + 1:index + 5] == ["     - 48.2", "     - 0.820", "     - 59.2", "     - 2"]
+    assert f"The least phase margin is 48.2° ({POINTS[9].label}),\nwhere the loop crosses unity at 0.820 MHz." in text
+
+
+def test_document_gives_the_start_from_zero_table() -> None:
+    text = document(made_up_study(), "ngspice-45")
+    lines = text.splitlines()
+    assert lines.index("Start-up") < lines.index("Start from zero") < lines.index("Operating point of the cell")
+    assert "gear integration" in text and "not\nevidence of stability" in text
+    section = lines[lines.index("Start from zero"):lines.index("Operating point of the cell")]
+    index = section.index(f"   * - {POINTS[2].label}")
+    assert section[index + 1:index + 5] == ["     - released", "     - 0.9987000", "     - 0.001", "     - 0.80"]
+    assert section[index + 6:index + 8] == ["     - 100 ns ramp", "     - 1.0000000"]
+    assert f"least at 0.9987000 ({POINTS[2].label}, released) and greatest at\n1.0021000 ({POINTS[8].label}, 100 ns ramp)" in text
+    assert f"The largest swing is\n0.42 % ({POINTS[15].label}, released)." in text
+
 
 def startups_label(crossing: int, ramp: float) -> str:
     return f"{CROSSINGS[crossing].label}, {ramp * 1e6:g} µs ramp"
@@ -307,13 +509,24 @@ def test_document_without_a_pairing_fails() -> None:
     tracks = dict(study.tracks)
     del tracks[("ff", "wcs")]
     with pytest.raises(StudyError, match="no tracking run of ff, wcs"):
-        document(Study(study.design, tracks, study.startups, study.cells), "ngspice-45")
+        document(Study(study.design, tracks, study.startups, study.cells, study.loops, study.starts), "ngspice-45")
+
+
+@pytest.mark.parametrize("field", ["loops", "starts"])
+def test_document_without_loop_or_start_runs_fails(field: str) -> None:
+    study = made_up_study()
+    emptied = Study(study.design, study.tracks, study.startups, study.cells,
+                    [] if field == "loops" else study.loops, [] if field == "starts" else study.starts)
+    with pytest.raises(StudyError, match="no loop-gain run" if field == "loops" else "no start-up run"):
+        document(emptied, "ngspice-45")
 
 
 def test_study_orders_its_runs(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.setattr(bias_study, "track_run", lambda pairing, work, run: sweep(g_r=0.25 if pairing[0] == "tt" else 0.3))
     monkeypatch.setattr(bias_study, "startup_run", lambda point, ramp, work, run: startup(1.0, point, ramp))
     monkeypatch.setattr(bias_study, "cell_run", lambda point, work, run: cell(0.1, point))
+    monkeypatch.setattr(bias_study, "start_run", lambda point, ramp, work, run: start(1.0, point, ramp))
+    monkeypatch.setattr(bias_study, "loop_run", lambda point, work: loop(70.0, point))
     study = bias_study.run_study(tmp_path, lambda deck, folder: "", 3)
     assert study.design == "0.25000"
     assert list(study.tracks) == list(PAIRINGS)
@@ -321,3 +534,5 @@ def test_study_orders_its_runs(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) 
         (point, ramp) for point in CROSSINGS for ramp in bias_study.RAMPS
     ]
     assert [result.point for result in study.cells] == list(POINTS)
+    assert [result.point for result in study.loops] == list(POINTS)
+    assert [(run.point, run.ramp) for run in study.starts] == [(point, ramp) for point in POINTS for ramp in START_RAMPS]

@@ -1,13 +1,17 @@
 import dataclasses
 import math
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from eritile import bench_post, ota_study
+from eritile import bench_post, loop_gain, ota_study
 from eritile.netlist import spice_deck
-from eritile.ota_study import TYPICAL, corner_lines
+from eritile.ota_study import TYPICAL, Point, corner_lines
 from eritile.pdk import kit_root
 from eritile.spice import printed_value, run_ngspice
 from eritile.tile import Edge, TileError
@@ -143,8 +147,10 @@ def test_reference_point_holds_the_design_values(core: dict[str, float]) -> None
     assert 0.2 < core["vbn"] < 0.35
 
 
-@pytest.mark.xfail(strict=True, reason="the cell starts on a 100 us ramp without its start-up device: near zero "
-                   "current the four copies sink more than the reference, so the amplifier itself pulls VBP down")
+@pytest.mark.xfail(strict=True, reason="without its start-up device the core has no stable zero state on the "
+                   "nominal models: opened at VBP it pulls VBP down at every level between VDD and the operating "
+                   "point, and from zero it leaves within 28 us to about 1 ms, so a zero state needs an offset of "
+                   "8 to 30 mV at the amplifier's input; test_start_up_needed_with_offset shows the device at work")
 def test_cell_without_start_up_stays_at_zero(tmp_path: Path) -> None:
     """With the pull device gone the cell was expected to keep its zero-current state and fail the start-up figure."""
     text = spice_deck(cgm_bias())
@@ -160,3 +166,140 @@ def test_cell_without_start_up_stays_at_zero(tmp_path: Path) -> None:
     figures = bench_post.post_startup(folder).values
     print(figures)
     assert figures["idd_ratio"] < 0.05
+
+
+# the repaired loop and start-up
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+SLOW = Point("ss", "wcs", 125, 1.08)
+FAST = Point("ff", "bcs", -40, 1.32)
+# finding 35: where the landed start-up relaxed when let go from zero
+RELAXED = (Point("tt", "typ", -40, 1.32), Point("ss", "wcs", -40, 1.32), FAST, Point("ff", "wcs", -40, 1.32),
+           Point("ss", "bcs", -40, 1.32), Point("ff", "wcs", -40, 1.08))
+OFFSET = 0.03
+
+
+def patched_bias(patch: str, folder: Path) -> Path:
+    """The bias cell's netlist written by a copy of the package with a deliberate test-bug patch applied."""
+    copy = folder / "copy"
+    shutil.copytree(ROOT / "eritile", copy / "eritile", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / patch)], cwd=copy, check=True)
+    netlist = folder / "cgm_bias.spice"
+    script = ("import sys; from eritile.netlist import spice_deck; from eritile.tiles.cgm_bias import cgm_bias; "
+              "sys.stdout.write(spice_deck(cgm_bias()))")
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, env={"PYTHONPATH": str(copy)},
+                            capture_output=True, text=True, check=True)
+    netlist.write_text(result.stdout)
+    return netlist
+
+
+def with_offset(netlist: Path, offset: float) -> Path:
+    """A copy of the cell whose amplifier sees ND lower by offset, a source in series with MA1's gate."""
+    text = netlist.read_text()
+    patched, count = re.subn(r"(?m)^(XMA1 AD) ND ", r"\1 ND_OFFSET ", text)
+    assert count == 1
+    patched = patched.replace(".ends cgm_bias", f"Voffset ND_OFFSET ND dc {-offset:g}\n.ends cgm_bias")
+    target = netlist.with_name("cgm_bias_offset.spice")
+    target.write_text(patched)
+    return target
+
+
+def bench_run(bench: str, point: Point, bias: Path, folder: Path, parameters: dict[str, float] = {}) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = [ota_study.write_cells(folder, ota())[0], bias]
+    deck = ota_study.study_deck(bench, point, cells, parameters)
+    ota_study.ngspice_runner(kit_root())(deck, folder)
+    return folder
+
+
+def start(point: Point, bias: Path, folder: Path, ramp: float = 0.0) -> dict[str, float]:
+    run = bench_run("bias_start.sp", point, bias, folder, {"ramp": ramp})
+    return bench_post.post_start(run).values
+
+
+def loop_margin(point: Point, bias: Path, folder: Path) -> dict[str, float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(corner_lines(point)) + "\n")
+    cells = folder / "cells.spice"
+    cells.write_text(bias.read_text() + ota_study.write_cells(folder, ota())[0].read_text())
+    return loop_gain.run_loop(header, cells, folder).values
+
+
+def kick_margin(point: Point, bias: Path, folder: Path) -> dict[str, float]:
+    return bench_post.post_kick(bench_run("bias_kick.sp", point, bias, folder)).values
+
+
+@pytest.fixture(scope="module")
+def undercompensated(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    return patched_bias("bias_loop_undercompensated.patch", tmp_path_factory.mktemp("undercompensated"))
+
+
+def test_fault_patches_apply() -> None:
+    for patch in ("bias_loop_undercompensated.patch", "start_up_removed.patch"):
+        path = FAULTS / patch
+        assert "deliberate test bug" in path.read_text().splitlines()[0].lower()
+        result = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-i", str(path)], cwd=ROOT,
+                                capture_output=True, text=True, check=False)
+        assert result.returncode == 0, result.stdout
+
+
+def test_undercompensated_copy_is_the_landed_amplifier(undercompensated: Path) -> None:
+    text = undercompensated.read_text()
+    assert "XMA1 AD ND VSS VSS sg13_lv_nmos w=5u l=2u ng=1" in text
+    assert "XMP4 VBP AD VDD VDD sg13_lv_pmos w=10u l=2u ng=4" in text
+    assert "XCM " not in text
+
+
+def test_kick_against_loop_margin(netlist: Path, undercompensated: Path, tmp_path: Path) -> None:
+    """The kick's ringing and the double injection, two simulations of one margin, at typical.
+
+    The repaired loop does not ring, so the kick says only that its damping
+    is near 1 (76 degrees); the landed compensation rings for microseconds
+    and the two must agree to a few degrees.
+    """
+    repaired = (loop_margin(TYPICAL, netlist, tmp_path / "loop"), kick_margin(TYPICAL, netlist, tmp_path / "kick"))
+    landed = (loop_margin(TYPICAL, undercompensated, tmp_path / "landed_loop"),
+              kick_margin(TYPICAL, undercompensated, tmp_path / "landed_kick"))
+    print(f"repaired: loop {repaired[0]['margin_deg']:.2f} deg, kick {repaired[1]['implied_margin_deg']:.2f} deg; "
+          f"landed: loop {landed[0]['margin_deg']:.2f} deg, kick {landed[1]['implied_margin_deg']:.2f} deg")
+
+    assert repaired[0]["margin_deg"] > 70
+    assert repaired[1]["implied_margin_deg"] > 70
+    assert landed[0]["margin_deg"] < 20
+    assert landed[1]["implied_margin_deg"] == pytest.approx(landed[0]["margin_deg"], abs=3)
+
+
+@pytest.mark.parametrize("point", [TYPICAL, SLOW, FAST], ids=["typical", "slow", "fast"])
+def test_start_up_needed_with_offset(point: Point, netlist: Path, tmp_path: Path) -> None:
+    """30 mV at the amplifier's input gives the core a zero state: only the start-up device leaves it."""
+    without = with_offset(patched_bias("start_up_removed.patch", tmp_path / "without"), OFFSET)
+    assert "XMS " not in without.read_text()
+    stays = start(point, without, tmp_path / "without_run")
+    starts = start(point, with_offset(netlist, OFFSET), tmp_path / "with_run")
+    print(f"{point.label}: without MS {stays['idd_ratio']:.4f}, with MS {starts['idd_ratio']:.4f}")
+    assert stays["idd_ratio"] < 0.05
+    assert starts["idd_ratio"] == pytest.approx(1, abs=0.05)
+    assert starts["idd_swing_pct"] < 1
+
+
+@pytest.mark.parametrize("point", RELAXED, ids=[point.folder for point in RELAXED])
+def test_starts_where_the_landed_start_up_relaxed(point: Point, netlist: Path, tmp_path: Path) -> None:
+    found = start(point, netlist, tmp_path)
+    assert found["idd_ratio"] == pytest.approx(1, abs=0.05)
+    assert found["idd_swing_pct"] < 1
+
+
+def test_start_bench_fails_on_the_relaxing_cell(undercompensated: Path, tmp_path: Path) -> None:
+    found = start(FAST, undercompensated, tmp_path)
+    print(found)
+    assert found["idd_swing_pct"] > 1
+
+
+def test_startup_bench_fails_on_the_relaxing_cell(undercompensated: Path, tmp_path: Path) -> None:
+    """The locked bench on a 100 ns ramp, a stimulus its rows don't use, with the landed compensation."""
+    folder = bench_run("bias_startup.sp", FAST, undercompensated, tmp_path, {"ramp": 1e-7})
+    found = bench_post.post_startup(folder).values
+    print(found)
+    assert found["idd_swing_pct"] > 1
