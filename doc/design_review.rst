@@ -17,7 +17,9 @@ the plan in which nothing was simulated, and its figures are estimates worked
 from the plan's own numbers. Findings 16 to 20 come from a third pass on the
 first OTA and bias candidates, worked by reading and by arithmetic on a nodal
 model of the ladder. The fourth and fifth passes (findings 21 to 30) are not
-entered here yet.
+entered here yet. Findings 31 and 35 come from a review of the landed bias
+cell with loop-gain and transient decks of the reviewers' own, and the rest
+of that review (findings 32 to 34 and 36 to 42) is not entered here yet.
 
 First pass
 ----------
@@ -297,6 +299,52 @@ OTA study has measured the same quantity again, the coverage table names it.
        G falls 25 to 30 %. Doubling the output mirror is kept as a second
        entry, bias_output_doubled, listed as a miss if it passes.
 
+Review of the landed bias
+-------------------------
+
+The cell that first landed met its tracking and start-up rows on the
+schematic, but its loop had never been measured, and its start-up benches use
+gear integration with a 10 ns step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 42 8 46
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+   * - 31
+     - **The bias loop oscillates when cold.** The loop gain at VBP with one
+       OTA attached had +4.1° of phase margin at typical (crossing near
+       12.6 MHz) and −1° to −2.7° at −40 °C. With trapezoidal integration at
+       0.5 ns the start-up deck rang at 12.4 MHz for good at ff, bcs,
+       −40 °C, 1.32 V, while gear integration at 10 ns damped the ring and
+       read an IDD ratio of 1.0000.
+     - high
+     - The amplifier runs on a hundredth of the core current and a Miller
+       capacitor from ND to VBP splits the loop's two high-impedance nodes
+       (Constant-gm bias page). The project's row bias_loop_margin holds at
+       least 45° from an AC double-injection bench, and stability is judged
+       by that row and a trapezoidal kick, never by a gear transient. The
+       landed compensation is kept as a deliberate test-bug patch.
+   * - 35
+     - **The start-up relaxes when let go from zero at −40 °C.** Released
+       from the zero state with the supply up, the cell toggled its start-up
+       node every 38.5 ns and drew 119 to 573 µA for as long as the run
+       lasted at all five pairings at −40 °C, 1.32 V and at ff, wcs, −40 °C,
+       1.08 V. The locked 1 µs and 100 µs ramps locked, so the start-up
+       bench could not see it.
+     - high
+     - The relaxation was the loop of finding 31 ringing through the
+       start-up's threshold, and it is gone with the new compensation. MS
+       is also made sixteen times weaker, because its leakage at 125 °C
+       offset the new amplifier. The
+       project's row startup_from_zero lets the cell go from zero with the
+       supply up and on a 100 ns ramp, and a swing row fails any current
+       that still moves over the last microsecond. A test deck with 30 mV
+       at the amplifier's input shows that the start-up device is needed.
+
 Coverage
 --------
 
@@ -473,7 +521,7 @@ nothing.
    * - 16
      - ota_supply_typical and ota_supply rows of signoff/bias.toml, and the
        supply column of the OTA study tables (74.7 µA at typical and at most
-       128.7 µA, biased by cgm_bias)
+       128.9 µA, biased by cgm_bias)
      - release 2, on the schematic now
      - ``bias:spec:ota_supply_typical``, ``bias:spec:ota_supply`` (the OTA
        has no layout yet)
@@ -504,7 +552,9 @@ nothing.
      - ``ellip3:spec:f3db``, ``ellip3:spec:f3db_mismatch``
    * -
      - σ(G·R) over 20 fixed-seed samples, the stretch row gr_mismatch of
-       signoff/bias.toml (0.34 % on the schematic, missed)
+       signoff/bias.toml (0.48 % on the schematic, missed; the draw of
+       0.34 % moved there when a capacitor with no DC effect joined the
+       cell)
      - now, on the schematic
      - none (stretch)
    * - 19
@@ -521,6 +571,40 @@ nothing.
      - dG/G for +20 % of every bias current, a column of the OTA study tables
        (+3.6 to +5.2 % at x near 4.3)
      - release 2, now
+     - none
+   * - 31
+     - bias_loop_margin of signoff/bias.toml, the loop gain by double
+       injection at VBP at every corner with −40, 27 and 125 °C and 1.08, 1.2
+       and 1.32 V (73.2° to 82.6° on the schematic), and the loop table of
+       ``make bias-study`` at the 21 points (73.2° to 83.9°)
+     - release 2, on the schematic now
+     - ``bias:spec:bias_loop_margin`` (cgm_bias has no layout yet)
+   * -
+     - bias_kick_margin, the margin that a trapezoidal kick's ringing implies,
+       at typical (76.3°, no ringing), and tests/test_cgm_bias.py holding the
+       kick against the loop bench on the landed compensation (4.50° against
+       4.54°)
+     - release 2, on the schematic now
+     - ``bias:spec:bias_kick_margin`` (cgm_bias has no layout yet)
+   * -
+     - [[fault]] bias_loop_undercompensated and
+       bias_loop_undercompensated_kick, the landed compensation as a patch
+       (caught at −2.5° and 4.5°)
+     - release 2, now
+     - none
+   * - 35
+     - startup_from_zero and startup_from_zero_swing of signoff/bias.toml at
+       every corner with −40 and 125 °C and 1.08 and 1.32 V, released and on
+       a 100 ns ramp, and the start table of ``make bias-study`` at the 21
+       points
+     - release 2, on the schematic now
+     - ``bias:spec:startup_from_zero``, ``bias:spec:startup_from_zero_swing``
+       (cgm_bias has no layout yet)
+   * -
+     - tests/test_cgm_bias.py: the six points of the finding released from
+       zero, the start-up needed with 30 mV of offset at three corners, and
+       both start benches failing on the cell as it first landed
+     - now
      - none
 
 .. list-table:: CI step budgets on 2 cores

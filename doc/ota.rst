@@ -307,8 +307,8 @@ ngspice-45. The summary below comes from that run.
      - 100.9 µS
      - about 100 µS
    * - G·R change from typical
-     - −1.61 % to +0.48 %
-     - −1.61 % to +0.48 %
+     - −1.60 % to +0.48 %
+     - −1.60 % to +0.48 %
      - ±2 %
    * - least \|G/go\|
      - 11
@@ -323,8 +323,8 @@ ngspice-45. The summary below comes from that run.
      - −0.35° to +0.28°
      - within ±0.5°
    * - supply current, typical and greatest
-     - 72.8 and 124.2 µA
-     - 74.7 and 128.7 µA
+     - 72.7 and 124.5 µA
+     - 74.7 and 128.9 µA
      - 90 and 150 µA
    * - input capacitance per port
      - 44.5 to 51.9 fF
@@ -347,8 +347,8 @@ ngspice-45. The summary below comes from that run.
      - 0.580 to 0.620 V
      - VCM, held near 0.60 V
    * - HD3 at typical
-     - −71.4 dBc
-     - −71.4 dBc
+     - −71.3 dBc
+     - −71.3 dBc
      - at most −40 dBc
 
 The plain candidate fails G/go by a factor of nine, as the plan foresaw:
@@ -372,10 +372,10 @@ within 0.1 %, because the output current is the NMOS side's.
 Where these figures differ from the plan's probe of a similar candidate:
 the phase lead at 22 MHz is smaller (+0.05° to +0.68° against +0.90° to
 +1.37°), the input capacitance larger (44 to 52 fF against 22 to 24 fF, from
-the longer 24/0.75 µm pair), the hot fast current about the same (128.7 µA against
+the longer 24/0.75 µm pair), the hot fast current about the same (128.9 µA against
 124.8 µA), the least margin about the same (53 mV
 against 54 mV), and the common-mode overshoot lower (7.1 to 10.5 % against
-13.5 to 21.6 %). G·R moves −1.61 % to +0.48 % with cgm_bias against the
+13.5 to 21.6 %). G·R moves −1.60 % to +0.48 % with cgm_bias against the
 plan's −1.22 % to +0.57 % with its regulated bias. An earlier run of the same
 OTA on a bench stand-in for the bias (ideal mirrors, the 4× device's drain at
 VDD and an ideal VCM of 0.600 V), committed before this one, gave −2.29 % to
@@ -468,7 +468,7 @@ signoff/bias.toml`` on the schematic.
    * - ota_supply
      - supply current
      - at most 150 µA
-     - 45.0 to 128.7 µA
+     - 45.0 to 128.9 µA
    * - ota_input_capacitance
      - capacitance per input port
      - at most 100 fF
@@ -480,7 +480,7 @@ signoff/bias.toml`` on the schematic.
    * - ota_hd3 (stretch)
      - HD3 at 200 mVpp, 1 MHz, typical
      - at most −40 dBc
-     - −71.4 dBc
+     - −71.3 dBc
 
 G has no row of its own, because the bias sets G·R. The saturation margin is
 a study figure, tabled at every point of the study.

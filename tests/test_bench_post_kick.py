@@ -39,7 +39,7 @@ def second_order(damping: float, final: float = 250e-6, time: Array = TIME) -> A
     return LEVEL + final * shape
 
 
-def test_margin_of_damping_by_hand() -> None:
+def test_margin_of_damping_closed_form() -> None:
     """The loop wn^2 / (s (s + 2 zeta wn)) crosses unity at wn sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)."""
     for damping in (0.1, 0.42, 0.7, 1.0):
         crossing = math.sqrt(math.sqrt(1 + 4 * damping**4) - 2 * damping**2)

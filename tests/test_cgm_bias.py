@@ -236,8 +236,13 @@ def undercompensated(tmp_path_factory: pytest.TempPathFactory) -> Path:
     return patched_bias("bias_loop_undercompensated.patch", tmp_path_factory.mktemp("undercompensated"))
 
 
+@pytest.fixture(scope="module")
+def landed(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    return patched_bias("landed_bias.patch", tmp_path_factory.mktemp("landed"))
+
+
 def test_fault_patches_apply() -> None:
-    for patch in ("bias_loop_undercompensated.patch", "start_up_removed.patch"):
+    for patch in ("bias_loop_undercompensated.patch", "landed_bias.patch", "start_up_removed.patch"):
         path = FAULTS / patch
         assert "deliberate test bug" in path.read_text().splitlines()[0].lower()
         result = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-i", str(path)], cwd=ROOT,
@@ -245,11 +250,13 @@ def test_fault_patches_apply() -> None:
         assert result.returncode == 0, result.stdout
 
 
-def test_undercompensated_copy_is_the_landed_amplifier(undercompensated: Path) -> None:
-    text = undercompensated.read_text()
-    assert "XMA1 AD ND VSS VSS sg13_lv_nmos w=5u l=2u ng=1" in text
-    assert "XMP4 VBP AD VDD VDD sg13_lv_pmos w=10u l=2u ng=4" in text
-    assert "XCM " not in text
+def test_undercompensated_copy_is_the_landed_amplifier(undercompensated: Path, landed: Path) -> None:
+    for text in (undercompensated.read_text(), landed.read_text()):
+        assert "XMA1 AD ND VSS VSS sg13_lv_nmos w=5u l=2u ng=1" in text
+        assert "XMP4 VBP AD VDD VDD sg13_lv_pmos w=10u l=2u ng=4" in text
+        assert "XCM " not in text
+    assert "XMS VBP SU VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1" in undercompensated.read_text()
+    assert "XMS VBP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1" in landed.read_text()
 
 
 def test_kick_against_loop_margin(netlist: Path, undercompensated: Path, tmp_path: Path) -> None:
@@ -291,15 +298,16 @@ def test_starts_where_the_landed_start_up_relaxed(point: Point, netlist: Path, t
     assert found["idd_swing_pct"] < 1
 
 
-def test_start_bench_fails_on_the_relaxing_cell(undercompensated: Path, tmp_path: Path) -> None:
-    found = start(FAST, undercompensated, tmp_path)
+def test_start_bench_fails_on_the_relaxing_cell(landed: Path, tmp_path: Path) -> None:
+    """The cell as it first landed relaxes when let go from zero, and gear integration shows it."""
+    found = start(FAST, landed, tmp_path)
     print(found)
     assert found["idd_swing_pct"] > 1
 
 
-def test_startup_bench_fails_on_the_relaxing_cell(undercompensated: Path, tmp_path: Path) -> None:
-    """The locked bench on a 100 ns ramp, a stimulus its rows don't use, with the landed compensation."""
-    folder = bench_run("bias_startup.sp", FAST, undercompensated, tmp_path, {"ramp": 1e-7})
+def test_startup_bench_fails_on_the_relaxing_cell(landed: Path, tmp_path: Path) -> None:
+    """The locked bench on a 100 ns ramp, a stimulus its rows don't use, with the cell as it first landed."""
+    folder = bench_run("bias_startup.sp", FAST, landed, tmp_path, {"ramp": 1e-7})
     found = bench_post.post_startup(folder).values
     print(found)
     assert found["idd_swing_pct"] > 1

@@ -105,7 +105,7 @@ def admittances() -> tuple[Array, Array, Array]:
     return forward, returned, transfer
 
 
-def test_double_injection_by_hand() -> None:
+def test_double_injection_closed_form() -> None:
     """With a cut between Y_B and Y_A + G v_B the loop gain is G/(Y_A + Y_B), whatever the two sides load."""
     forward, returned, transfer = admittances()
     frequency, gain = double_injection(*injection_rows(forward, returned, transfer))

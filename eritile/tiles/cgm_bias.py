@@ -32,7 +32,8 @@ class BiasSizes:
     miller_side: float = 18.0
     start_load: Mos = Mos(0.5, 20.0, 1)
     start_sense: Mos = Mos(10.0, 2.0, 2)
-    start_pull: Mos = Mos(2.0, 0.5, 1)
+    # long and narrow, so that its leakage when hot stays small against the amplifier's 0.2 uA
+    start_pull: Mos = Mos(0.5, 2.0, 1)
     output_units: int = 3
     diode_units: int = 4
     junction_units: int = 3

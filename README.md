@@ -23,8 +23,8 @@ make characterise # signoff extract on every listed cell, tables into characteri
 make devices      # ngspice runs of the candidate MOS sizes at five points, written to doc/devices.rst
 make ota-study    # both OTA candidates through the OTA benches at 21 points, written to doc/ota_study.rst,
                   # and the chosen OTA's typical phase of G into benches/ota_typical.toml
-make bias-study   # the bias cell's tracking, start-up and operating points over the same grid, written to
-                  # doc/bias_study.rst, and the typical G·R into benches/bias_typical.toml
+make bias-study   # the bias cell's tracking, loop gain, start-up, start from zero and operating points over
+                  # the same grid, written to doc/bias_study.rst, and the typical G·R into benches/bias_typical.toml
 make check-guard-rings  # the project's guard-ring check on every tile that holds a MOS device
 make test         # pytest and mypy --strict
 make describe-time  # time to describe capacitor arrays of 126, 504 and 2,016 units
@@ -61,7 +61,7 @@ loads.
 | eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS and LEF, characterisation and the unit-count rule |
 | eritile/tiles/ | one module for each family of tiles |
 | eritile/checks/ | the project's own layout checks (guard rings) |
-| benches/ | ngspice testbenches that `signoff` runs on extracted netlists |
+| benches/ | ngspice testbenches that `signoff` runs on extracted netlists; bias_loop.sp runs through eritile.loop_gain, which opens the loop in a copy of the netlist |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | characterisation/ | generated tables of every characterised tile and the capacitor-array fit |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/fixtures/ files from elsewhere, tests/faults/ the planted faults' patches |
