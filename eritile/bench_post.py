@@ -570,6 +570,14 @@ def post_kick(folder: Path) -> Figures:
 
 # command line
 
+def report(label: str, figures: Figures) -> None:
+    """Notes to standard error under the label, and every figure as name = number for the sign-off tool."""
+    for note in figures.notes:
+        print(f"{label}: {note}", file=sys.stderr)
+    for name, value in figures.values.items():
+        print(f"{name} = {value:.6e}")
+
+
 BENCHES: Mapping[str, Callable[[Path], Figures]] = {
     "ota_ac": post_ac,
     "ota_cm_step": post_cm_step,
@@ -609,10 +617,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
 
-    for note in figures.notes:
-        print(f"{label}: {note}", file=sys.stderr)
-    for name, value in figures.values.items():
-        print(f"{name} = {value:.6e}")
+    report(label, figures)
     return 0
 
 

@@ -20,7 +20,7 @@ from typing import Sequence
 
 import numpy as np
 
-from eritile.bench_post import Array, Figures, PostError, contents, finished, logged_value, read_rows
+from eritile.bench_post import Array, Figures, PostError, contents, finished, logged_value, read_rows, report
 from eritile.pdk import kit_root
 from eritile.spice import SpiceError, run_ngspice
 
@@ -226,10 +226,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
     except (LoopError, PostError, SpiceError, OSError, RuntimeError) as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
-    for note in figures.notes:
-        print(f"{label}: {note}", file=sys.stderr)
-    for name, value in figures.values.items():
-        print(f"{name} = {value:.6e}")
+    report(label, figures)
     return 0
 
 
