@@ -273,35 +273,32 @@ def run_study(work: Path, run: Runner, jobs: int) -> Study:
 
 def track_table(study: Study) -> list[str]:
     design = float(study.design)
-    rows = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Process, passives",
-        "     - G (µS)",
-        "     - G·R",
-        "     - G·R over the sweep",
-        "     - Drift (%)",
-        "     - Worst G·R / design",
-        "     - Least tail VDS (mV)",
-        "     - Least VDD − VBN (V)",
-        "     - VCM (V)",
-    ]
+    rows = [[
+        "Process, passives",
+        "G (µS)",
+        "G·R",
+        "G·R over the sweep",
+        "Drift (%)",
+        "Worst G·R / design",
+        "Least tail VDS (mV)",
+        "Least VDD − VBN (V)",
+        "VCM (V)",
+    ]]
     for pairing, track in study.tracks.items():
         figures = bench_post.track_figures(track, design).values
         products = track[:, 2] * track[:, 3]
-        rows += [
-            f"   * - {', '.join(pairing)}",
-            f"     - {figures['g_us']:.1f}",
-            f"     - {figures['g_r']:.4f}",
-            f"     - {float(np.min(products)):.4f} to {float(np.max(products)):.4f}",
-            f"     - {figures['g_r_drift_pct']:.2f}",
-            f"     - {figures['gr_product']:.4f}",
-            f"     - {figures['tail_vds_min_v'] * 1e3:.0f}",
-            f"     - {figures['vbn_headroom_min_v']:.3f}",
-            f"     - {figures['vcm_min_v']:.3f} to {figures['vcm_max_v']:.3f}",
-        ]
-    return rows
+        rows.append([
+            ", ".join(pairing),
+            f"{figures['g_us']:.1f}",
+            f"{figures['g_r']:.4f}",
+            f"{float(np.min(products)):.4f} to {float(np.max(products)):.4f}",
+            f"{figures['g_r_drift_pct']:.2f}",
+            f"{figures['gr_product']:.4f}",
+            f"{figures['tail_vds_min_v'] * 1e3:.0f}",
+            f"{figures['vbn_headroom_min_v']:.3f}",
+            f"{figures['vcm_min_v']:.3f} to {figures['vcm_max_v']:.3f}",
+        ])
+    return devices.list_table(rows)
 
 
 def grid_changes(study: Study) -> dict[Point, float]:
@@ -316,109 +313,60 @@ def grid_changes(study: Study) -> dict[Point, float]:
 
 
 def grid_table(changes: Mapping[Point, float]) -> list[str]:
-    rows = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Point",
-        "     - G·R / design − 1 (%)",
-    ]
-    for point, change in changes.items():
-        rows += [f"   * - {point.label}", f"     - {signed(change, 2)}"]
-    return rows
+    rows = [["Point", "G·R / design − 1 (%)"]]
+    rows += [[point.label, signed(change, 2)] for point, change in changes.items()]
+    return devices.list_table(rows)
 
 
 def startup_table(startups: Sequence[Startup]) -> list[str]:
-    rows = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Point",
-        "     - Ramp (µs)",
-        "     - IDD ratio",
-        "     - Swing (%)",
-        "     - Settling (µs)",
-        "     - VCM (V)",
-        "     - CM offset (mV)",
-        "     - VDD − VBN (V)",
-    ]
+    rows = [["Point", "Ramp (µs)", "IDD ratio", "Swing (%)", "Settling (µs)", "VCM (V)", "CM offset (mV)", "VDD − VBN (V)"]]
     for startup in startups:
         figures = startup.figures
-        rows += [
-            f"   * - {startup.point.label}",
-            f"     - {startup.ramp * 1e6:g}",
-            f"     - {figures['idd_ratio']:.7f}",
-            f"     - {figures['idd_swing_pct']:.2g}",
-            f"     - {figures['settle_us']:.2f}",
-            f"     - {figures['vcm_v']:.3f}",
-            f"     - {signed(figures['cm_offset_mv'], 1)}",
-            f"     - {figures['vbn_headroom_v']:.3f}",
-        ]
-    return rows
+        rows.append([
+            startup.point.label,
+            f"{startup.ramp * 1e6:g}",
+            f"{figures['idd_ratio']:.7f}",
+            f"{figures['idd_swing_pct']:.2g}",
+            f"{figures['settle_us']:.2f}",
+            f"{figures['vcm_v']:.3f}",
+            signed(figures['cm_offset_mv'], 1),
+            f"{figures['vbn_headroom_v']:.3f}",
+        ])
+    return devices.list_table(rows)
 
 
 def start_table(starts: Sequence[Start]) -> list[str]:
-    rows = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Point",
-        "     - Start",
-        "     - IDD ratio",
-        "     - Swing (%)",
-        "     - Settling (µs)",
-    ]
+    rows = [["Point", "Start", "IDD ratio", "Swing (%)", "Settling (µs)"]]
     for start in starts:
         figures = start.figures
-        rows += [
-            f"   * - {start.point.label}",
-            f"     - {start.kind}",
-            f"     - {figures['idd_ratio']:.7f}",
-            f"     - {figures['idd_swing_pct']:.2g}",
-            f"     - {figures['settle_us']:.2f}",
-        ]
-    return rows
+        rows.append([
+            start.point.label,
+            start.kind,
+            f"{figures['idd_ratio']:.7f}",
+            f"{figures['idd_swing_pct']:.2g}",
+            f"{figures['settle_us']:.2f}",
+        ])
+    return devices.list_table(rows)
 
 
 def loop_table(loops: Sequence[Loop]) -> list[str]:
-    rows = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Point",
-        "     - Phase margin (°)",
-        "     - Crossing (MHz)",
-        "     - Low-frequency gain (dB)",
-        "     - Crossings",
-    ]
+    rows = [["Point", "Phase margin (°)", "Crossing (MHz)", "Low-frequency gain (dB)", "Crossings"]]
     for loop in loops:
         figures = loop.figures
-        rows += [
-            f"   * - {loop.point.label}",
-            f"     - {figures['margin_deg']:.1f}",
-            f"     - {figures['crossing_mhz']:.3f}",
-            f"     - {figures['low_gain_db']:.1f}",
-            f"     - {figures['crossings']:.0f}",
-        ]
-    return rows
+        rows.append([
+            loop.point.label,
+            f"{figures['margin_deg']:.1f}",
+            f"{figures['crossing_mhz']:.3f}",
+            f"{figures['low_gain_db']:.1f}",
+            f"{figures['crossings']:.0f}",
+        ])
+    return devices.list_table(rows)
 
 
 def cell_table(cells: Sequence[Cell]) -> list[str]:
-    rows = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Point",
-        "     - Least margin (mV)",
-        "     - Cell supply (µA)",
-    ]
-    for cell in cells:
-        rows += [
-            f"   * - {cell.point.label}",
-            f"     - {cell.margin.value * 1e3:.0f} ({cell.margin.device})",
-            f"     - {cell.supply_ua:.1f}",
-        ]
-    return rows
+    rows = [["Point", "Least margin (mV)", "Cell supply (µA)"]]
+    rows += [[cell.point.label, f"{cell.margin.value * 1e3:.0f} ({cell.margin.device})", f"{cell.supply_ua:.1f}"] for cell in cells]
+    return devices.list_table(rows)
 
 
 def document(study: Study, version: str) -> str:
@@ -456,7 +404,6 @@ def document(study: Study, version: str) -> str:
     ]
     lines += track_table(study)
     lines += [
-        "",
         "The next table gives G·R against the design value at the 21 points of the",
         "grid, each read from the sweep row of its pairing's run at the point's",
         "temperature and supply.",
@@ -464,7 +411,6 @@ def document(study: Study, version: str) -> str:
     ]
     lines += grid_table(changes)
     lines += [
-        "",
         f"Over the grid, G·R lies {signed(min(changes.values()), 2)} % to {signed(max(changes.values()), 2)} %",
         "from the design value.",
         "",
@@ -484,7 +430,6 @@ def document(study: Study, version: str) -> str:
     ]
     lines += loop_table(study.loops)
     lines += [
-        "",
         f"The least phase margin is {weakest.figures['margin_deg']:.1f}° ({weakest.point.label}),",
         f"where the loop crosses unity at {weakest.figures['crossing_mhz']:.3f} MHz.",
         "",
@@ -503,7 +448,6 @@ def document(study: Study, version: str) -> str:
     ]
     lines += startup_table(study.startups)
     lines += [
-        "",
         f"The IDD ratio is least at {low.figures['idd_ratio']:.7f} ({low.label}) and greatest at",
         f"{high.figures['idd_ratio']:.7f} ({high.label}).",
         "",
@@ -525,7 +469,6 @@ def document(study: Study, version: str) -> str:
     ]
     lines += start_table(study.starts)
     lines += [
-        "",
         f"The IDD ratio is least at {start_low.figures['idd_ratio']:.7f} ({start_low.label}) and greatest at",
         f"{start_high.figures['idd_ratio']:.7f} ({start_high.label}). The largest swing is",
         f"{widest.figures['idd_swing_pct']:.2g} % ({widest.label}).",
@@ -546,7 +489,6 @@ def document(study: Study, version: str) -> str:
     ]
     lines += cell_table(study.cells)
     lines += [
-        "",
         f"The least margin is {least.margin.value * 1e3:.0f} mV ({least.margin.device} at {least.point.label}),",
         f"and the cell draws {min(supplies):.1f} to {max(supplies):.1f} µA over the grid.",
     ]

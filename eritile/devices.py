@@ -457,8 +457,11 @@ def paragraph(text: str) -> list[str]:
     return textwrap.fill(text, TEXT_WIDTH, break_long_words=False, break_on_hyphens=False).splitlines() + [""]
 
 
-def list_table(rows: Sequence[Sequence[str]], widths: Sequence[int]) -> list[str]:
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
+def list_table(rows: Sequence[Sequence[str]], widths: Sequence[int] | None = None) -> list[str]:
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths is not None:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
     for row in rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
