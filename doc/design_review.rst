@@ -105,7 +105,7 @@ First pass
      - **CI time scaled the wrong way.** Steps planned as 20 minutes on 8
        cores take about 80 minutes on 2 cores, past the 60-minute limit.
      - medium
-     - Every step is budgeted on 2 cores (46 minutes in all, table below).
+     - Every step is budgeted on 2 cores (48 minutes in all, table below).
        One extracted ellip3 start-up transient is timed as soon as the
        filter exists, start-up transients use a bounded time step, and
        ``.ci/run`` fails a step that overruns.
@@ -622,6 +622,12 @@ nothing.
    * - signoff tiles
      - 5 min
    * - signoff bias
-     - 8 min
+     - 10 min
    * - signoff ellip3
      - 20 min
+
+The signoff bias step had 8 minutes until the loop-gain, kick and
+start-from-zero benches came in. On a clean clone run with ``.ci/run`` on
+two cores (taskset to cores 0 and 1, empty HOME) it then took 480 s, 432 s of
+them in the spec rows and 45 s in the faults, which left no room, so it has
+10 minutes now.
