@@ -630,4 +630,5 @@ The signoff bias step had 8 minutes until the loop-gain, kick and
 start-from-zero benches came in. On a clean clone run with ``.ci/run`` on
 two cores (taskset to cores 0 and 1, empty HOME) it then took 480 s, 432 s of
 them in the spec rows and 45 s in the faults, which left no room, so it has
-10 minutes now.
+10 minutes now. A second clean-clone run in the same way, at the commit that
+set the new budget, took 402 s (356 s spec, 44 s faults) of the 600 s.
