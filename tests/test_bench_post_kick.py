@@ -102,6 +102,23 @@ def test_flat_response_refused() -> None:
         kick_figures(TIME, np.full_like(TIME, LEVEL))
 
 
+def test_return_to_start() -> None:
+    """A ring that decays back to VBP's level before the kick still gives its damping.
+
+    Its overshoot is taken over a step of almost nothing and comes out
+    meaningless and huge, stated here: no row reads the overshoot, and a
+    current step into the bias loop, whose gain at DC is finite, leaves VBP a
+    little off its level.
+    """
+    after = np.clip(TIME - KICK_TIME, 0, None)
+    value = LEVEL + 20e-6 * np.exp(-after / 100e-9) * np.sin(2 * math.pi * RING * after)
+    found = kick_figures(TIME, value).values
+    decrement = 1 / (2 * RING * 100e-9)
+    assert found["ring_decay"] == pytest.approx(math.exp(-decrement), rel=0.01)
+    assert found["damping"] == pytest.approx(decrement / math.sqrt(math.pi**2 + decrement**2), rel=0.02)
+    assert abs(found["overshoot_pct"]) > 1e6
+
+
 def test_short_run_refused() -> None:
     with pytest.raises(PostError, match="short of 2 us"):
         kick_figures(TIME[:3000], second_order(0.3)[:3000])
