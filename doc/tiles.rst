@@ -52,6 +52,15 @@ Every folder of the build is tried with a scratch file before any tile is
 drawn, so a folder that can't be written is reported at once and no view is
 written.
 
+The kit's PCell library writes each preprocessed pycell module under a fixed
+name in the temporary folder (``bondpad_code_pre.py`` among them) while it
+loads, and removes it afterwards. Two builds at once therefore removed each
+other's files: one of the two fault copies of a signoff bias run failed with
+FileNotFoundError in CI, and one of six parallel builds on this machine did
+the same. ``eritile.pdk`` loads the library with a temporary folder of its
+own; twelve parallel builds then all passed, and tests/test_pdk.py loads it
+beside a folder that blocks the fixed name. The kit's file is not changed.
+
 .. list-table::
    :header-rows: 1
 

@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Mapping
@@ -101,6 +102,12 @@ def pcell_library() -> db.Library:
 
     The kit's pycells import pya, which the pip module does not provide, so
     klayout.db stands in for it before they are imported.
+
+    On import the kit writes each preprocessed pycell module under a fixed
+    name in the temporary folder (bondpad_code_pre.py among them), imports it
+    and removes it. Two builds at once, such as the fault copies of one
+    signoff run, then remove each other's files and one fails with
+    FileNotFoundError, so each import gets a temporary folder of its own.
     """
     library = db.Library.library_by_name(PCELL_LIBRARY)
     if isinstance(library, db.Library):
@@ -110,7 +117,13 @@ def pcell_library() -> db.Library:
     for folder in (python / "pycell4klayout-api" / "source" / "python", python):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    __import__("sg13g2_pycell_lib")
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="eritile-pycells-") as scratch:
+        tempfile.tempdir = scratch
+        try:
+            __import__("sg13g2_pycell_lib")
+        finally:
+            tempfile.tempdir = previous
     library = db.Library.library_by_name(PCELL_LIBRARY)
     if not isinstance(library, db.Library):
         raise RuntimeError(f"the kit's pycells did not register the library {PCELL_LIBRARY}")
