@@ -55,11 +55,12 @@ written.
 The kit's PCell library writes each preprocessed pycell module under a fixed
 name in the temporary folder (``bondpad_code_pre.py`` among them) while it
 loads, and removes it afterwards. Two builds at once therefore removed each
-other's files: one of the two fault copies of a signoff bias run failed with
-FileNotFoundError in CI, and one of six parallel builds on this machine did
-the same. ``eritile.pdk`` loads the library with a temporary folder of its
-own; twelve parallel builds then all passed, and tests/test_pdk.py loads it
-beside a folder that blocks the fixed name. The kit's file is not changed.
+other's files: in CI the build of one of the two fault copies of a signoff
+bias run failed (its log was not kept), and one of six parallel builds on this
+machine failed with FileNotFoundError on that file. ``eritile.pdk`` loads the
+library with a temporary folder of its own; two rounds of six parallel builds
+then all passed, and tests/test_pdk.py loads it beside a folder that blocks
+the fixed name. The kit's file is not changed.
 
 .. list-table::
    :header-rows: 1
