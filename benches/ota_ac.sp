@@ -18,11 +18,11 @@ let supply_ua = -i(vsupply) * 1e6
 let reference_ohm = 0.1 / (-i(vreference))
 print supply_ua reference_ohm
 ac lin 1 1e6 1e6
-wrdata ota_ac_1meg.txt i(vout_p) i(vin_p)
+wrdata ota_ac_1meg.txt i(vout_p) i(vout_n) i(vin_p)
 ac lin 1 10e6 10e6
-wrdata ota_ac_10meg.txt i(vout_p) i(vin_p)
+wrdata ota_ac_10meg.txt i(vout_p) i(vout_n) i(vin_p)
 ac lin 1 22e6 22e6
-wrdata ota_ac_22meg.txt i(vout_p) i(vin_p)
+wrdata ota_ac_22meg.txt i(vout_p) i(vout_n) i(vin_p)
 * go: the inputs held, 0.5 V on each output side in opposite phase
 alter vin_p acmag=0
 alter vin_n acmag=0
@@ -30,6 +30,6 @@ alter vout_p acmag=0.5
 alter vout_n acmag=0.5
 alter vout_n acphase=180
 ac lin 1 1e6 1e6
-wrdata ota_ac_go.txt i(vout_p)
+wrdata ota_ac_go.txt i(vout_p) i(vout_n)
 .endc
 .end

@@ -186,24 +186,36 @@ def phasors(row: Array, frequency: float, vectors: int, where: str) -> list[comp
 
 def ac_figures(low: Array, middle: Array, high: Array, go_row: Array, reference_ohm: float,
                typical_phase22: float) -> Figures:
-    """G, its phase, go, the input capacitance and G R from the rows at 1, 10 and 22 MHz and the go row."""
-    output_low, _ = phasors(low, AC_FREQUENCIES[0], 2, "the 1 MHz row")
-    output_middle, input_middle = phasors(middle, AC_FREQUENCIES[1], 2, "the 10 MHz row")
-    output_high, _ = phasors(high, AC_FREQUENCIES[2], 2, "the 22 MHz row")
-    (output_go,) = phasors(go_row, GO_FREQUENCY, 1, "the go row")
+    """G, its phase, go, the input capacitance and G R from the rows at 1, 10 and 22 MHz and the go row.
 
-    gain = output_low.real / DRIVE
+    ngspice's i(V) flows into the source's positive terminal, which is the OTA's port here, so
+    i_p = i(vout_p) and i_n = i(vout_n) are the currents driven out of OUT_P and OUT_N. With +0.5 V on
+    IN_P and -0.5 V on IN_N, G is (i_p - i_n)/2 and cm_conversion_pct is (i_p + i_n)/2, both over
+    0.5 V and the latter as a share of G. With +0.5 V on OUT_P and -0.5 V on OUT_N, go is
+    -(i_p - i_n)/2 and go_cm_conversion_pct is -(i_p + i_n)/2, in the same way. G and go of OUT_P
+    alone are then the differential value plus its common-mode part. The input capacitance is IN_P's.
+    """
+    positive_low, negative_low, _ = phasors(low, AC_FREQUENCIES[0], 3, "the 1 MHz row")
+    positive_middle, negative_middle, input_middle = phasors(middle, AC_FREQUENCIES[1], 3, "the 10 MHz row")
+    positive_high, negative_high, _ = phasors(high, AC_FREQUENCIES[2], 3, "the 22 MHz row")
+    positive_go, negative_go = phasors(go_row, GO_FREQUENCY, 2, "the go row")
+
+    gain = (positive_low - negative_low).real / 2 / DRIVE
     if not gain > 0:
         raise PostError(f"G at 1 MHz is {gain * 1e6:.4g} uS, and it must be positive")
+    one_side_gain = positive_low.real / DRIVE
+    if not one_side_gain > 0:
+        raise PostError(f"G of OUT_P alone at 1 MHz is {one_side_gain * 1e6:.4g} uS, and it must be positive")
     if not reference_ohm > 0:
         raise PostError(f"reference_ohm = {reference_ohm:.4g} is not a resistance")
-    output_conductance = -output_go.real / DRIVE
+    output_conductance = -(positive_go - negative_go).real / 2 / DRIVE
+    one_side_conductance = -positive_go.real / DRIVE
     admittance = -input_middle / DRIVE
-    phase22 = math.degrees(cmath.phase(output_high))
+    phase22 = math.degrees(cmath.phase(positive_high - negative_high))
 
     values = {
         "g_us": gain * 1e6,
-        "phase10_deg": math.degrees(cmath.phase(output_middle)),
+        "phase10_deg": math.degrees(cmath.phase(positive_middle - negative_middle)),
         "phase22_deg": phase22,
         "phase22_change_deg": phase22 - typical_phase22,
         "go_us": output_conductance * 1e6,
@@ -216,6 +228,11 @@ def ac_figures(low: Array, middle: Array, high: Array, go_row: Array, reference_
         notes.append(f"g_over_go is not printed, because |go| is below {RATIO_FLOOR:g} of G")
     values["cin_ff"] = admittance.imag / (2 * math.pi * CAPACITANCE_FREQUENCY) * 1e15
     values["g_r"] = gain * reference_ohm
+    values["g_one_side_us"] = one_side_gain * 1e6
+    values["go_one_side_us"] = one_side_conductance * 1e6
+    values["go_one_side_pct"] = 100 * one_side_conductance / one_side_gain
+    values["cm_conversion_pct"] = 100 * (positive_low + negative_low).real / 2 / DRIVE / gain
+    values["go_cm_conversion_pct"] = -100 * (positive_go + negative_go).real / 2 / DRIVE / gain
     return finished(values, notes)
 
 
@@ -225,8 +242,8 @@ def post_ac(folder: Path, typical: Path = TYPICAL) -> Figures:
 
 def ac_folder(folder: Path, typical_phase22: float) -> Figures:
     """The ac figures of one run folder, the phase change taken from the given typical phase."""
-    low, middle, high = (single_row(folder / name, 6) for name in AC_FILES)
-    go_row = single_row(folder / GO_FILE, 3)
+    low, middle, high = (single_row(folder / name, 9) for name in AC_FILES)
+    go_row = single_row(folder / GO_FILE, 6)
     log = contents(folder / RUN_LOG)
 
     # supply_ua is the deck's own figure, checked here only for being printed once

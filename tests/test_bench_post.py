@@ -47,21 +47,28 @@ def write_rows(path: Path, rows: Array) -> None:
 
 # ota_ac rows
 
-def ac_row(frequency: float, output: complex, capacitance: float) -> Array:
+def columns(frequency: float, *currents: complex) -> Array:
+    return np.array([value for current in currents for value in (frequency, current.real, current.imag)])
+
+
+def ac_row(frequency: float, positive: complex, negative: complex, capacitance: float) -> Array:
     current = -DRIVE * 1j * 2 * math.pi * frequency * capacitance
-    return np.array([frequency, output.real, output.imag, frequency, current.real, current.imag])
+    return columns(frequency, positive, negative, current)
 
 
 def ac_rows(gain: float = 100e-6, go: float = 1e-6, phase10: float = 0.5, phase22: float = 0.5,
-            capacitance: float = 50e-15) -> tuple[Array, Array, Array, Array]:
-    def output(phase: float) -> complex:
-        return DRIVE * gain * cmath.rect(1, math.radians(phase))
+            capacitance: float = 50e-15, common: float = 0.0,
+            go_common: float = 0.0) -> tuple[Array, Array, Array, Array]:
+    """Rows of the bench, with common-mode currents of common and go_common (in S) on both outputs."""
+    def sides(phase: float) -> tuple[complex, complex]:
+        difference = DRIVE * gain * cmath.rect(1, math.radians(phase))
+        return difference + DRIVE * common, -difference + DRIVE * common
 
     return (
-        ac_row(1e6, output(0.0), capacitance),
-        ac_row(10e6, output(phase10), capacitance),
-        ac_row(22e6, output(phase22), capacitance),
-        np.array([1e6, -DRIVE * go, 0.0]),
+        ac_row(1e6, *sides(0.0), capacitance),
+        ac_row(10e6, *sides(phase10), capacitance),
+        ac_row(22e6, *sides(phase22), capacitance),
+        columns(1e6, -DRIVE * (go + go_common), DRIVE * (go - go_common)),
     )
 
 
@@ -84,21 +91,64 @@ def ac_folder(folder: Path, log: str = LOG) -> Path:
 def test_ac_figures() -> None:
     found = ac(ac_rows()).values
     assert list(found) == ["g_us", "phase10_deg", "phase22_deg", "phase22_change_deg", "go_us", "go_pct",
-                           "g_over_go", "cin_ff", "g_r"]
+                           "g_over_go", "cin_ff", "g_r", "g_one_side_us", "go_one_side_us", "go_one_side_pct",
+                           "cm_conversion_pct", "go_cm_conversion_pct"]
     assert found["g_us"] == pytest.approx(100, rel=1e-12)
     assert found["go_us"] == pytest.approx(1, rel=1e-12)
     assert found["go_pct"] == pytest.approx(1, rel=1e-12)
     assert found["g_over_go"] == pytest.approx(100, rel=1e-12)
     assert found["cin_ff"] == pytest.approx(50, rel=1e-12)
     assert found["g_r"] == pytest.approx(0.26392, rel=1e-12)
+    assert found["g_one_side_us"] == pytest.approx(100, rel=1e-12)
+    assert found["go_one_side_pct"] == pytest.approx(1, rel=1e-12)
+    assert found["cm_conversion_pct"] == pytest.approx(0, abs=1e-12)
+    assert found["go_cm_conversion_pct"] == pytest.approx(0, abs=1e-12)
+
+
+def test_unequal_sides() -> None:
+    """53 and -47 uA out of the outputs, then -0.85 and +0.15 uA in the go run."""
+    capacitance = -1e-7 * 1j
+    lead = cmath.rect(1, math.radians(2))
+    common = cmath.rect(3e-6, math.radians(40))
+    low = columns(1e6, 53e-6, -47e-6, capacitance)
+    middle = columns(10e6, 50e-6 * lead + common, -50e-6 * lead + common, capacitance)
+    high = columns(22e6, 50e-6 * lead + common, -50e-6 * lead + common, capacitance)
+    go_row = columns(1e6, -0.85e-6, 0.15e-6)
+    found = ac_figures(low, middle, high, go_row, REFERENCE_OHM, 0.0).values
+    assert found["g_us"] == pytest.approx(100, rel=1e-12)
+    assert found["phase10_deg"] == pytest.approx(2, rel=1e-12)
+    assert found["phase22_deg"] == pytest.approx(2, rel=1e-12)
+    assert found["go_us"] == pytest.approx(1, rel=1e-12)
+    assert found["go_pct"] == pytest.approx(1, rel=1e-12)
+    assert found["g_over_go"] == pytest.approx(100, rel=1e-12)
+    assert found["g_r"] == pytest.approx(0.26392, rel=1e-12)
+    assert found["g_one_side_us"] == pytest.approx(106, rel=1e-12)
+    assert found["go_one_side_us"] == pytest.approx(1.7, rel=1e-12)
+    assert found["go_one_side_pct"] == pytest.approx(100 * 1.7 / 106, rel=1e-12)
+    assert found["cm_conversion_pct"] == pytest.approx(6, rel=1e-12)
+    assert found["go_cm_conversion_pct"] == pytest.approx(0.7, rel=1e-12)
+
+
+@pytest.mark.parametrize("common, go_common", [(3e-6, 0.4e-6), (-3e-6, -0.4e-6)])
+def test_one_side_is_difference_plus_common(common: float, go_common: float) -> None:
+    found = ac(ac_rows(go=0.5e-6, common=common, go_common=go_common)).values
+    assert found["g_us"] == pytest.approx(100, rel=1e-12)
+    assert found["go_pct"] == pytest.approx(0.5, rel=1e-12)
+    assert found["g_one_side_us"] == pytest.approx(100 + common * 1e6, rel=1e-12)
+    assert found["go_one_side_us"] == pytest.approx(0.5 + go_common * 1e6, rel=1e-12)
+    assert found["cm_conversion_pct"] == pytest.approx(common * 1e6, rel=1e-12)
+    assert found["go_cm_conversion_pct"] == pytest.approx(go_common * 1e6, rel=1e-12)
+    one_side = (0.5 + go_common * 1e6) / (100 + common * 1e6)
+    assert found["go_one_side_pct"] == pytest.approx(100 * one_side, rel=1e-12)
 
 
 def test_known_sine() -> None:
     """50 uA peak in phase at 1 MHz, then leading by 3 degrees at 10 MHz: G of 100 uS and a phase of +3."""
     amplitude, lead = 50e-6, math.radians(3)
     _, _, high, go_row = ac_rows()
-    low = np.array([1e6, amplitude, 0.0, 1e6, 0.0, -1e-8])
-    middle = np.array([1e7, amplitude * math.cos(lead), amplitude * math.sin(lead), 1e7, 0.0, -1e-7])
+    low = np.array([1e6, amplitude, 0.0, 1e6, -amplitude, 0.0, 1e6, 0.0, -1e-8])
+    middle = np.array([1e7, amplitude * math.cos(lead), amplitude * math.sin(lead),
+                       1e7, -amplitude * math.cos(lead), -amplitude * math.sin(lead), 1e7, 0.0, -1e-7])
     found = ac_figures(low, middle, high, go_row, REFERENCE_OHM, 0.0).values
     assert found["g_us"] == pytest.approx(100, rel=1e-12)
     assert found["phase10_deg"] == pytest.approx(3, rel=1e-12)
@@ -148,13 +198,18 @@ def test_gain_not_positive(gain: float) -> None:
         ac(ac_rows(gain=gain))
 
 
+def test_one_side_gain_not_positive() -> None:
+    with pytest.raises(PostError, match="OUT_P alone .* must be positive"):
+        ac(ac_rows(common=-100e-6))
+
+
 def test_reference_not_positive() -> None:
     with pytest.raises(PostError, match="not a resistance"):
         ac(ac_rows(), reference=0.0)
 
 
 @pytest.mark.parametrize("error, passes", [(0.5e-6, True), (2e-6, False)])
-@pytest.mark.parametrize("column", [0, 3])
+@pytest.mark.parametrize("column", [0, 3, 6])
 def test_frequency_column(column: int, error: float, passes: bool) -> None:
     rows = ac_rows()
     rows[1][column] *= 1 + error
@@ -165,17 +220,28 @@ def test_frequency_column(column: int, error: float, passes: bool) -> None:
         ac(rows)
 
 
-def test_go_frequency() -> None:
+@pytest.mark.parametrize("column", [0, 3])
+def test_go_frequency(column: int) -> None:
     rows = ac_rows()
-    rows[3][0] = 10e6
+    rows[3][column] = 10e6
     with pytest.raises(PostError, match="the go row"):
         ac(rows)
 
 
 def test_short_ac_row() -> None:
     low, middle, high, go_row = ac_rows()
-    with pytest.raises(PostError, match="expected 6 columns, found 5"):
-        ac((low[:5], middle, high, go_row))
+    with pytest.raises(PostError, match="expected 9 columns, found 8"):
+        ac((low[:8], middle, high, go_row))
+
+
+def test_one_sided_rows() -> None:
+    """Rows of the bench that wrote i(vout_p) alone."""
+    low, middle, high, go_row = ac_rows()
+    kept = [0, 1, 2, 6, 7, 8]
+    with pytest.raises(PostError, match="the 1 MHz row: expected 9 columns, found 6"):
+        ac((low[kept], middle[kept], high[kept], go_row))
+    with pytest.raises(PostError, match="the go row: expected 6 columns, found 3"):
+        ac((low, middle, high, go_row[:3]))
 
 
 # ota_ac run folder
@@ -224,11 +290,35 @@ def test_ac_number_garbled(tmp_path: Path, entry: str) -> None:
         post_ac(tmp_path, typical)
 
 
+@pytest.mark.parametrize("entry", ["-4.7e-05uA", "-4.7e--05", "nan"])
+@pytest.mark.parametrize("name", [AC_FILES[0], GO_FILE])
+def test_negative_side_garbled(tmp_path: Path, name: str, entry: str) -> None:
+    typical = ac_folder(tmp_path)
+    path = tmp_path / name
+    fields = path.read_text().split()
+    fields[4] = entry
+    path.write_text(" ".join(fields) + "\n")
+    with pytest.raises(PostError, match="not a finite number"):
+        post_ac(tmp_path, typical)
+
+
 def test_ac_short_row_in_file(tmp_path: Path) -> None:
     typical = ac_folder(tmp_path)
     path = tmp_path / AC_FILES[0]
-    path.write_text(" ".join(path.read_text().split()[:5]) + "\n")
-    with pytest.raises(PostError, match="expected 6 columns, found 5"):
+    path.write_text(" ".join(path.read_text().split()[:8]) + "\n")
+    with pytest.raises(PostError, match="expected 9 columns, found 8"):
+        post_ac(tmp_path, typical)
+
+
+@pytest.mark.parametrize("name, found", [(AC_FILES[0], 6), (AC_FILES[1], 6), (AC_FILES[2], 6), (GO_FILE, 3)])
+def test_ac_file_of_one_side(tmp_path: Path, name: str, found: int) -> None:
+    """A run folder of the bench that wrote i(vout_p) alone."""
+    typical = ac_folder(tmp_path)
+    path = tmp_path / name
+    fields = path.read_text().split()
+    kept = fields[:3] + fields[6:]
+    path.write_text(" ".join(kept) + "\n")
+    with pytest.raises(PostError, match=f"expected {found + 3} columns, found {found}"):
         post_ac(tmp_path, typical)
 
 
