@@ -11,7 +11,7 @@ ERITILE := $(BIN)/python -m eritile
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views characterise check-guard-rings devices ota-study ota-mismatch bias-study describe-time test signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views characterise check-guard-rings devices ota-study ota-mismatch vss-offset bias-study describe-time test signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -39,6 +39,9 @@ ota-study: $(BIN)/eritile
 
 ota-mismatch: views
 	$(BIN)/python -m eritile.ota_mismatch --out doc/ota_mismatch.rst
+
+vss-offset: $(BIN)/eritile
+	$(BIN)/python -m eritile.vss_offset --out doc/ota_vss_offset.rst
 
 bias-study: $(BIN)/eritile
 	$(BIN)/python -m eritile.bias_study --out doc/bias_study.rst --typical benches/bias_typical.toml
