@@ -11,7 +11,7 @@ ERITILE := $(BIN)/python -m eritile
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views characterise check-guard-rings devices ota-study ota-mismatch vss-offset bias-study describe-time test signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views characterise check-guard-rings devices ota-study ota-mismatch vss-offset bias-study ladder-study describe-time test signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -45,6 +45,9 @@ vss-offset: $(BIN)/eritile
 
 bias-study: $(BIN)/eritile
 	$(BIN)/python -m eritile.bias_study --out doc/bias_study.rst --typical benches/bias_typical.toml
+
+ladder-study: $(BIN)/eritile
+	$(BIN)/python -m eritile.ladder_study --out doc/ladder_response.rst
 
 describe-time: $(BIN)/eritile
 	$(BIN)/python -m eritile.describe_time

@@ -6,10 +6,11 @@ import tempfile
 from pathlib import Path
 from typing import Sequence
 
-from eritile.catalogue import schematics, tiles
+from eritile.catalogue import schematic_parts, schematics, tiles
 from eritile.layout import Writer
 from eritile.lef import lef_text
-from eritile.netlist import spice_deck
+from eritile.netlist import spice_deck, subcircuit
+from eritile.tile import Tile
 
 FOLDERS = ("gds", "netlist", "lef")
 
@@ -39,6 +40,17 @@ def _write(path: Path, text: str) -> None:
         raise BuildError(f"can't write {path} ({error.strerror or error})") from None
 
 
+def netlist_text(tile: Tile) -> str:
+    """The tile's deck, followed by the subcircuits of the schematic tiles that it instantiates.
+
+    An assembly's netlist carries its parts along, so that a bench on it
+    needs only the one cell.
+    """
+    drafts = schematics()
+    parts = schematic_parts().get(tile.name, ())
+    return spice_deck(tile) + "".join(subcircuit(drafts[part]()).spice() for part in parts)
+
+
 def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
     """Every named tile's GDS, netlist and LEF, and the netlist alone of a tile with no layout yet."""
     makers = tiles()
@@ -53,7 +65,7 @@ def build(out: Path, names: Sequence[str] | None = None) -> list[str]:
     for name in chosen:
         tile = makers[name]() if name in makers else drafts[name]()
         built.append(tile.name)
-        _write(out / "netlist" / f"{tile.name}.spice", spice_deck(tile))
+        _write(out / "netlist" / f"{tile.name}.spice", netlist_text(tile))
         if name in drafts:
             continue
         writer = Writer()

@@ -10,6 +10,7 @@ from eritile.tiles.active import Sources, diffpair, diffpair_name, guard_ring_wr
 from eritile.tiles.capacitor import array_name, cap_array, cap_null, cap_unit
 from eritile.tiles.mos import Kind
 from eritile.tiles.cgm_bias import cgm_bias
+from eritile.tiles.ladder import ladder
 from eritile.tiles.ota import ota
 from eritile.tiles.resistor import rppd_strip, strip_name
 from eritile.tiles.wiring import comb, comb_name, dc_route, twist
@@ -82,7 +83,12 @@ def tiles() -> dict[str, Callable[[], Tile]]:
 
 def schematics() -> dict[str, Callable[[], Tile]]:
     """Tiles described at schematic level only, whose layout comes later: the build writes their netlists alone."""
-    return {"ota": ota, "cgm_bias": cgm_bias}
+    return {"ota": ota, "cgm_bias": cgm_bias, "ladder": ladder}
+
+
+def schematic_parts() -> dict[str, tuple[str, ...]]:
+    """Schematic tiles that instantiate other tiles, and the tiles whose subcircuits their netlist carries along."""
+    return {"ladder": ("ota", "cgm_bias")}
 
 
 def _wrapper_tile(name: str) -> Tile:

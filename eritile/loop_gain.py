@@ -197,23 +197,31 @@ def bench_deck(header: Path, cells: Path, bench: Path = BENCH) -> str:
     return "\n".join([title, f".include {header}", f".include {cells}", body]) + "\n"
 
 
-def run_loop(header: Path, netlist: Path, folder: Path) -> Figures:
+def run_loop(header: Path, netlist: Path, folder: Path, bench: Path = BENCH) -> Figures:
     """Open the loop in a copy of the netlist, run the bench in folder and read its figures."""
     opened = folder / OPENED_FILE
     opened.write_text(open_loop(netlist.read_text()))
     for name in (VOLTAGE_FILE, CURRENT_FILE):
         (folder / name).unlink(missing_ok=True)
-    run = run_ngspice(bench_deck(header, opened), folder, kit_root(), "loop")
+    run = run_ngspice(bench_deck(header, opened, bench), folder, kit_root(), "loop")
     (folder / "run.log").write_text(run.output)
     return loop_folder(folder)
 
 
 def main(arguments: Sequence[str] | None = None) -> int:
-    """The sign-off command: $SIGNOFF_HEADER and $SIGNOFF_NETLIST in, figures printed as name = number."""
-    if arguments:
-        print("python -m eritile.loop_gain takes no arguments; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST"
-              " and SIGNOFF_DIR", file=sys.stderr)
+    """The sign-off command: $SIGNOFF_HEADER and $SIGNOFF_NETLIST in, figures printed as name = number.
+
+    The one optional argument is the bench deck, benches/bias_loop.sp unless given.
+    """
+    arguments = list(arguments or [])
+    if len(arguments) > 1:
+        print("python -m eritile.loop_gain takes at most one argument, the bench deck; it reads SIGNOFF_HEADER,"
+              " SIGNOFF_NETLIST and SIGNOFF_DIR", file=sys.stderr)
         return 2
+    bench = Path(arguments[0]) if arguments else BENCH
+    if not bench.is_file():
+        print(f"loop: there is no bench deck {bench}", file=sys.stderr)
+        return 1
     corner = os.environ.get("SIGNOFF_CORNER", "")
     label = f"loop at {corner}" if corner else "loop"
     paths = {name: os.environ.get(f"SIGNOFF_{name}", "") for name in ("HEADER", "NETLIST", "DIR")}
@@ -222,7 +230,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
         print(f"{label}: {', '.join(unset)} not set", file=sys.stderr)
         return 1
     try:
-        figures = run_loop(Path(paths["HEADER"]), Path(paths["NETLIST"]), Path(paths["DIR"]))
+        figures = run_loop(Path(paths["HEADER"]), Path(paths["NETLIST"]), Path(paths["DIR"]), bench)
     except (LoopError, PostError, SpiceError, OSError, RuntimeError) as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1

@@ -311,8 +311,16 @@ def test_command_needs_the_signoff_files() -> None:
     assert "SIGNOFF_HEADER, SIGNOFF_NETLIST not set" in result.stderr
 
 
-def test_command_takes_no_arguments() -> None:
-    assert command({}, "extra").returncode == 2
+def test_command_takes_one_bench_at_most() -> None:
+    result = command({}, "benches/bias_loop.sp", "extra")
+    assert result.returncode == 2
+    assert "at most one argument" in result.stderr
+
+
+def test_command_on_a_missing_bench(tmp_path: Path) -> None:
+    result = command({"SIGNOFF_DIR": str(tmp_path)}, str(tmp_path / "nothing.sp"))
+    assert result.returncode == 1
+    assert "there is no bench deck" in result.stderr
 
 
 def test_command_on_a_netlist_without_the_cell(tmp_path: Path) -> None:

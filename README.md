@@ -27,6 +27,8 @@ make bias-study   # the bias cell's tracking, loop gain, start-up, start from ze
                   # the same grid, written to doc/bias_study.rst, and the typical G·R into benches/bias_typical.toml
 make ota-mismatch # 20 mismatch samples of ota_ac at the fast and slow corners, written to doc/ota_mismatch.rst
 make vss-offset   # G of one OTA against its VSS raised by 0 to 4 mV at four points, written to doc/ota_vss_offset.rst
+make ladder-study # the seven-OTA schematic ladder's differential response at every corner and grid point,
+                  # written to doc/ladder_response.rst
 make check-guard-rings  # the project's guard-ring check on every tile that holds a MOS device
 make test         # pytest and mypy --strict
 make describe-time  # time to describe capacitor arrays of 126, 504 and 2,016 units
