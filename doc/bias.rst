@@ -283,6 +283,16 @@ inside the deck at each corner. The figures are those of
      - phase margin of the loop at VBP, one OTA attached
      - at least 45°
      - 73.2° (fast, −40 °C, 1.32 V) to 82.6°
+   * - bias_loop_margin_ladder
+     - phase margin of the loop at VBP with the seven OTAs of the ladder
+       cell on it, 12 points
+     - at least 45°
+     - 73.2° (fast, −40 °C, 1.32 V) to 82.7°
+   * - ladder_cm_decay
+     - growth a microsecond of the ladder nodes' common-mode envelope after
+       a kick, greatest node, 12 points
+     - at most 0.5
+     - at most 1.54·10⁻⁷ (a bound: no swing above 10 µV)
    * - bias_kick_margin
      - margin implied by the ringing after a kick into VBP, at typical
      - at least 45°
@@ -374,6 +384,73 @@ The fault bias_loop_undercompensated applies
 tests/faults/bias_loop_undercompensated.patch, the first amplifier without
 CM, and must fail bias_loop_margin (caught at −2.5°, fast, −40 °C, 1.32 V),
 and bias_loop_undercompensated_kick must fail bias_kick_margin (4.5°).
+
+Seven OTAs on the cell
+----------------------
+
+Every other bench has one OTA on the cell, so none of them can see a loop
+that closes through the seven OTAs of the filter. The ladder cell
+(eritile/tiles/ladder.py) is a schematic test assembly of the nodal model's
+topology: the seven OTAs of the plan's OTA table on one cgm_bias, twists
+where the couplings of the nodal model have a sign of −1, and one cap_cmim
+device from P to N at node 1, node L and node 3 and on each side between
+nodes 1 and 3 for the zero. Each device is sized on the kit's typical MIM
+model from the node file's half-circuit capacitance less what the OTAs'
+ports put on the node (1031.1, 906.6, 1065.6 and 231.8 fF), as a square.
+It has no layout and is listed in signoff/bias.toml with ``layout = ""``.
+
+The kick bench (benches/ladder_kick.sp) starts from the operating point,
+drives 5 µA for 20 ns into every node side at 200 ns, and follows the
+common mode of the three nodes to 2.2 µs with trapezoidal integration at
+0.5 ns. eritile/ladder_kick.py takes each node's peak-to-peak swing over
+seven windows of 0.25 µs from 0.45 µs and fits the growth of the envelope a
+microsecond over the last four. A swing under 10 µV, ten times ngspice's
+default voltage tolerance, is not resolved, so once a node's envelope stays
+under it the figure is the bound that the fall from the kick's excursion
+to 10 µV sets. The post refuses a node that swings more than 1 % of its
+kick before the kick, or a kick under 1 mV. ladder_cm_decay takes the
+greatest of the three nodes and holds it to at most 0.5 a microsecond at
+every corner with −40 and 125 °C and 1.08 and 1.32 V.
+bias_loop_margin_ladder is bias_loop_margin with the seven OTAs on the cell
+(benches/ladder_loop.sp, the same double injection at VBP), at the same 12
+points rather than the 27 of the one-OTA row, for CI time.
+
+With the repaired bias the common mode decays at all 12 points. The kick
+moves it by 26 to 33 mV, and every node is under 10 µV from 0.7 µs on, so
+each figure is a bound: ``signoff run signoff/bias.toml`` reads
+0.93·10⁻⁷ to 1.54·10⁻⁷ a microsecond over the 12 points. With the first
+compensation (tests/faults/bias_loop_undercompensated.patch applied to a
+copy) the envelope grows at the −40 °C points, by 1.7 to 6.8 times a
+microsecond at tt and ff in scratch runs and by 7.79 times at ff, bcs,
+−40 °C, 1.32 V through the post, as design review finding 42 saw (7.7).
+tests/test_ladder.py runs that point with the patched cell and checks that
+the figure lies above the row's limit as signoff/bias.toml gives it.
+
+The cause is the bias loop's compensation (finding 31), not the seven OTAs.
+The loop's margin with the ladder on the cell equals the one-OTA figure
+within about 0.1°. ``signoff run signoff/bias.toml`` reads 73.2° (fast,
+−40 °C, 1.32 V) to 82.7° over its 12 points, against 73.2° to 82.6° with
+one OTA over 27, and with the first compensation scratch runs read
+−0.8° and −2.6° at −40 °C and +4.4° at typical, against −0.7°, −2.5° and
++4.5° with one OTA. The first compensation let the loop ring at 12 to
+15 MHz, and that ring reaches every node by two paths, VBN through the
+OTAs' tails and output mirrors and VCM through the MPV mirror from VBP,
+which is why finding 42 needed ideal copies of both to stop it. The
+repair of the bias loop removed the oscillation, so no further change to
+the circuit was made. VCM's impedance at 10 to 20 MHz and the CMFB's own
+margin were not measured on their own.
+
+The ladder's differential response at the same 12 points and at typical,
+from benches/ladder_ac.sp through ``make ladder-study``
+(eritile/ladder_study.py), reads f−3dB, ripple and stopband as the nodal
+model does. f−3dB lies about 5 % under the nodal model's (9.173 MHz against
+9.674 MHz at typical), because the OTA's port capacitance as measured in
+finding 36 (about 150 fF at an output and 47 fF at an input) exceeds the
+119.0 and 22.4 fF the node file subtracts. tests/test_ladder.py compares
+the typical f−3dB with the nodal model given the OTA's measured G, phase
+and go within 8 %, and checks the DC gain (0.4987 in both).
+
+.. include:: ladder_response.rst
 
 Start from zero
 ---------------
@@ -476,8 +553,10 @@ Still open
   don't estimate σ better than about ±16 %, so the figure is a draw, and
   the core and the VBN diode are still the next devices to enlarge.
 - The cell draws up to 104.9 µA at the hot points against the plan's 100 µA.
-- The margin is measured with one OTA attached. The seven-OTA ladder's
-  common-mode loop through the shared bias (a later repair) is not covered.
+- The ladder cell carries the seven OTAs at schematic level with single MIM
+  devices for its arrays. The ladder kick and its loop margin must be run
+  again once the OTA takes its bias as a current and on the extracted
+  tiles.
 - No layout-level figure yet. The loop bench takes extracted netlists, but
   wiring on ND and AD lowers the margin (0.1 pF and 20 fF took it from 73°
   to 69° in a scratch run), so the bias tile must measure it again.

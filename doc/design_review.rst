@@ -17,9 +17,10 @@ the plan in which nothing was simulated, and its figures are estimates worked
 from the plan's own numbers. Findings 16 to 20 come from a third pass on the
 first OTA and bias candidates, worked by reading and by arithmetic on a nodal
 model of the ladder. The fourth and fifth passes (findings 21 to 30) are not
-entered here yet. Findings 31 and 35 come from a review of the landed bias
-cell with loop-gain and transient decks of the reviewers' own, and the rest
-of that review (findings 32 to 34 and 36 to 42) is not entered here yet.
+entered here yet. Findings 31 to 36 and 42 come from a review of the landed
+bias cell and OTA with loop-gain, transient and mismatch decks of the
+reviewers' own, and the rest of that review (findings 37 to 41) is not
+entered here yet.
 
 First pass
 ----------
@@ -344,6 +345,55 @@ gear integration with a 10 ns step.
        supply up and on a 100 ns ramp, and a swing row fails any current
        that still moves over the last microsecond. A test deck with 30 mV
        at the amplifier's input shows that the start-up device is needed.
+   * - 32
+     - **G is three times more sensitive to the VSS drop than planned.**
+       Raising the OTA's VSS against the bias cell's lowers G by 0.395 %/mV
+       at typical, 0.248 at ff, bcs, 125 °C, 1.32 V, 0.296 at ss, wcs,
+       125 °C, 1.08 V and 0.518 at ss, bcs, −40 °C, 1.08 V, against the
+       plan's 0.13 %/mV, because the tails take VBN as a voltage from the
+       cell. Row g_spread's ±0.2 % then allows about 0.4 mV at the far OTA.
+     - high
+     - The bias is distributed as currents, one line an OTA, into a diode of
+       tail units inside every OTA tile, so the drop no longer enters G. VCM
+       stays a voltage.
+   * - 33
+     - **The landed OTA is far larger than the floorplan's frame.** 1,346 µm
+       of MOS width and 16 rppd segments put the tile at 5,000 to
+       12,000 µm², against the plan's 1,200 µm².
+     - high
+     - The OTA tile's drawn size sets the floorplan, the channel and the
+       area goal.
+   * - 34
+     - **go is read on one output side.** Over 20 mismatch samples the
+       one-sided go/G spread −2.15 % to +1.42 % at ff, bcs, −40 °C, 1.32 V
+       (8 of 20 past ±1 %), while (i_p − i_n)/2 stayed within −0.52 % and
+       −0.17 %. The spread is common-mode conversion through the CMFB sense
+       pairs.
+     - medium
+     - G and go are read from the differential output current, and the
+       conversion is printed as a figure of its own.
+   * - 36
+     - **The OTAs' drain capacitance moves more over the corners than
+       budgeted.** Each output port read 150.4 fF and each input 47.3 fF at
+       typical, 22 % of node 1, and the share changes by +1.26 % of the node
+       at the slow corner and +2.64 % to −1.28 % over the grid, against
+       ±0.5 % budgeted.
+     - high
+     - The OTA tile's table gives the port capacitance at every corner, and
+       the compiler's design centre is taken from that table's corner
+       columns.
+   * - 42
+     - **The whole ladder oscillates in common mode when cold.** A schematic
+       ladder of seven OTAs on one cgm_bias, kicked into every node side,
+       grew by 1.2 to 7.7 times a microsecond at 12 to 15 MHz at nine of ten
+       −40 °C points. Ideal copies of both VCM and VBN for every OTA were
+       needed to stop it, and every bench had one OTA on the cell.
+     - high
+     - The ladder is a test cell of signoff/bias.toml with a kick bench and
+       the row ladder_cm_decay at every corner and grid point, and the bias
+       loop's margin is measured with the seven OTAs as well as with one.
+       The cause was the bias loop of finding 31, already mended (Constant-gm
+       bias page, Seven OTAs on the cell).
 
 Coverage
 --------
@@ -606,6 +656,50 @@ nothing.
        both start benches failing on the cell as it first landed
      - now
      - none
+   * - 32
+     - the VSS-offset run on one OTA with VBN as a voltage, ``make
+       vss-offset`` (0.395 %/mV at typical, 0.248 to 0.518 %/mV at the other
+       three points, beside a hand figure within 4 %), in the OTA page's
+       cross-checks
+     - release 2, now
+     - none
+   * -
+     - the OTA's current input with its own diode, row g_spread on the
+       extracted bias_distribution, and the same run on the far OTA with the
+       extracted drop
+     - release 2 (OTA tile, bias tile and distribution)
+     - ``bias:lvs:*`` (the OTA tile and bias_distribution are not built,
+       and g_spread comes with the distribution)
+   * - 33
+     - the OTA tile's area table and the build report's area
+     - release 2 (OTA tile), release 3
+     - ``bias:drc:*``, ``bias:lvs:*`` (the OTA is not laid out)
+   * - 34
+     - ota_ac reads G and go from (i_p − i_n)/2 and prints the one-sided
+       forms and the common-mode conversion; rows ota_g_over_go and
+       ota_phase22_change read the differential figures; ``make
+       ota-mismatch``, 20 samples at the fast and slow corners in both forms
+       (differential go/G −0.48 % to +0.82 %, none past ±1 %)
+     - release 2, now
+     - none
+   * - 36
+     - the OTA tile's characterisation table with the port capacitance at
+       every corner, and the design centre taken from it
+     - release 2 (OTA tile), release 3
+     - ``eritile:characterisation:ota``, ``ellip3:spec:f3db``
+   * - 42
+     - row ladder_cm_decay of signoff/bias.toml on the schematic ladder at
+       every corner with −40 and 125 °C and 1.08 and 1.32 V, row
+       bias_loop_margin_ladder at the same points, and tests/test_ladder.py
+       failing the kick on the landed compensation (7.8 a microsecond at
+       ff, bcs, −40 °C, 1.32 V)
+     - release 2, on the schematic now
+     - ``bias:spec:ladder_cm_decay``, ``bias:spec:bias_loop_margin_ladder``
+       (the ladder has no layout)
+   * -
+     - the same rows with the extracted OTA and bias tiles
+     - release 2 (bias tile)
+     - ``bias:pex:*``
 
 .. list-table:: CI step budgets on 2 cores
    :header-rows: 1

@@ -259,9 +259,10 @@ copy of the cell's VCM, so that no bench current loads the cell's divider.
      - What it does
    * - ota_ac.sp
      - Drives 0.5 V on each input side in opposite phase with the outputs held
-       at VCM, and writes the output and input currents at 1, 10 and 22 MHz.
-       A second AC run drives the outputs instead. It prints the supply
-       current and the resistance of a bias-geometry rppd unit.
+       at VCM, and writes the currents of both outputs and of IN_P at 1, 10
+       and 22 MHz. A second AC run drives the outputs instead and writes both
+       output currents. It prints the supply current and the resistance of a
+       bias-geometry rppd unit.
    * - ota_cm_step.sp
      - The node of three OTAs above, a 10 mV step of VCM at 100 ns, the
        node's common mode written out to 3 µs.
@@ -269,14 +270,47 @@ copy of the cell's VCM, so that no bench current loads the cell's divider.
      - 50 mV peak on each input side at 1 MHz, outputs held at VCM, the
        differential output current on a 1 ns grid to 7 µs.
 
-``python -m eritile.bench_post`` turns the written data into the figures:
-G (the output current for the voltage on one input side, at 1 MHz), the
-phase of G at 10 and 22 MHz (a lead is positive), its change at 22 MHz from
-the typical value committed in benches/ota_typical.toml, go and go/G in
-percent, the input capacitance per port at 10 MHz, G·R, the overshoot and
-final level of the common-mode step, and HD3 and HD2 over the five whole
-periods after 2 µs. Any missing file, garbled line or short window stops it
-with an error.
+``python -m eritile.bench_post`` turns the written data into the figures.
+For ota_ac.sp, i_p and i_n are the currents driven out of OUT_P and OUT_N
+(ngspice's i(vout_p) and i(vout_n)), and G and go are read from the
+differential current (i_p − i_n)/2 for the 0.5 V on each side. Under mismatch
+the CMFB sense pairs turn part of a differential signal into common-mode
+output current, which one output alone would count as G or go. The post
+therefore prints the one-sided forms and that conversion beside the
+differential figures.
+
+.. list-table:: Figures of ota_ac.sp
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Definition
+   * - g_us
+     - G, (i_p − i_n)/2 over 0.5 V at 1 MHz
+   * - phase10_deg, phase22_deg
+     - phase of (i_p − i_n)/2 at 10 and 22 MHz, a lead positive
+   * - phase22_change_deg
+     - phase22_deg less the typical value in benches/ota_typical.toml
+   * - go_us, go_pct, g_over_go
+     - go, −(i_p − i_n)/2 over 0.5 V in the output-driven run, and go/G in
+       percent and G/go
+   * - cin_ff
+     - capacitance into IN_P at 10 MHz
+   * - g_r
+     - G times the rppd unit's resistance
+   * - g_one_side_us, go_one_side_us, go_one_side_pct
+     - G, go and go/G from i_p alone
+   * - cm_conversion_pct
+     - (i_p + i_n)/2 over 0.5 V for the input drive, as a share of G
+   * - go_cm_conversion_pct
+     - −(i_p + i_n)/2 over 0.5 V for the output drive, as a share of G
+
+Each one-sided G or go is the differential value plus its common-mode part,
+and without mismatch the two are equal. For the other benches the post gives
+the overshoot and final level of the common-mode step, and HD3 and HD2 over
+the five whole periods after 2 µs. Any missing file, garbled line or short
+window stops it with an error, as does an ota_ac.sp data file that holds one
+output's current alone.
 
 Study
 -----
@@ -379,13 +413,69 @@ against 54 mV), and the common-mode overshoot lower (7.1 to 10.5 % against
 plan's −1.22 % to +0.57 % with its regulated bias. An earlier run of the same
 OTA on a bench stand-in for the bias (ideal mirrors, the 4× device's drain at
 VDD and an ideal VCM of 0.600 V), committed before this one, gave −2.29 % to
-+1.83 %, |G/go| of at least 123 and 134.4 µA at the hot fast point.
++1.83 %, \|G/go\| of at least 123 and 134.4 µA at the hot fast point.
 
 In the scratch probes one device more or less in the cancelling chain moved
 go by about 1 µS, and the chosen chain leaves go/G within −0.35 % and +0.65 % over
-the grid. Its mismatch has not
-been simulated yet. The bias issue adds the 20-sample mismatch figure of
-G·R, and G/go under mismatch belongs beside it.
+the grid. Its spread under mismatch follows below.
+
+Mismatch
+~~~~~~~~
+
+``make ota-mismatch`` (eritile/ota_mismatch.py) runs 20 fixed-seed mismatch
+samples of ota_ac.sp at the fast corner (ff, bcs, −40 °C, 1.32 V) and the
+slow corner (ss, wcs, 125 °C, 1.08 V) through ``signoff sim ... --samples 20
+--schematic``. The sign-off tool switches the kit's MOS, resistor and MIM
+libraries to their mismatch sections, so the OTA and its cgm_bias cell both
+carry mismatch. Every sample is tabled on the page OTA mismatch samples,
+and the summary below comes from that run.
+
+.. list-table:: go/G over 20 mismatch samples (``make ota-mismatch``)
+   :header-rows: 1
+   :widths: 16 20 16 16 16 16
+
+   * - Corner
+     - Read from
+     - Least
+     - Greatest
+     - Sigma
+     - Past ±1 %
+   * - fast
+     - OUT_P alone
+     - −2.36 %
+     - +3.11 %
+     - 1.36 %
+     - 6 of 20
+   * - fast
+     - (i_p − i_n)/2
+     - −0.48 %
+     - −0.11 %
+     - 0.11 %
+     - 0 of 20
+   * - slow
+     - OUT_P alone
+     - −0.14 %
+     - +2.17 %
+     - 0.59 %
+     - 6 of 20
+   * - slow
+     - (i_p − i_n)/2
+     - +0.52 %
+     - +0.82 %
+     - 0.08 %
+     - 0 of 20
+
+The differential go/G, which the row ota_g_over_go reads and the ladder's
+differential signal sees, stays within ±1 % in every sample, and \|G/go\| is
+at least 122. The one-sided spread is common-mode conversion. The
+common-mode output current of the output-driven run spans −1.89 % to
++3.30 % of G at the fast corner and −0.71 % to +1.41 % at the slow one, and
+the one-sided go/G follows it sample for sample, while that of the input
+drive stays within −0.06 % and +0.12 %. A scratch run of the same decks with
+the resistor and MIM libraries at their plain corner sections (MOS mismatch
+alone), which is not kept, gave a differential go/G of −0.52 % to −0.17 % at
+the fast corner and +0.58 % to +0.76 % at the slow one, with 8 and 4 samples
+past ±1 % on OUT_P alone.
 
 Ripple with the measured figures
 --------------------------------
@@ -500,10 +590,89 @@ that adds only a susceptance at 1 MHz: 6.707 µS on the plain candidate and
 +0.074 µS on the chosen one, equal to the bench's figures within 1 % and
 0.01 µS.
 
+VSS offset
+~~~~~~~~~~
+
+The tails take their gate voltage VBN from the bias cell, so a rise of the
+OTA's VSS against the cell's lowers the tails' VGS by the same amount, and G
+falls with their current. ``make vss-offset`` (eritile/vss_offset.py) runs the
+circuit of ota_ac.sp with the OTA's VSS pin alone raised by 0 to 4 mV, which
+moves the OTA's NMOS bodies and rppd substrate terminals with it. VDD, the
+OTA's VCM pin and the copy of VCM that holds the inputs and outputs stay on
+the cell's VSS, as in the bench. G is read from (i_p − i_n)/2 at 1 MHz, and
+every figure is tabled on the page OTA VSS offset tables.
+
+A rise ΔV cuts the tail current by (gm/Id)·ΔV of the tail and the pair
+device's gm by α times that share, where α = d ln gm/d ln Id is 1 in weak
+inversion and 1/2 in square law. G = gm/(1 + x) with
+x = (gm + gmb + gds)/(2/R + gt), as in the G cross-check above, keeps
+1/(1 + x) of the change if x follows gm, which gives the pair term
+−α·(gm/Id)/(1 + x) per volt. The tails' gds (gt) falls with the current as
+well and loosens the degeneration, so the full figure adds x·s·β to α, with
+s = gt/(2/R + gt) and β = d ln gt/d ln Id, both exponents taken from the
+operating points at 0 and 1 mV.
+
+.. list-table:: Fall of G in %/mV
+   :header-rows: 1
+   :widths: 28 14 14 14 16 14
+
+   * - Point
+     - Fit, 0 to 4 mV
+     - Step, 0 to 1 mV
+     - Pair term
+     - With the tails' gds
+     - Scratch run of the review
+   * - typical
+     - 0.397
+     - 0.395
+     - 0.235
+     - 0.390
+     - 0.395
+   * - ff, bcs, 125 °C, 1.32 V
+     - 0.249
+     - 0.248
+     - 0.141
+     - 0.239
+     - 0.248
+   * - ss, wcs, 125 °C, 1.08 V
+     - 0.296
+     - 0.296
+     - 0.162
+     - 0.287
+     - 0.296
+   * - ss, bcs, −40 °C, 1.08 V
+     - 0.522
+     - 0.518
+     - 0.325
+     - 0.516
+     - 0.518
+
+The simulated steps equal the scratch figures of design review finding 32 to
+the third digit, and the fits are steeper by at most 0.004 %/mV. The
+explanation given with those figures does not hold in detail. The tails sit
+at a gm/Id of 11.8 to 24.0 /V (18.3 /V at typical), in moderate inversion, so
+their current falls by 1.2 to 2.4 % a millivolt rather than about 3 %, and G
+keeps about a fifth of that (0.21 to 0.23) rather than an eighth. The pair
+term alone comes to 55 to 62 % of the fit, 38 to 45 % short. The
+tails' gds term makes up the rest, and the full figure is within 4 % of the
+fit at every point.
+
+The run moves the OTA's NMOS bodies with its VSS pin, because the tile ties
+them there. Where the substrate under the tails stays at the cell's VSS, the
+tails also see a back-bias of ΔV, and their gmb (13 to 15 % of gm at these
+points) should steepen the fall by about as much. That case has not been
+simulated.
+
+This is the figure that moved the bias distribution to currents. The OTA
+tile will take its bias as a current into a diode of its own, which removes
+the VSS drop from G.
+
 Still open
 ----------
 
 - The OTA tile's layout, its extraction and its characterisation table
   (``eritile:characterisation:ota``). Until then the rows hold on the
   schematic only, and the bias:spec:ota_* rows stay on signoff/pending.
-- G/go under mismatch of the cancelling pair and its tail.
+- G/go under mismatch as a sign-off row. The samples under Mismatch are a
+  study run at the fast and slow corners on the schematic, and the row
+  ota_g_over_go holds no samples.
