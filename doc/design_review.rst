@@ -716,9 +716,9 @@ nothing.
    * - signoff tiles
      - 5 min
    * - signoff bias
-     - 10 min
+     - 13 min
    * - signoff ellip3
-     - 20 min
+     - 17 min
 
 The signoff bias step had 8 minutes until the loop-gain, kick and
 start-from-zero benches came in. On a clean clone run with ``.ci/run`` on
@@ -726,3 +726,12 @@ two cores (taskset to cores 0 and 1, empty HOME) it then took 480 s, 432 s of
 them in the spec rows and 45 s in the faults, which left no room, so it has
 10 minutes now. A second clean-clone run in the same way, at the commit that
 set the new budget, took 402 s (356 s spec, 44 s faults) of the 600 s.
+
+The ladder rows (ladder_cm_decay and bias_loop_margin_ladder, 24 runs of
+the seven-OTA ladder) then took the step to 559 s (517 s spec, 40 s faults)
+in one run of ``make signoff-bias`` taskset to two cores while the test
+suite ran on four others, which leaves 7 % of the 600 s. The signoff
+bias step has 13 minutes now, and the signoff ellip3 step gives up
+3 minutes of its 20 to keep the sum at 48 minutes: with the filter not yet
+built it took 4 s in the same way. The filter's own runs will need the
+ellip3 budget set again when it lands.
