@@ -734,4 +734,7 @@ suite ran on four others, which leaves 7 % of the 600 s. The signoff
 bias step has 13 minutes now, and the signoff ellip3 step gives up
 3 minutes of its 20 to keep the sum at 48 minutes: with the filter not yet
 built it took 4 s in the same way. The filter's own runs will need the
-ellip3 budget set again when it lands.
+ellip3 budget set again when it lands. A clean-clone run with ``.ci/run`` on
+two cores (cores 0 and 1, empty HOME), at the commit that set these
+budgets, took 577 s of the 780 s for the signoff bias step and 4 s for the
+signoff ellip3 step, and 172 s of 300 s for pytest and mypy.
