@@ -618,22 +618,25 @@ def main(arguments: Sequence[str] | None = None) -> int:
     options = parser.parse_args(arguments)
     if options.typical is not None and options.bench not in COMPARED:
         parser.error(f"{options.bench} compares with no typical figures")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    label = f"{options.bench} at {corner}" if corner else options.bench
+    if options.typical is None:
+        return run_post(options.bench, BENCHES[options.bench])
+    typical: Path = options.typical
+    return run_post(options.bench, lambda folder: COMPARED[options.bench](folder, typical))
 
+
+def run_post(bench: str, post: Callable[[Path], Figures]) -> int:
+    """A sign-off post: the run folder $SIGNOFF_DIR read by post, its figures printed as name = number."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    label = f"{bench} at {corner}" if corner else bench
     folder = os.environ.get("SIGNOFF_DIR", "")
     if not folder:
         print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        if options.typical is None:
-            figures = BENCHES[options.bench](Path(folder))
-        else:
-            figures = COMPARED[options.bench](Path(folder), options.typical)
+        figures = post(Path(folder))
     except PostError as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
-
     report(label, figures)
     return 0
 

@@ -457,8 +457,8 @@ def paragraph(text: str) -> list[str]:
     return textwrap.fill(text, TEXT_WIDTH, break_long_words=False, break_on_hyphens=False).splitlines() + [""]
 
 
-def list_table(rows: Sequence[Sequence[str]], widths: Sequence[int] | None = None) -> list[str]:
-    lines = [".. list-table::", "   :header-rows: 1"]
+def list_table(rows: Sequence[Sequence[str]], widths: Sequence[int] | None = None, title: str = "") -> list[str]:
+    lines = [f".. list-table:: {title}" if title else ".. list-table::", "   :header-rows: 1"]
     if widths is not None:
         lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
     lines.append("")

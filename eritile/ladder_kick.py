@@ -3,14 +3,13 @@
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 from typing import Sequence
 
 import numpy as np
 
-from eritile.bench_post import Array, Figures, PostError, finished, read_rows, report
+from eritile.bench_post import Array, Figures, PostError, finished, read_rows, run_post
 
 DATA_FILE = "ladder_kick.txt"
 NODES = ("1", "l", "3")
@@ -130,19 +129,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
     if arguments:
         print("python -m eritile.ladder_kick takes no arguments; it reads SIGNOFF_DIR", file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    label = f"ladder_kick at {corner}" if corner else "ladder_kick"
-    folder = os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = post(Path(folder))
-    except PostError as error:
-        print(f"{label}: {error}", file=sys.stderr)
-        return 1
-    report(label, figures)
-    return 0
+    return run_post("ladder_kick", post)
 
 
 if __name__ == "__main__":

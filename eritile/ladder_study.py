@@ -12,7 +12,7 @@ from typing import Sequence
 
 import numpy as np
 
-from eritile import bench_post, nodal
+from eritile import bench_post, devices, nodal
 from eritile.bench_post import Array, PostError
 from eritile.build import netlist_text
 from eritile.ota_study import TYPICAL, Point, Runner, ngspice_runner, ngspice_version, study_deck
@@ -115,32 +115,20 @@ def corner_name(point: Point) -> str:
 
 
 def table(responses: Sequence[Response]) -> list[str]:
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - corner",
-        "     - temperature",
-        "     - VDD",
-        "     - f−3dB",
-        "     - ripple",
-        "     - stopband",
-        "     - DC gain",
-        "     - supply",
-    ]
+    rows = [["corner", "temperature", "VDD", "f−3dB", "ripple", "stopband", "DC gain", "supply"]]
     for response in responses:
         point = response.point
-        lines += [
-            f"   * - {corner_name(point)} ({point.process}, {point.passive})",
-            f"     - {point.temperature:g} °C",
-            f"     - {point.supply:g} V",
-            f"     - {response.f3db_mhz:.3f} MHz",
-            f"     - {response.ripple_db:.3f} dB",
-            f"     - {response.stopband_db:.2f} dB",
-            f"     - {response.dc_gain:.4f}",
-            f"     - {response.supply_ua:.0f} µA",
-        ]
-    return lines
+        rows.append([
+            f"{corner_name(point)} ({point.process}, {point.passive})",
+            f"{point.temperature:g} °C",
+            f"{point.supply:g} V",
+            f"{response.f3db_mhz:.3f} MHz",
+            f"{response.ripple_db:.3f} dB",
+            f"{response.stopband_db:.2f} dB",
+            f"{response.dc_gain:.4f}",
+            f"{response.supply_ua:.0f} µA",
+        ])
+    return devices.list_table(rows)
 
 
 def document(responses: Sequence[Response], version: str) -> str:
@@ -157,14 +145,14 @@ def document(responses: Sequence[Response], version: str) -> str:
         "",
         *table(responses),
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines).rstrip() + "\n"
 
 
 def main(arguments: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=f"python -m {MODULE}", description="The schematic ladder's response.")
     parser.add_argument("--out", type=Path, required=True, help="the generated page")
     parser.add_argument("--work", type=Path, default=Path("build") / "ladder_study")
-    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(arguments)
     kit = kit_root()
     try:

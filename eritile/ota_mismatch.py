@@ -174,51 +174,30 @@ def run_signoff(corner: Corner, work: Path, jobs: int) -> Path:
 # page
 
 def sample_table(samples: Sequence[Sample]) -> list[str]:
-    rows = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Seed",
-        "     - G (µS)",
-        "     - go/G, OUT_P alone (%)",
-        "     - go/G, differential (%)",
-        "     - CM conversion, input drive (%)",
-        "     - CM conversion, output drive (%)",
-    ]
+    rows = [["Seed", "G (µS)", "go/G, OUT_P alone (%)", "go/G, differential (%)", "CM conversion, input drive (%)",
+             "CM conversion, output drive (%)"]]
     for sample in samples:
         figures = sample.figures
-        rows += [
-            f"   * - {sample.seed}",
-            f"     - {figures['g_us']:.2f}",
-            f"     - {signed(figures['go_one_side_pct'], 2)}",
-            f"     - {signed(figures['go_pct'], 2)}",
-            f"     - {signed(figures['cm_conversion_pct'], 2)}",
-            f"     - {signed(figures['go_cm_conversion_pct'], 2)}",
-        ]
-    return rows
+        rows.append([
+            str(sample.seed),
+            f"{figures['g_us']:.2f}",
+            signed(figures["go_one_side_pct"], 2),
+            signed(figures["go_pct"], 2),
+            signed(figures["cm_conversion_pct"], 2),
+            signed(figures["go_cm_conversion_pct"], 2),
+        ])
+    return devices.list_table(rows)
 
 
 def spread_table(one_side: Spread, differential: Spread) -> list[str]:
-    return [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - go/G",
-        "     - OUT_P alone",
-        "     - Differential",
-        "   * - least",
-        f"     - {signed(one_side.least, 2)} %",
-        f"     - {signed(differential.least, 2)} %",
-        "   * - greatest",
-        f"     - {signed(one_side.greatest, 2)} %",
-        f"     - {signed(differential.greatest, 2)} %",
-        "   * - sigma",
-        f"     - {one_side.sigma:.2f} %",
-        f"     - {differential.sigma:.2f} %",
-        f"   * - samples past ±{LIMIT_PCT:g} %",
-        f"     - {one_side.outside} of {one_side.count}",
-        f"     - {differential.outside} of {differential.count}",
-    ]
+    return devices.list_table([
+        ["go/G", "OUT_P alone", "Differential"],
+        ["least", f"{signed(one_side.least, 2)} %", f"{signed(differential.least, 2)} %"],
+        ["greatest", f"{signed(one_side.greatest, 2)} %", f"{signed(differential.greatest, 2)} %"],
+        ["sigma", f"{one_side.sigma:.2f} %", f"{differential.sigma:.2f} %"],
+        [f"samples past ±{LIMIT_PCT:g} %", f"{one_side.outside} of {one_side.count}",
+         f"{differential.outside} of {differential.count}"],
+    ])
 
 
 def outside_sentence(samples: Sequence[Sample]) -> str:
@@ -255,9 +234,8 @@ def document(results: Mapping[str, Sequence[Sample]], version: str) -> str:
         title = f"{corner.name.capitalize()} corner: {corner.label}"
         lines += [title, "-" * len(title), ""]
         lines += sample_table(samples)
-        lines += ["", outside_sentence(samples), ""]
+        lines += [outside_sentence(samples), ""]
         lines += spread_table(one_side, differential)
-        lines += [""]
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-from eritile import bench_post
+from eritile import bench_post, devices
 from eritile.netlist import Instance, subcircuit
 from eritile.ota_study import (
     TYPICAL, Point, Runner, ngspice_runner, ngspice_version, operating_values, signed, study_deck, write_cells,
@@ -320,53 +320,48 @@ def run_points(work: Path, run: Runner, jobs: int) -> list[Result]:
 # page
 
 def gain_table(results: Sequence[Result]) -> list[str]:
-    rows = [".. list-table:: G (µS) against the rise of the OTA's VSS", "   :header-rows: 1", "", "   * - Point"]
-    rows += [f"     - {offset:g} mV" for offset in OFFSETS_MV]
-    rows += ["     - Fit (%/mV)", "     - First step (%/mV)"]
+    rows = [["Point", *(f"{offset:g} mV" for offset in OFFSETS_MV), "Fit (%/mV)", "First step (%/mV)"]]
     for result in results:
         sweep = result.sweep
-        rows.append(f"   * - {result.point.label}")
-        rows += [f"     - {gain * 1e6:.3f}" for gain in sweep.gains]
-        rows += [
-            f"     - {signed(fitted_slope(sweep.offsets_mv, sweep.gains), 3)}",
-            f"     - {signed(step_slope(sweep.offsets_mv, sweep.gains), 3)}",
-        ]
-    return rows
+        rows.append([
+            result.point.label,
+            *(f"{gain * 1e6:.3f}" for gain in sweep.gains),
+            signed(fitted_slope(sweep.offsets_mv, sweep.gains), 3),
+            signed(step_slope(sweep.offsets_mv, sweep.gains), 3),
+        ])
+    return devices.list_table(rows, title="G (µS) against the rise of the OTA's VSS")
 
 
 def hand_table(results: Sequence[Result]) -> list[str]:
-    rows = [
-        ".. list-table:: The hand figure from the operating point at 0 mV",
-        "   :header-rows: 1",
-        "",
-        "   * - Point",
-        "     - Tail Id (µA)",
-        "     - Tail gm/Id (1/V)",
-        "     - α",
-        "     - x",
-        "     - s",
-        "     - β",
-        "     - G by hand (µS)",
-        "     - Pair term (%/mV)",
-        "     - With the tails' gds (%/mV)",
-        "     - Fit (%/mV)",
-    ]
+    rows = [[
+        "Point",
+        "Tail Id (µA)",
+        "Tail gm/Id (1/V)",
+        "α",
+        "x",
+        "s",
+        "β",
+        "G by hand (µS)",
+        "Pair term (%/mV)",
+        "With the tails' gds (%/mV)",
+        "Fit (%/mV)",
+    ]]
     for result in results:
         operating = result.operating
-        rows += [
-            f"   * - {result.point.label}",
-            f"     - {operating.tail_ids * 1e6:.2f}",
-            f"     - {operating.tail_gm / operating.tail_ids:.2f}",
-            f"     - {result.alpha:.3f}",
-            f"     - {operating.degeneration:.3f}",
-            f"     - {operating.tail_share:.3f}",
-            f"     - {result.beta:.3f}",
-            f"     - {operating.hand_gain * 1e6:.2f}",
-            f"     - {signed(result.pair_slope, 3)}",
-            f"     - {signed(result.hand_slope, 3)}",
-            f"     - {signed(fitted_slope(result.sweep.offsets_mv, result.sweep.gains), 3)}",
-        ]
-    return rows
+        rows.append([
+            result.point.label,
+            f"{operating.tail_ids * 1e6:.2f}",
+            f"{operating.tail_gm / operating.tail_ids:.2f}",
+            f"{result.alpha:.3f}",
+            f"{operating.degeneration:.3f}",
+            f"{operating.tail_share:.3f}",
+            f"{result.beta:.3f}",
+            f"{operating.hand_gain * 1e6:.2f}",
+            signed(result.pair_slope, 3),
+            signed(result.hand_slope, 3),
+            signed(fitted_slope(result.sweep.offsets_mv, result.sweep.gains), 3),
+        ])
+    return devices.list_table(rows, title="The hand figure from the operating point at 0 mV")
 
 
 def document(results: Sequence[Result], version: str) -> str:
@@ -390,7 +385,6 @@ def document(results: Sequence[Result], version: str) -> str:
     ]
     lines += gain_table(results)
     lines += [
-        "",
         "The hand figure takes G = gm/(1 + x) with x = (gm + gmb + gds)/(2/R + gt) of",
         "the pair device, where gt is the gds of one side's 16 tail units and R the",
         "degeneration strip, copied into the same deck. An offset of ΔV lowers the",

@@ -370,3 +370,13 @@ def test_main_fails_without_ngspice(tmp_path: Path, monkeypatch: pytest.MonkeyPa
     out = tmp_path / "devices.rst"
     assert devices.main(["--out", str(out), "--work", str(tmp_path / "work")]) == 1
     assert not out.exists()
+
+
+def test_list_table_with_widths_and_title() -> None:
+    lines = devices.list_table([["a", "b"], ["1", "2"]], [30, 70], title="Two columns")
+    assert lines == [".. list-table:: Two columns", "   :header-rows: 1", "   :widths: 30 70", "",
+                     "   * - a", "     - b", "   * - 1", "     - 2", ""]
+
+
+def test_list_table_without_title() -> None:
+    assert devices.list_table([["a"]])[:3] == [".. list-table::", "   :header-rows: 1", ""]

@@ -5,6 +5,7 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 import pytest
@@ -161,9 +162,9 @@ def test_measured_transfer_refuses_a_short_sweep() -> None:
     (lambda rows: rows[:, :2], "three columns"),
     (lambda rows: rows[::-1], "does not rise"),
 ])
-def test_measured_transfer_refuses_broken_rows(change: object, message: str) -> None:
+def test_measured_transfer_refuses_broken_rows(change: Callable[[np.ndarray], np.ndarray], message: str) -> None:
     with pytest.raises(PostError, match=message):
-        ladder_study.response_figures(change(pole_rows(9e6)))  # type: ignore[operator]
+        ladder_study.response_figures(change(pole_rows(9e6)))
 
 
 def test_response_against_the_nodal_model(tmp_path: Path) -> None:
@@ -171,8 +172,10 @@ def test_response_against_the_nodal_model(tmp_path: Path) -> None:
 
     The model takes every node at its design value, while the OTAs' real
     port capacitance exceeds the node file's estimates (finding 36 of the
-    design review), so the simulated f3db lies about 5 % below it. A factor
-    of two in G or a capacitor, or a twist left out, moves it far further.
+    design review), so the simulated f3db lies about 5 % below it, inside
+    the 8 % allowed. A factor of two in G or in every capacitor moves f3db
+    by a factor of two. In a scratch run, the ladder with the twist of
+    A_b1 or of A_l3 left out gave a response that the measurement refuses.
     """
     folder = tmp_path / "ota"
     folder.mkdir()
