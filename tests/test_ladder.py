@@ -231,3 +231,30 @@ def row_limit(name: str) -> float:
 
 def test_row_limit_is_a_decay() -> None:
     assert 0 < row_limit("ladder_cm_decay") < 1
+
+
+# the generated page
+
+def responses(f3db: list[float], ripple: list[float], stopband: list[float]) -> list[ladder_study.Response]:
+    """The study's points with the given figures, the typical point first."""
+    return [ladder_study.Response(point, f, r, s, 0.5, 500.0)
+            for point, f, r, s in zip(ladder_study.POINTS, f3db, ripple, stopband, strict=True)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_page_summary_takes_the_grid_extremes_in_any_order(order: int) -> None:
+    grid = len(ladder_study.POINTS) - 1
+    f3db = [8.0 + 0.25 * index for index in range(grid)][::order]
+    ripple = [0.30 + 0.01 * index for index in range(grid)][::order]
+    stopband = [36.0 - 0.1 * index for index in range(grid)][::order]
+    # the typical point lies outside every grid range, and must not enter the summary
+    text = ladder_study.document(responses([20.0, *f3db], [0.9, *ripple], [30.0, *stopband]), "ngspice-45")
+    assert "f−3dB runs from 8.000 to 10.750 MHz" in text
+    assert "ripple reaches 0.410 dB" in text
+    assert "stopband is at least 34.90 dB" in text
+    assert text.count("   * - ") == len(ladder_study.POINTS) + 1
+
+
+def test_page_refuses_a_point_of_no_corner() -> None:
+    with pytest.raises(PostError, match="no corner of the study"):
+        ladder_study.corner_name(Point("ff", "wcs", 27, 1.2))
