@@ -440,6 +440,14 @@ repair of the bias loop removed the oscillation, so no further change to
 the circuit was made. VCM's impedance at 10 to 20 MHz and the CMFB's own
 margin were not measured on their own.
 
+Started by a 1 µs supply ramp from 0 V at ss, wcs, −40 °C, the ladder fails
+the filter's start-up row (ellip3:spec:startup on signoff/pending): in
+scratch runs of the cell on a ramped supply, with gear integration at 5 ns,
+the nodes' common mode is left in a large-signal oscillation of 0.49 to
+1.10 V peak to peak, and 20 µs after the ramp the supply current reads 0.777
+(1.08 V) and 0.869 (1.32 V) of its operating point's. Five of 40 MOS
+mismatch samples at tt, −40 °C, 1.08 V fail the same way (0.790 to 0.925).
+
 The ladder's differential response at the same 12 points and at typical,
 from benches/ladder_ac.sp through ``make ladder-study``
 (eritile/ladder_study.py), reads f−3dB, ripple and stopband as the nodal
