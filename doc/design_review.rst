@@ -710,15 +710,15 @@ nothing.
    * - environment, views and netlists
      - 3 min
    * - pytest and mypy
-     - 5 min
+     - 7.5 min
    * - characterisation
-     - 5 min
+     - 2.5 min
    * - signoff tiles
      - 5 min
    * - signoff bias
-     - 13 min
+     - 20 min
    * - signoff ellip3
-     - 17 min
+     - 10 min
 
 The signoff bias step had 8 minutes until the loop-gain, kick and
 start-from-zero benches came in. On a clean clone run with ``.ci/run`` on
@@ -738,3 +738,12 @@ ellip3 budget set again when it lands. A clean-clone run with ``.ci/run`` on
 two cores (cores 0 and 1, empty HOME), at the commit that set these
 budgets, took 577 s of the 780 s for the signoff bias step and 4 s for the
 signoff ellip3 step, and 172 s of 300 s for pytest and mypy.
+
+The same clean-clone run at the commit that gave the filter's start-up row
+its new reason on signoff/pending, with no change to a bench or a row,
+stopped the signoff bias step at its 780 s with the spec rows alone at
+752 s, and took 236 s of 300 s for pytest and mypy and 20 s for the
+characterisation: the same work ran about 1.3 to 1.45 times as long as in
+the runs above. The signoff bias step has 20 minutes now, pytest and mypy
+7.5 and the characterisation 2.5, and the signoff ellip3 step gives up
+7 minutes to keep the sum at 48.
