@@ -746,4 +746,7 @@ stopped the signoff bias step at its 780 s with the spec rows alone at
 characterisation: the same work ran about 1.3 to 1.45 times as long as in
 the runs above. The signoff bias step has 20 minutes now, pytest and mypy
 7.5 and the characterisation 2.5, and the signoff ellip3 step gives up
-7 minutes to keep the sum at 48.
+7 minutes to keep the sum at 48. A clean-clone run in the same way at the
+commit that set these budgets took 579 s of the 1200 s for the signoff bias
+step, 185 s of 450 s for pytest and mypy, 14 s of 150 s for the
+characterisation and 3 s of 600 s for the signoff ellip3 step.
