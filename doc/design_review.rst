@@ -723,15 +723,15 @@ nothing.
 The signoff bias step had 8 minutes until the loop-gain, kick and
 start-from-zero benches came in. On a clean clone run with ``.ci/run`` on
 two cores (taskset to cores 0 and 1, empty HOME) it then took 480 s, 432 s of
-them in the spec rows and 45 s in the faults, which left no room, so it has
-10 minutes now. A second clean-clone run in the same way, at the commit that
+them in the spec rows and 45 s in the faults, which left no room, so it was
+given 10 minutes. A second clean-clone run in the same way, at the commit that
 set the new budget, took 402 s (356 s spec, 44 s faults) of the 600 s.
 
 The ladder rows (ladder_cm_decay and bias_loop_margin_ladder, 24 runs of
 the seven-OTA ladder) then took the step to 559 s (517 s spec, 40 s faults)
 in one run of ``make signoff-bias`` taskset to two cores while the test
-suite ran on four others, which leaves 7 % of the 600 s. The signoff
-bias step has 13 minutes now, and the signoff ellip3 step gives up
+suite ran on four others, which left 7 % of the 600 s. The signoff
+bias step was then given 13 minutes, and the signoff ellip3 step gave up
 3 minutes of its 20 to keep the sum at 48 minutes: with the filter not yet
 built it took 4 s in the same way. The filter's own runs will need the
 ellip3 budget set again when it lands. A clean-clone run with ``.ci/run`` on
@@ -744,9 +744,10 @@ its new reason on signoff/pending, with no change to a bench or a row,
 stopped the signoff bias step at its 780 s with the spec rows alone at
 752 s, and took 236 s of 300 s for pytest and mypy and 20 s for the
 characterisation: the same work ran about 1.3 to 1.45 times as long as in
-the runs above. The signoff bias step has 20 minutes now, pytest and mypy
-7.5 and the characterisation 2.5, and the signoff ellip3 step gives up
-7 minutes to keep the sum at 48. A clean-clone run in the same way at the
-commit that set these budgets took 579 s of the 1200 s for the signoff bias
-step, 185 s of 450 s for pytest and mypy, 14 s of 150 s for the
-characterisation and 3 s of 600 s for the signoff ellip3 step.
+the runs above. The budgets in the table are the ones set then: the signoff
+bias step has 20 minutes, pytest and mypy 7.5 and the characterisation 2.5,
+and the signoff ellip3 step gives up 7 more minutes to keep the sum at 48.
+A clean-clone run in the same way at the commit that set these budgets took
+579 s of the 1200 s for the signoff bias step, 185 s of 450 s for pytest and
+mypy, 14 s of 150 s for the characterisation and 3 s of 600 s for the
+signoff ellip3 step.
