@@ -91,7 +91,7 @@ cap_array_n126_w12_c, the same array as cap_array_n126_w12 under another
 name, extracted with "c" alone. Magic's extresist can fold a floating
 coupling into two capacitors to the substrate, so
 ``test_committed_array_coupling_rc_against_c`` holds the two tables against
-each other. They agree to 0.0002 fF (P to N 314.950 fF in both).
+each other. They agree to 0.0001 fF (P to N 308.980 fF in both).
 
 The tables of the input pairs also hold one operating point, with gm, the
 source voltages and the capacitance at each port, measured by ngspice on the
@@ -130,39 +130,39 @@ that ``make characterise`` wrote into the committed table.
      - N to VSS
      - Half circuit
    * - fixed
-     - −0.0310
-     - −0.0159
-     - −0.0195
-     - −0.080
+     - −0.0301
+     - −0.0152
+     - −0.0189
+     - −0.077
    * - per_row
-     - −0.7703
-     - 0.4624
-     - 0.4649
-     - −1.077
+     - −0.7753
+     - 0.4627
+     - 0.4653
+     - −1.087
    * - per_column
-     - −0.5297
-     - 0.3081
-     - 0.3099
-     - −0.750
+     - −0.5332
+     - 0.3083
+     - 0.3102
+     - −0.757
    * - per_site
-     - 0.8022
+     - 0.8019
      - 0.1727
-     - 0.1808
+     - 0.1809
      - 1.781
    * - per_unit_p
-     - 1.8465
-     - 0.1660
-     - −0.0126
-     - 3.770
+     - 1.7989
+     - 0.1677
+     - −0.0140
+     - 3.675
    * - per_unit_n
-     - 1.7080
-     - 0.0057
-     - 0.1669
-     - 3.502
+     - 1.6630
+     - 0.0038
+     - 0.1678
+     - 3.412
    * - worst residual
-     - 0.0879 (n7_w4)
-     - 0.0136 (n60_w12)
-     - 0.0146 (cap_unit_n)
+     - 0.0852 (n7_w4)
+     - 0.0135 (n60_w12)
+     - 0.0142 (cap_unit_n)
      -
 
 The edge terms from P to N are negative because a site on the edge of an
@@ -181,68 +181,68 @@ unit tile.
      - N to VSS
    * - cap_unit_p
      - 1 × 1
-     - 1.264
-     - 1.088
+     - 1.209
+     - 1.091
      - 0.926
    * - cap_unit_n
      - 1 × 1
-     - 1.264
+     - 1.209
      - 0.926
-     - 1.088
+     - 1.091
    * - cap_array_n4_w4
      - 1 × 4
-     - 7.404
-     - 2.725
-     - 2.725
+     - 7.198
+     - 2.726
+     - 2.726
    * - cap_array_n8_w8
      - 1 × 8
-     - 15.588
-     - 4.990
-     - 4.990
+     - 15.181
+     - 4.992
+     - 4.992
    * - cap_array_n7_w4
      - 2 × 4
-     - 15.011
-     - 4.036
-     - 4.234
+     - 14.665
+     - 4.035
+     - 4.237
    * - cap_array_n8_w4
      - 2 × 4
-     - 16.945
-     - 4.221
-     - 4.221
+     - 16.549
+     - 4.222
+     - 4.222
    * - cap_array_n9_w4
      - 3 × 4
-     - 21.281
-     - 5.519
-     - 5.379
+     - 20.831
+     - 5.523
+     - 5.381
    * - cap_array_n16_w4
      - 4 × 4
-     - 36.032
-     - 7.210
-     - 7.210
+     - 35.254
+     - 7.211
+     - 7.211
    * - cap_array_n24_w6
      - 4 × 6
-     - 55.613
-     - 9.891
-     - 9.891
+     - 54.454
+     - 9.892
+     - 9.892
    * - cap_array_n40_w8
      - 5 × 8
-     - 95.066
+     - 93.148
      - 15.098
      - 15.098
    * - cap_array_n60_w12
      - 5 × 12
-     - 144.550
-     - 21.494
-     - 21.494
+     - 141.690
+     - 21.492
+     - 21.492
    * - cap_array_n126_w12
      - 11 × 12
-     - 314.950
-     - 42.390
-     - 42.402
+     - 308.980
+     - 42.383
+     - 42.395
 
 In the half circuit a unit in the middle of an array therefore adds
-19.55 fF of MIM, 3.64 fF of plate parasitics and 1.78 fF of ribs and spines,
-about 25 fF in all. The wiring is 28 % of the MIM, and the rule must take it
+19.55 fF of MIM, 3.54 fF of plate parasitics and 1.78 fF of ribs and spines,
+about 25 fF in all. The wiring is 27 % of the MIM, and the rule must take it
 out.
 
 Series resistance
@@ -269,38 +269,38 @@ resistance and the phase to the same model as the capacitances, under
      - Mesh estimate (Ω)
    * - cap_unit_p, cap_unit_n
      - 8.70
-     - 11.04
-     - 0.35
+     - 10.98
+     - 0.34
      - 8.31
    * - cap_array_n4_w4
      - 4.58
-     - 46.50
-     - 0.77
+     - 46.30
+     - 0.76
      - 4.44
    * - cap_array_n8_w4
-     - 6.16
-     - 95.15
-     - 2.11
+     - 6.15
+     - 94.75
+     - 2.10
      - 5.79
    * - cap_array_n16_w4
      - 7.01
-     - 192.43
-     - 4.86
+     - 191.65
+     - 4.84
      - 6.74
    * - cap_array_n24_w6
      - 6.70
-     - 290.21
-     - 7.00
+     - 289.05
+     - 6.97
      - 6.23
    * - cap_array_n60_w12
      - 7.15
-     - 731.05
-     - 18.83
+     - 728.19
+     - 18.74
      - 6.75
    * - cap_array_n126_w12
      - 7.31
-     - 1546.61
-     - 40.71
+     - 1540.63
+     - 40.53
      - 6.99
 
 The resistance hardly grows with the array. Each unit's plates reach the
@@ -310,7 +310,7 @@ ribs and spines of a larger array spread the current over many such stacks
 while adding their own length. Magic feeds each net at one pin, the rib
 label at the array's lower-left corner, so the figure is the one for an
 array fed from a corner. In the filter the combs feed every spine, which
-can only lower it. The resistance fit is poor (worst residual 2.26 Ω, on
+can only lower it. The resistance fit is poor (worst residual 2.27 Ω, on
 cap_array_n4_w4) because the resistance is not linear in rows and columns.
 The phase fit, which the build report uses, leaves 1.0 mdeg at most
 (cap_array_n40_w8), because the phase follows the capacitance.
@@ -352,56 +352,56 @@ L uses rows of 11, because rows of 12 put it on a row boundary.
      - Error
    * - node_1
      - predistorted
-     - 83
+     - 84
      - 7
      - 2464.0
-     - 836.6
-     - 2459.2
-     - −0.194 %
+     - 832.2
+     - 2474.4
+     - +0.423 %
    * - node_3
      - predistorted
-     - 85
+     - 86
      - 8
      - 2464.0
-     - 795.2
-     - 2456.9
-     - −0.288 %
+     - 790.6
+     - 2471.9
+     - +0.321 %
    * - node_L
      - predistorted
      - 73
      - 7
      - 2096.0
-     - 669.5
-     - 2096.7
-     - +0.031 %
+     - 662.5
+     - 2089.7
+     - −0.301 %
    * - node_1
      - uncompensated
      - 126
      - 11
      - 2464.0
-     - 1074.1
-     - 3537.4
-     - +43.6 %
+     - 1062.2
+     - 3525.5
+     - +43.1 %
    * - node_3
      - uncompensated
      - 126
      - 11
      - 2464.0
-     - 1005.1
-     - 3468.4
-     - +40.8 %
+     - 993.2
+     - 3456.5
+     - +40.3 %
    * - node_L
      - uncompensated
      - 107
      - 10
      - 2096.0
-     - 848.7
-     - 2940.5
-     - +40.3 %
+     - 838.5
+     - 2930.4
+     - +39.8 %
 
 The report's last column is the phase ω·R·C of each node's array at 10 MHz,
-from the array table's phase fit: 26.2, 27.7 and 23.2 mdeg for nodes 1, 3 and
-L of the predistorted build, and 40.7, 40.7 and 34.1 mdeg for the
+from the array table's phase fit: 26.2, 27.9 and 23.0 mdeg for nodes 1, 3 and
+L of the predistorted build, and 40.5, 40.5 and 33.9 mdeg for the
 uncompensated one.
 
 The parasitic column holds C_io, the routing and the plate parasitics of the

@@ -86,6 +86,12 @@ Metal5 landing beside the bottom plate, which drops to the other rib. The two
 orientations mirror the capacitor stack about the middle of the tile and leave
 the ribs in place, so both have the same ports.
 
+The landing is 2.1 µm long and 0.62 µm wide, so rule M5.e asks for 0.24 µm
+between it and the bottom plate. The landing and its two TopVia1 therefore sit
+0.03 µm off the rib's centre line, away from the plate, and the strap reaches
+0.03 µm further, which keeps the landing's 0.10 µm and the strap's 0.42 µm
+enclosure of TopVia1.
+
 The tile is 6.0 µm tall, not 4.5 µm as first estimated, because the landing
 needs its own Metal5 island with TopVia1 and TopMetal1 needs 1.64 µm of space
 to the neighbouring tiles' straps. A unit therefore takes 27 µm², and 410
@@ -130,20 +136,20 @@ units about 11,100 µm².
      - N to VSS (fF)
    * - cap_unit_p
      - P
-     - 1.264
-     - 1.088
+     - 1.209
+     - 1.091
      - 0.926
    * - cap_unit_n
      - N
-     - 1.264
+     - 1.209
      - 0.926
-     - 1.088
+     - 1.091
 
 The MIM itself is 9.775 fF at the typical corner (CJ of 1.5 fF/µm² over
 6.25 µm² plus CJSW of 0.04 fF/µm over 10 µm). ``tests/test_unit_capacitance.py``
 recomputes this value from the kit's model files and compares it with an
 ngspice AC run of the kit's device (within 2 %) and with an AC run of the
-extracted cap_unit_p, whose P-to-N capacitance (11.04 fF in the run that wrote
+extracted cap_unit_p, whose P-to-N capacitance (10.98 fF in the run that wrote
 this page) must lie between 1.0 and 1.3 times the model value.
 
 Null tile and array
@@ -163,7 +169,7 @@ signoff/tiles.toml signs off both units and the arrays below. Their
 extractions are the characterisation tables of the Predistortion page. The unit bench
 (``benches/unit_capacitance.sp``) measures the P-to-N capacitance of the
 extracted cap_unit_p at every corner. In ``signoff run signoff/tiles.toml`` it
-read 10.10 fF at the fast corner and 11.98 fF at the slow one, inside the
+read 10.04 fF at the fast corner and 11.93 fF at the slow one, inside the
 tile row's 8.5 to 12.5 fF.
 
 .. list-table::
@@ -873,12 +879,12 @@ was the unit's bottom edge losing its fringe to the substrate.
      - −0.049
    * - comb_in_positive
      - −0.001
-     - 0.874
+     - 0.875
      - 0.095
      - 0.061
    * - comb_in_negative
-     - 1.013
-     - 0.874
+     - 1.014
+     - 0.875
      - 0.095
      - 0.061
 

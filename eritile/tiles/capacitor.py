@@ -24,10 +24,13 @@ RIB_N = (1.32, 1.74)
 SPINE_P = (0.35, 0.85)
 SPINE_N = (3.65, 4.15)
 MIM_ORIGIN = (1.0, 0.85)
-LANDING = (1.2, 4.16, 3.3, 4.78)
-TOP_PLATE_STRAP = (1.03, 3.3, 3.47, 5.10)
+# the landing keeps 0.24 um from the bottom plate for rule M5.e, which the
+# kit's deck misses between two wide lines, so it and its TopVia1 sit 0.03 um
+# above the rib
+LANDING = (1.2, 4.19, 3.3, 4.81)
+TOP_PLATE_STRAP = (1.03, 3.3, 3.47, 5.13)
 TOP_VIA_X = (1.75, 2.75)
-TOP_VIA_Y = (4.26, 4.68)
+TOP_VIA_Y = (4.29, 4.71)
 VIA4_X = (1.6, 2.25, 2.9)
 VIA_SIDE = 0.19
 
