@@ -11,7 +11,7 @@ ERITILE := $(BIN)/python -m eritile
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all views characterise check-guard-rings devices ota-study ota-mismatch vss-offset bias-study ladder-study describe-time test signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views characterise check-guard-rings check-wide-spacing devices ota-study ota-mismatch vss-offset bias-study ladder-study describe-time test signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -30,6 +30,9 @@ characterise: views
 
 check-guard-rings: views
 	$(ERITILE) check-guard-rings $$($(ERITILE) tiles --mos | sed 's|.*|build/gds/&.gds|')
+
+check-wide-spacing: views
+	$(ERITILE) check-wide-spacing $$($(ERITILE) tiles | sed 's|.*|build/gds/&.gds|')
 
 devices: $(BIN)/eritile
 	$(BIN)/python -m eritile.devices --out doc/devices.rst

@@ -94,3 +94,85 @@ every tile that the build makes with a MOS device in it (``eritile tiles
 ``tests/faults/guard_ring_removed.patch`` to a copy of the project, which
 builds the input pair without its ring, and requires this target to fail and
 print "no closed guard ring". In ``signoff run signoff/tiles.toml`` it does.
+
+Wide-line spacing
+-----------------
+
+Rules M1.e, M1.f, Mn.e and Mn.f set a larger space beside a wide metal line.
+The kit's KLayout deck, which signoff's drc check runs, reports them where a
+narrow line faces a wide one, but not between two wide lines or across a
+notch of one wide line, in flat or in deep mode. Its metal1 and metaln
+tables were run on drawn pairs of each kind to find this. The capacitor
+unit's landing and bottom plate are two such wide lines.
+``eritile check-wide-spacing`` (``eritile.checks.wide_spacing``) judges every
+case of these four rules on Metal1 to Metal5.
+
+.. list-table:: Rules, with the values read from the kit's rule file
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Line wider than (µm)
+     - Parallel run over (µm)
+     - Min. space (µm)
+   * - M1.e
+     - Metal1
+     - 0.30
+     - 1.0
+     - 0.22
+   * - M1.f
+     - Metal1
+     - 10.0
+     - 10.0
+     - 0.60
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1.0
+     - 0.24
+   * - Mn.f
+     - Metal2 to Metal5
+     - 10.0
+     - 10.0
+     - 0.60
+
+The values come from sg13g2_tech_default.json in the kit's KLayout DRC rule
+decks, the file the deck itself reads, with the keys M1_e, M1_e_w and M1_e_cr
+and so on. The cell is read flattened and each layer merged. A line is wide
+where an opening of the layer by half the rule's width keeps it, so a line of
+exactly 0.39 µm is not wide and one of 0.395 µm is. Every pair of facing
+edges closer than the rule's space, in the space or in a notch of one
+polygon, is a violation when the part of either edge that bounds a wide line
+faces the other edge over more than the run. A narrow line beside a wide stub
+is therefore judged over the stub's length alone.
+
+::
+
+   eritile check-wide-spacing GDS [GDS ...] [--cell NAME] [--rules JSON]
+
+Each violation gives one line on standard output, and each cell ends with a
+summary line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Meaning
+   * - ``CELL: RULE at (X, Y) um: S um of space over a run of R um beside a line wider than W um, less than D um``
+     - one pair of facing edges, located at the centre of the pair
+   * - ``wide-line spacing: N violations in CELL``
+     - summary of one cell
+
+The exit status is 0 only when no cell has a violation. A missing or
+unreadable GDS file, a file with no top cell or with several and no
+``--cell``, an unknown ``--cell`` and a cell with no shape on Metal1 to
+Metal5 are each reported in one line on standard error, and the status is 1.
+So is a rule file that is missing, is not JSON or lacks a positive number for
+one of the twelve keys, and a ``PDK_ROOT`` without the kit.
+
+``make check-wide-spacing`` runs the check on the GDS of every tile that the
+build makes (``eritile tiles``). ``tests/test_wide_spacing.py`` runs it on
+the same files, so ``make test`` fails on a violation. The same test applies
+``tests/faults/landing_too_close.patch`` to a copy of the package, which draws
+the capacitor unit's Metal5 landing 0.21 µm from the bottom plate, and
+requires one M5.e violation in each unit.

@@ -10,7 +10,7 @@ from typing import Callable, Mapping, Sequence
 from eritile import characterise, predistort
 from eritile.build import BuildError, build
 from eritile.catalogue import holds_mos, schematics, tiles
-from eritile.checks import guard_rings
+from eritile.checks import guard_rings, wide_spacing
 from eritile.extraction import CharacterisationError
 from eritile.tiles.wrappers import wrappers
 from eritile.wiring_tables import derive
@@ -47,6 +47,7 @@ FORWARDED: Mapping[str, Callable[[Sequence[str]], int]] = {
     "characterise": characterise_main,
     "size": predistort.main,
     "check-guard-rings": guard_rings.main,
+    "check-wide-spacing": wide_spacing.main,
 }
 
 
@@ -63,6 +64,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
     commands.add_parser("characterise", help="characterisation tables from signoff extract")
     commands.add_parser("size", help="unit counts of a node file and the build report")
     commands.add_parser("check-guard-rings", help="closed VSS guard ring around every MOS device of a GDS")
+    commands.add_parser("check-wide-spacing", help="space beside wide Metal1 to Metal5 lines of a GDS")
     list_command = commands.add_parser("tiles", help="names of the tiles that the build makes")
     list_command.add_argument("--mos", action="store_true", help="only tiles that hold a MOS device")
     options = parser.parse_args(given)

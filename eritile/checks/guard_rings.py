@@ -11,6 +11,7 @@ from typing import Any, Sequence
 
 import klayout.db as db
 
+from eritile.checks.layout_file import LayoutFileError, read_layout, top_cell
 from eritile.pdk import (
     ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
     TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, Layer,
@@ -27,11 +28,10 @@ METAL_STACK: tuple[Layer, ...] = (
 METALS: tuple[Layer, ...] = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1)
 LABEL_DATATYPES = (25, 0)
 RING_LAYERS: tuple[Layer, ...] = (PSD, CONT, METAL1)
-GDS_HEADER = bytes((0x00, 0x06, 0x00, 0x02))
 
 
-class GuardRingError(ValueError):
-    """A GDS or cell that the check can't be run on."""
+class GuardRingError(LayoutFileError):
+    """A cell that the guard-ring check can't be run on."""
 
 
 @dataclass(frozen=True)
@@ -98,44 +98,6 @@ def disc(radius: int) -> Any:
 
 
 # reading
-
-def read_layout(path: Path) -> Any:
-    try:
-        with path.open("rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise GuardRingError(f"{path}: can't be read ({error.strerror or error})") from None
-    if header != GDS_HEADER:
-        raise GuardRingError(f"{path}: not a GDS file")
-
-    # the reader's warnings are silenced because they go straight to the
-    # terminal, and a file that reads only with warnings fails anyway
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    layout = db.Layout()
-    try:
-        layout.read(str(path), options)
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].split(", in file:")[0].removesuffix(" in Layout.read")
-        raise GuardRingError(f"{path}: not a readable GDS file ({reason or 'read error'})") from None
-    return layout
-
-
-def top_cell(layout: Any, path: Path, name: str | None) -> Any:
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise GuardRingError(f"{path}: no cell is named {name}")
-        return cell
-
-    tops = layout.top_cells()
-    if not tops:
-        raise GuardRingError(f"{path}: no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise GuardRingError(f"{path}: several top cells ({names}), so --cell must name one")
-    return tops[0]
-
 
 def shapes(layout: Any, cell: Any, layer: Layer) -> Any:
     index = layout.find_layer(layer.number, layer.datatype)
@@ -299,7 +261,7 @@ def main(arguments: Sequence[str] | None = None) -> int:
     for path in options.gds:
         try:
             verdict = check_file(path, options.cell, options.distance)
-        except GuardRingError as error:
+        except LayoutFileError as error:
             print(f"check-guard-rings: {error}", file=sys.stderr)
             status = 1
             continue

@@ -30,6 +30,8 @@ make vss-offset   # G of one OTA against its VSS raised by 0 to 4 mV at four poi
 make ladder-study # the seven-OTA schematic ladder's differential response at every corner and grid point,
                   # written to doc/ladder_response.rst
 make check-guard-rings  # the project's guard-ring check on every tile that holds a MOS device
+make check-wide-spacing # the project's check of the kit's rules M1.e, M1.f, Mn.e and Mn.f on every tile,
+                        # which the kit's DRC deck misses between two wide lines
 make test         # pytest and mypy --strict
 make describe-time  # time to describe capacitor arrays of 126, 504 and 2,016 units
 ```
@@ -64,7 +66,7 @@ loads.
 |---|---|
 | eritile/ | the typed generator: units, PDK access, tiles and abutment, netlists, GDS and LEF, characterisation and the unit-count rule |
 | eritile/tiles/ | one module for each family of tiles |
-| eritile/checks/ | the project's own layout checks (guard rings) |
+| eritile/checks/ | the project's own layout checks (guard rings, space beside wide metal lines) |
 | benches/ | ngspice testbenches that `signoff` runs on extracted netlists; bias_loop.sp runs through eritile.loop_gain, which opens the loop in a copy of the netlist |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | characterisation/ | generated tables of every characterised tile and the capacitor-array fit |
