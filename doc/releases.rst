@@ -11,8 +11,8 @@ Release 1, the primitive tiles
 
 ``signoff run --release signoff/tiles.toml`` ended with SIGNOFF PASS on
 2026-12-23, run on the tree of the commit that adds this page after
-``make characterise``. All 26 listed cells were clean in DRC, LVS,
-extraction and LEF, the unit-capacitance bench passed, and the planted fault
+``make characterise``. All 26 listed cells passed signoff's DRC, LVS,
+extraction and LEF checks, the unit-capacitance bench passed, and the planted fault
 guard_ring_removed was caught by the guard-ring check. signoff/pending then
 held no ``tiles:`` row and no ``eritile:characterisation:wiring`` row.
 
@@ -45,6 +45,16 @@ listed cells: the 26 above, each now extracted with ``parasitics = "rc"``,
 plus dc_route_line_wrapper (rc), which measures the channel's line
 resistance, and cap_array_n126_w12_c, node 1's array under another name
 extracted with "c" alone for the comparison with its rc extraction.
+
+Both runs judged DRC with the kit's KLayout deck, which misses rule M5.e
+between two wide lines (Known issues page). In those trees the capacitor
+unit's Metal5 landing stood 0.21 µm from its bottom plate, where M5.e asks
+for 0.24 µm, in the 19 listed cells that hold a unit. With the unit redrawn,
+``signoff run --release signoff/tiles.toml`` ended with SIGNOFF PASS on
+2026-12-25 on the tree of the commit before the one that records it here,
+whose tables ``make characterise`` wrote, and ``make check-wide-spacing`` reported no
+violation in any of the 40 tiles that the build makes. Release 1 stands on
+this run.
 
 The characterisation tables of every release-1 tile are in
 characterisation/. What is still open for the product (the OTA, the bias,
