@@ -146,6 +146,11 @@ polygon, is a violation when the part of either edge that bounds a wide line
 faces the other edge over more than the run. A narrow line beside a wide stub
 is therefore judged over the stub's length alone.
 
+The run is judged for each pair of edges, as in the kit's deck. A jog in the
+facing edge, even of 5 nm, splits the run, so two runs of 0.9 µm on either
+side of it pass where the whole 1.8 µm would fail. tests/test_wide_spacing.py
+keeps that case as a listed miss.
+
 ::
 
    eritile check-wide-spacing GDS [GDS ...] [--cell NAME] [--rules JSON]

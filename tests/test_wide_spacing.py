@@ -106,6 +106,17 @@ def test_only_the_wide_part_counts_toward_the_run(
     assert status == (0 if passes else 1)
 
 
+@pytest.mark.xfail(strict=True, reason="the run is judged edge by edge, so a 5 nm jog in the facing edge splits "
+                   "1.8 um of run into two of 0.9 um, as in the kit's deck")
+def test_run_across_a_jog(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    drawing = Drawing()
+    drawing.box(METAL5, 0.0, 0.0, 1.8, 1.0)
+    drawing.box(METAL5, 0.0, 1.22, 0.9, 1.52)
+    drawing.box(METAL5, 0.9, 1.225, 1.8, 1.525)
+    status, _, _ = run_check(capsys, drawing.write(tmp_path / "tile.gds"))
+    assert status == 1
+
+
 def test_notch_inside_one_polygon(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
     drawing = Drawing()
     drawing.box(METAL3, 0.0, 0.0, 1.0, 3.0)
