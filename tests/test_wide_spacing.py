@@ -46,6 +46,13 @@ def lines(path: Path, gap: float, lower: float = 1.0, upper: float = 0.2, run: f
     return drawing.write(path)
 
 
+def drawn(path: Path, layer: Layer, *boxes: tuple[float, float, float, float]) -> Path:
+    drawing = Drawing()
+    for box in boxes:
+        drawing.box(layer, *box)
+    return drawing.write(path)
+
+
 def run_check(capsys: pytest.CaptureFixture[str], *arguments: object) -> tuple[int, str, str]:
     status = main([str(argument) for argument in arguments])
     captured = capsys.readouterr()
@@ -98,31 +105,22 @@ def test_only_the_wide_part_counts_toward_the_run(
 ) -> None:
     # a narrow line widened by a stub on its far side faces its neighbour
     # along one straight edge, wide only where the stub is
-    drawing = Drawing()
-    drawing.box(METAL5, 0.0, 0.0, 5.0, 0.2)
-    drawing.box(METAL5, 0.0, 0.42, 5.0, 0.62)
-    drawing.box(METAL5, 2.0, 0.42, 2.0 + stub, 1.5)
-    status, _, _ = run_check(capsys, drawing.write(tmp_path / "tile.gds"))
+    path = drawn(tmp_path / "tile.gds", METAL5, (0.0, 0.0, 5.0, 0.2), (0.0, 0.42, 5.0, 0.62), (2.0, 0.42, 2.0 + stub, 1.5))
+    status, _, _ = run_check(capsys, path)
     assert status == (0 if passes else 1)
 
 
 @pytest.mark.xfail(strict=True, reason="the run is judged edge by edge, so a 5 nm jog in the facing edge splits "
                    "1.8 um of run into two of 0.9 um, as in the kit's deck")
 def test_run_across_a_jog(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    drawing = Drawing()
-    drawing.box(METAL5, 0.0, 0.0, 1.8, 1.0)
-    drawing.box(METAL5, 0.0, 1.22, 0.9, 1.52)
-    drawing.box(METAL5, 0.9, 1.225, 1.8, 1.525)
-    status, _, _ = run_check(capsys, drawing.write(tmp_path / "tile.gds"))
+    path = drawn(tmp_path / "tile.gds", METAL5, (0.0, 0.0, 1.8, 1.0), (0.0, 1.22, 0.9, 1.52), (0.9, 1.225, 1.8, 1.525))
+    status, _, _ = run_check(capsys, path)
     assert status == 1
 
 
 def test_notch_inside_one_polygon(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    drawing = Drawing()
-    drawing.box(METAL3, 0.0, 0.0, 1.0, 3.0)
-    drawing.box(METAL3, 1.22, 0.0, 2.22, 3.0)
-    drawing.box(METAL3, 0.0, 0.0, 2.22, 0.5)
-    status, out, _ = run_check(capsys, drawing.write(tmp_path / "tile.gds"))
+    path = drawn(tmp_path / "tile.gds", METAL3, (0.0, 0.0, 1.0, 3.0), (1.22, 0.0, 2.22, 3.0), (0.0, 0.0, 2.22, 0.5))
+    status, out, _ = run_check(capsys, path)
     assert status == 1
     assert "M3.e" in out
 
@@ -130,6 +128,15 @@ def test_notch_inside_one_polygon(tmp_path: Path, capsys: pytest.CaptureFixture[
 @pytest.mark.parametrize("gap, passes", [(0.215, False), (0.22, True)])
 def test_metal1_rule(tmp_path: Path, capsys: pytest.CaptureFixture[str], gap: float, passes: bool) -> None:
     status, out, _ = run_check(capsys, lines(tmp_path / "tile.gds", gap, 0.305, 0.16, layer=METAL1))
+    assert status == (0 if passes else 1)
+    assert ("M1.e" in out) is not passes
+
+
+@pytest.mark.parametrize("width, passes", [(0.3, True), (0.305, False)])
+def test_metal1_width_just_past_the_rule(
+    tmp_path: Path, capsys: pytest.CaptureFixture[str], width: float, passes: bool,
+) -> None:
+    status, out, _ = run_check(capsys, lines(tmp_path / "tile.gds", 0.2, width, width, layer=METAL1))
     assert status == (0 if passes else 1)
     assert ("M1.e" in out) is not passes
 
@@ -224,9 +231,7 @@ def test_unknown_cell(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> Non
 
 
 def test_cell_without_metal(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
-    drawing = Drawing()
-    drawing.box(Layer("Activ", 1), 0, 0, 1, 1)
-    status, _, err = run_check(capsys, drawing.write(tmp_path / "tile.gds"))
+    status, _, err = run_check(capsys, drawn(tmp_path / "tile.gds", Layer("Activ", 1), (0, 0, 1, 1)))
     assert status == 1
     assert "no shape on Metal1" in err
 
@@ -247,7 +252,7 @@ def rule_file(path: Path, text: str) -> Path:
     ("{", "not a JSON rule file"),
     ("[]", "no drc_rules table"),
     (json.dumps({"drc_rules": {"M1_e": 0.22}}), "no number for M1_e_w"),
-    (json.dumps({"drc_rules": {"M1_e": "0.22"}}), "no number for M1_e"),
+    (json.dumps({"drc_rules": {"M1_e": "0.22"}}), "no number for M1_e\n"),
     (json.dumps({"drc_rules": {"M1_e": -0.22}}), "not a length above 0"),
 ])
 def test_garbled_rule_file(

@@ -11,7 +11,7 @@ from typing import Any, Sequence
 
 import klayout.db as db
 
-from eritile.checks.layout_file import LayoutFileError, read_layout, top_cell
+from eritile.checks.layout_file import LayoutFileError, read_layout, shapes, top_cell
 from eritile.pdk import (
     ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
     TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, Layer,
@@ -98,13 +98,6 @@ def disc(radius: int) -> Any:
 
 
 # reading
-
-def shapes(layout: Any, cell: Any, layer: Layer) -> Any:
-    index = layout.find_layer(layer.number, layer.datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
 
 def labels(layout: Any, cell: Any, metal: Layer) -> Any:
     texts = db.Texts()

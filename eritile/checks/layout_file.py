@@ -7,6 +7,8 @@ from typing import Any
 
 import klayout.db as db
 
+from eritile.pdk import Layer
+
 GDS_HEADER = bytes((0x00, 0x06, 0x00, 0x02))
 
 
@@ -50,3 +52,11 @@ def top_cell(layout: Any, path: Path, name: str | None) -> Any:
         names = ", ".join(sorted(cell.name for cell in tops))
         raise LayoutFileError(f"{path}: several top cells ({names}), so --cell must name one")
     return tops[0]
+
+
+def shapes(layout: Any, cell: Any, layer: Layer) -> Any:
+    """Every shape of the layer in the cell and below it, empty where the layout lacks the layer."""
+    index = layout.find_layer(layer.number, layer.datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))

@@ -12,7 +12,7 @@ from typing import Any, Sequence
 
 import klayout.db as db
 
-from eritile.checks.layout_file import LayoutFileError, read_layout, top_cell
+from eritile.checks.layout_file import LayoutFileError, read_layout, shapes, top_cell
 from eritile.pdk import METAL1, METAL2, METAL3, METAL4, METAL5, Layer, kit_root
 
 RULE_FILE = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
@@ -130,11 +130,7 @@ def layer_violations(cell: Any, region: Any, rule: Rule, dbu: float) -> list[Vio
 
 
 def check_cell(layout: Any, cell: Any, rules: Sequence[Rule]) -> list[Violation]:
-    regions = {}
-    for rule in rules:
-        if rule.layer not in regions:
-            index = layout.find_layer(rule.layer.number, rule.layer.datatype)
-            regions[rule.layer] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    regions = {rule.layer: shapes(layout, cell, rule.layer) for rule in rules}
     if all(region.is_empty() for region in regions.values()):
         names = ", ".join(layer.name for layer in regions)
         raise LayoutFileError(f"{cell.name}: no shape on {names}")
